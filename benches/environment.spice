@@ -1,0 +1,28 @@
+*------------------------------------------------------------------------------
+* environment.spice    Bench environment shared by every ECHTR deck
+*------------------------------------------------------------------------------
+* Each deck adds its own sources at EMF (through RSRC, or a port at RFIN),
+* VSUP, VDIG and ENDRV.
+
+.include ../circuits/echtr.spice
+.include ../circuits/mixer_gm.spice
+
+* device under test
+XDUT RFIN EN VDD 0 MIXP MIXN MIXCT echtr
+
+* pad and ESD
+CPAD RFIN 0 100f
+
+* package and bond wire
+RPKG VSUP VPKG 0.5
+LPKG VPKG VDD  1n
+
+* mixer on its own supply
+VMIX VDDM 0 {vdd}
+XMIX MIXP MIXN MIXCT VDDM 0 mixer_gm
+
+* enable driver on the digital rail
+XEN  ENDRV 0 0 VDIG VDIG EN sky130_fd_sc_hd__buf_2
+
+* no figure below half the typical supply current
+.csparam idd_guard = 2.6m

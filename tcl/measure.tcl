@@ -1,0 +1,420 @@
+#------------------------------------------------------------------------------
+# measure.tcl    Measurement procedures for the ECHTR benches
+#------------------------------------------------------------------------------
+
+package require Tcl 8.6
+
+namespace eval ::echtr {
+    variable boltzmann      1.380649e-23
+    variable t_reference    290.0
+    variable kelvin_offset  273.15
+    variable r_reference    50.0
+
+    # Decimal numbers only, so nan, inf and hex never get through
+    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+#------------------------------------------------------------------------------
+# Data files
+#------------------------------------------------------------------------------
+
+proc ::echtr::parse_number {text where} {
+    variable number_pattern
+    if {![regexp $number_pattern $text]} {
+        error "$where: \"$text\" is not a number"
+    }
+    set value [expr {double($text)}]
+    if {!(abs($value) < Inf)} {
+        error "$where: \"$text\" is out of range"
+    }
+    return $value
+}
+
+proc ::echtr::read_table {path} {
+    variable number_pattern
+    if {![file isfile $path] || ![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set names {}
+    set rows {}
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+
+        # header
+        if {[llength $names] == 0} {
+            foreach field $fields {
+                if {[regexp $number_pattern $field]} {
+                    error "$path:$line_number: header line of column names missing"
+                }
+            }
+            set names $fields
+            continue
+        }
+
+        if {[llength $fields] != [llength $names]} {
+            error "$path:$line_number: [llength $fields] values where the header has [llength $names] columns"
+        }
+        set row {}
+        foreach field $fields {
+            lappend row [parse_number $field $path:$line_number]
+        }
+        lappend rows $row
+    }
+
+    if {[llength $names] == 0} {
+        error "$path: empty file"
+    }
+    if {[llength $rows] == 0} {
+        error "$path: no data rows"
+    }
+    return [list $names $rows]
+}
+
+proc ::echtr::column_positions {table name} {
+    lassign $table names
+    set positions [lsearch -all -exact -nocase $names $name]
+    if {[llength $positions] == 0} {
+        error "column $name missing (columns: $names)"
+    }
+    return $positions
+}
+
+proc ::echtr::column {table name} {
+    set positions [column_positions $table $name]
+    if {[llength $positions] != 1} {
+        error "column $name appears [llength $positions] times where one real column is expected"
+    }
+    set position [lindex $positions 0]
+    set values {}
+    foreach row [lindex $table 1] {
+        lappend values [lindex $row $position]
+    }
+    return $values
+}
+
+# A complex vector is written as two adjacent columns of the same name,
+# real part first.
+proc ::echtr::complex_column {table name} {
+    set positions [column_positions $table $name]
+    lassign $positions real imaginary
+    if {[llength $positions] != 2 || $imaginary != $real + 1} {
+        error "column $name is not one complex vector (found at columns $positions)"
+    }
+    set values {}
+    foreach row [lindex $table 1] {
+        lappend values [lrange $row $real $imaginary]
+    }
+    return $values
+}
+
+#------------------------------------------------------------------------------
+# Complex arithmetic on {re im} pairs
+#------------------------------------------------------------------------------
+
+proc ::echtr::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]
+}
+
+proc ::echtr::csub {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar - $br}] [expr {$ai - $bi}]
+}
+
+proc ::echtr::cconj {a} {
+    lassign $a ar ai
+    list $ar [expr {-$ai}]
+}
+
+proc ::echtr::cabs {a} {
+    lassign $a ar ai
+    expr {hypot($ar, $ai)}
+}
+
+#------------------------------------------------------------------------------
+# Sampled waveforms
+#------------------------------------------------------------------------------
+
+proc ::echtr::check_ascending {values label} {
+    if {[llength $values] == 0} {
+        error "$label has no samples"
+    }
+    set previous [lindex $values 0]
+    foreach value [lrange $values 1 end] {
+        if {$value < $previous} {
+            error "$label is not in ascending order ($value after $previous)"
+        }
+        set previous $value
+    }
+}
+
+proc ::echtr::interpolate {xs ys x} {
+    if {[llength $xs] != [llength $ys]} {
+        error "interpolate: [llength $xs] abscissae and [llength $ys] values"
+    }
+    check_ascending $xs abscissa
+    set first [lindex $xs 0]
+    set last [lindex $xs end]
+    if {$x < $first || $x > $last} {
+        error "$x lies outside the data ($first to $last)"
+    }
+
+    set index 0
+    foreach x1 $xs {
+        if {$x1 >= $x} {
+            break
+        }
+        incr index
+    }
+    set x1 [lindex $xs $index]
+    set y1 [lindex $ys $index]
+    if {$x1 == $x} {
+        return $y1
+    }
+    set x0 [lindex $xs $index-1]
+    set y0 [lindex $ys $index-1]
+    expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}
+}
+
+proc ::echtr::check_window {times start end} {
+    check_ascending $times time
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    if {!($start < $end)} {
+        error "window $start to $end is empty"
+    }
+    if {$start < $first || $end > $last} {
+        error "window $start to $end lies outside the data ($first to $last)"
+    }
+}
+
+# Samples strictly inside the window, with both edges interpolated.
+proc ::echtr::window_points {times values start end} {
+    check_window $times $start $end
+    set window_times [list $start]
+    set window_values [list [interpolate $times $values $start]]
+    foreach time $times value $values {
+        if {$time > $start && $time < $end} {
+            lappend window_times $time
+            lappend window_values $value
+        }
+    }
+    lappend window_times $end
+    lappend window_values [interpolate $times $values $end]
+    list $window_times $window_values
+}
+
+proc ::echtr::trapezoid {xs ys} {
+    set sum 0.0
+    set x0 [lindex $xs 0]
+    set y0 [lindex $ys 0]
+    foreach x1 [lrange $xs 1 end] y1 [lrange $ys 1 end] {
+        set sum [expr {$sum + 0.5 * ($x1 - $x0) * ($y0 + $y1)}]
+        set x0 $x1
+        set y0 $y1
+    }
+    return $sum
+}
+
+proc ::echtr::mean_over {times values start end} {
+    lassign [window_points $times $values $start $end] window_times window_values
+    expr {[trapezoid $window_times $window_values] / ($end - $start)}
+}
+
+# Whole periods that fit in the window, kept at its end where the circuit has
+# settled longest.
+proc ::echtr::whole_periods {start end freq} {
+    if {!($freq > 0)} {
+        error "frequency $freq must be positive"
+    }
+    set count [expr {int(floor(($end - $start) * $freq + 1e-6))}]
+    if {$count < 1} {
+        error "window $start to $end holds no whole period at $freq Hz"
+    }
+    list [expr {$end - $count / $freq}] $end $count
+}
+
+proc ::echtr::amplitude {times values freq start end} {
+    check_window $times $start $end
+    lassign [whole_periods $start $end $freq] start end
+    lassign [window_points $times $values $start $end] window_times window_values
+
+    # Remove the mean first, because on uneven steps a DC offset leaks into
+    # the trapezoid sums of the products.
+    set mean [expr {[trapezoid $window_times $window_values] / ($end - $start)}]
+    set omega [expr {2.0 * acos(-1.0) * $freq}]
+    set in_phase {}
+    set quadrature {}
+    foreach time $window_times value $window_values {
+        set phase [expr {$omega * ($time - $start)}]
+        lappend in_phase [expr {($value - $mean) * cos($phase)}]
+        lappend quadrature [expr {($value - $mean) * sin($phase)}]
+    }
+    set cosine_integral [trapezoid $window_times $in_phase]
+    set sine_integral [trapezoid $window_times $quadrature]
+    expr {2.0 / ($end - $start) * hypot($cosine_integral, $sine_integral)}
+}
+
+proc ::echtr::settle_time {times values final tolerance} {
+    if {[llength $times] != [llength $values] || [llength $times] == 0} {
+        error "settle_time: [llength $times] times and [llength $values] values"
+    }
+    set band [expr {$tolerance * abs($final)}]
+    set settled [lindex $times 0]
+    foreach time $times value $values {
+        if {abs($value - $final) > $band} {
+            set settled $time
+        }
+    }
+    return $settled
+}
+
+#------------------------------------------------------------------------------
+# Gain convention
+#------------------------------------------------------------------------------
+
+# The amplifier's input amplitude is half the source EMF, as into a matched
+# 50 ohm input.
+proc ::echtr::source_amplitude {emf} {
+    if {!($emf > 0)} {
+        error "source EMF $emf must be positive"
+    }
+    expr {$emf / 2.0}
+}
+
+proc ::echtr::gain_db {vdiff emf} {
+    if {!($vdiff > 0)} {
+        error "output amplitude $vdiff must be positive"
+    }
+    expr {20.0 * log10($vdiff / [source_amplitude $emf])}
+}
+
+#------------------------------------------------------------------------------
+# Stability
+#------------------------------------------------------------------------------
+
+proc ::echtr::stability_mu {s11 s12 s21 s22} {
+    set delta [csub [cmul $s11 $s22] [cmul $s12 $s21]]
+    set numerator [expr {1.0 - [cabs $s11] ** 2}]
+    set denominator [expr {[cabs [csub $s22 [cmul $delta [cconj $s11]]]] + [cabs [cmul $s12 $s21]]}]
+    if {$denominator == 0} {
+        error "mu is undefined for S22 = Delta conj(S11) and S12 S21 = 0"
+    }
+    expr {$numerator / $denominator}
+}
+
+# Least mu over the sweep and its frequency, the first one on a tie.
+proc ::echtr::mu_min {freqs s11s s12s s21s s22s} {
+    if {[llength $freqs] == 0} {
+        error "mu_min: no frequencies"
+    }
+    set least ""
+    set least_freq ""
+    foreach freq $freqs s11 $s11s s12 $s12s s21 $s21s s22 $s22s {
+        set mu [stability_mu $s11 $s12 $s21 $s22]
+        if {$least eq "" || $mu < $least} {
+            set least $mu
+            set least_freq $freq
+        }
+    }
+    list $least $least_freq
+}
+
+#------------------------------------------------------------------------------
+# Noise figure
+#------------------------------------------------------------------------------
+
+# The density is referred to the source EMF and holds the source resistor's
+# own noise at the corner's temperature, which is taken out before the
+# figure is referred to 290 K.
+proc ::echtr::noise_figure {density temp_c rsrc} {
+    variable boltzmann
+    variable t_reference
+    variable kelvin_offset
+    if {![string is double -strict $temp_c]} {
+        error "temperature \"$temp_c\" is not a number"
+    }
+    if {!($rsrc > 0)} {
+        error "source resistance $rsrc must be positive"
+    }
+    set t_corner [expr {$temp_c + $kelvin_offset}]
+    if {!($t_corner > 0)} {
+        error "temperature $temp_c C is below absolute zero"
+    }
+    set psd [expr {$density ** 2}]
+    set factor [expr {1.0 + ($psd - 4.0*$boltzmann*$t_corner*$rsrc) / (4.0*$boltzmann*$t_reference*$rsrc)}]
+    if {!($factor > 0)} {
+        error "noise density $density V/rtHz is below the source's own noise at $temp_c C"
+    }
+    expr {10.0 * log10($factor)}
+}
+
+#------------------------------------------------------------------------------
+# Third-order fit
+#------------------------------------------------------------------------------
+
+# Fits y = a1 x + (3/4) a3 x^3. The levels are scaled to the largest before
+# the normal equations are formed to keep them well conditioned.
+proc ::echtr::cubic_fit {xs ys} {
+    if {[llength $xs] != [llength $ys]} {
+        error "cubic_fit: [llength $xs] levels and [llength $ys] outputs"
+    }
+    set distinct [lsort -unique -real [lmap x $xs {expr {abs($x)}}]]
+    if {[llength $distinct] < 3 || [lindex $distinct 0] == 0} {
+        error "cubic_fit needs at least 3 distinct non-zero levels, got [llength $xs]"
+    }
+    set scale [lindex $distinct end]
+
+    foreach sum {s2 s4 s6 s1y s3y syy} {
+        set $sum 0.0
+    }
+    foreach x $xs y $ys {
+        set u [expr {$x / $scale}]
+        set s2  [expr {$s2 + $u**2}]
+        set s4  [expr {$s4 + $u**4}]
+        set s6  [expr {$s6 + $u**6}]
+        set s1y [expr {$s1y + $u*$y}]
+        set s3y [expr {$s3y + $u**3*$y}]
+        set syy [expr {$syy + $y*$y}]
+    }
+    set determinant [expr {$s2*$s6 - $s4*$s4}]
+    set b1 [expr {($s1y*$s6 - $s3y*$s4) / $determinant}]
+    set b3 [expr {($s2*$s3y - $s4*$s1y) / $determinant}]
+    set a1 [expr {$b1 / $scale}]
+    set a3 [expr {4.0 / 3.0 * $b3 / $scale**3}]
+
+    set residual 0.0
+    foreach x $xs y $ys {
+        set residual [expr {$residual + ($y - $a1*$x - 0.75*$a3*$x**3)**2}]
+    }
+    set error_pct [expr {$syy > 0 ? 100.0 * sqrt($residual / $syy) : 0.0}]
+    dict create a1 $a1 a3 $a3 error_pct $error_pct
+}
+
+# Input amplitude where the cubic's third-order term meets the linear one,
+# as power into 50 ohm.
+proc ::echtr::iip3_dbm {a1 a3} {
+    variable r_reference
+    if {$a3 == 0} {
+        error "a3 is zero, so there is no third-order intercept"
+    }
+    set amplitude [expr {sqrt(4.0 / 3.0 * abs($a1 / $a3))}]
+    set power [expr {$amplitude**2 / (2.0 * $r_reference)}]
+    if {!($power > 0)} {
+        error "a1 is zero, so there is no third-order intercept"
+    }
+    expr {10.0 * log10($power / 1e-3)}
+}
+
+package provide echtr_measure 1.0

@@ -1,0 +1,257 @@
+#------------------------------------------------------------------------------
+# post.tcl    Figures from the ECHTR bench data files
+#------------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval ::echtr::post {
+    # Options of each kind and their defaults, {} where one must be given.
+    # The current floor is half the 5.2 mA typical budget, under which the
+    # bias counts as never started and no figure may be printed.
+    variable options {
+        sp       {}
+        noise    {freq 2.44e9 rsrc 50}
+        tran     {freq 2.44e9 periods 40 max-fit-error 5}
+        startup  {ramp-end 10e-6 tolerance 0.02 min-current-ma 2.6}
+        function {freq 2.44e9 emf 0.02 on {} off {} pulse {} min-current-ma 2.6}
+    }
+    variable figures {}
+}
+
+#------------------------------------------------------------------------------
+# Support procedures
+#------------------------------------------------------------------------------
+
+proc ::echtr::post::figure {name value} {
+    variable figures
+    lappend figures $name $value
+}
+
+proc ::echtr::post::run_dir {} {
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+        error "SIGNOFF_DIR is not set"
+    }
+    if {![file isdirectory $::env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR $::env(SIGNOFF_DIR) is not a folder"
+    }
+    return $::env(SIGNOFF_DIR)
+}
+
+proc ::echtr::post::parse_options {kind arguments} {
+    variable options
+    set settings [dict get $options $kind]
+    if {[llength $arguments] % 2} {
+        error "options must come in pairs: $arguments"
+    }
+    foreach {flag value} $arguments {
+        set name [string range $flag 2 end]
+        if {![string match --* $flag] || ![dict exists $settings $name]} {
+            error "unknown option $flag for $kind (known: [lmap key [dict keys $settings] {format --%s $key}])"
+        }
+        dict set settings $name $value
+    }
+    dict for {name value} $settings {
+        if {$value eq ""} {
+            error "option --$name is required for $kind"
+        }
+    }
+    return $settings
+}
+
+proc ::echtr::post::number {settings name} {
+    ::echtr::parse_number [dict get $settings $name] --$name
+}
+
+proc ::echtr::post::window {settings name} {
+    set text [dict get $settings $name]
+    set bounds [split $text ,]
+    if {[llength $bounds] != 2} {
+        error "--$name must be T0,T1, got \"$text\""
+    }
+    lmap bound $bounds {::echtr::parse_number [string trim $bound] --$name}
+}
+
+proc ::echtr::post::check_current {idd_ma minimum_ma what} {
+    if {$idd_ma < $minimum_ma} {
+        error [format "%s supply current %.4g mA is under %.4g mA, so the bias has not started" \
+            $what $idd_ma $minimum_ma]
+    }
+}
+
+#------------------------------------------------------------------------------
+# Benches
+#------------------------------------------------------------------------------
+
+proc ::echtr::post::sp {settings} {
+    set table [::echtr::read_table [file join [run_dir] sp.dat]]
+    lassign [::echtr::mu_min \
+        [::echtr::column $table frequency] \
+        [::echtr::complex_column $table S_1_1] \
+        [::echtr::complex_column $table S_1_2] \
+        [::echtr::complex_column $table S_2_1] \
+        [::echtr::complex_column $table S_2_2]] mu freq
+    figure mu_min     $mu
+    figure mu_min_ghz [expr {$freq / 1e9}]
+}
+
+proc ::echtr::post::noise {settings} {
+    if {![info exists ::env(SIGNOFF_TEMP)]} {
+        error "SIGNOFF_TEMP is not set"
+    }
+    set temp_c [::echtr::parse_number $::env(SIGNOFF_TEMP) SIGNOFF_TEMP]
+
+    set freq [number $settings freq]
+    set rsrc [number $settings rsrc]
+    set table [::echtr::read_table [file join [run_dir] noise.dat]]
+    set density [::echtr::interpolate \
+        [::echtr::column $table frequency] \
+        [::echtr::column $table inoise_spectrum] $freq]
+    figure nf_db [::echtr::noise_figure $density $temp_c $rsrc]
+}
+
+proc ::echtr::post::tran {settings} {
+    set freq [number $settings freq]
+    set periods [number $settings periods]
+    set max_error [number $settings max-fit-error]
+    if {$periods < 1 || $periods != int($periods)} {
+        error "--periods must be a whole number of at least 1, got $periods"
+    }
+
+    # levels from the file names
+    set levels {}
+    foreach path [glob -nocomplain -directory [run_dir] tran_*.dat] {
+        set emf_text [string range [file rootname [file tail $path]] 5 end]
+        set emf [::echtr::parse_number $emf_text "EMF in [file tail $path]"]
+        if {!($emf > 0)} {
+            error "EMF $emf_text in [file tail $path] must be positive"
+        }
+        lappend levels [list $emf $path]
+    }
+    set levels [lsort -real -index 0 $levels]
+    if {[llength $levels] < 3} {
+        error "the third-order fit needs at least 3 levels, found [llength $levels] tran_<EMF>.dat"
+    }
+    if {[llength [lsort -unique -real [lmap level $levels {lindex $level 0}]]] != [llength $levels]} {
+        error "two files hold the same EMF: [lmap level $levels {file tail [lindex $level 1]}]"
+    }
+
+    # fundamental at each level
+    set inputs {}
+    set outputs {}
+    set gains {}
+    foreach level $levels {
+        lassign $level emf path
+        set table [::echtr::read_table $path]
+        set times [::echtr::column $table time]
+        set vd [::echtr::column $table vd]
+        set end [lindex $times end]
+        set start [expr {$end - $periods / $freq}]
+        set out [::echtr::amplitude $times $vd $freq $start $end]
+        lappend inputs [::echtr::source_amplitude $emf]
+        lappend outputs $out
+        lappend gains [::echtr::gain_db $out $emf]
+    }
+
+    set fit [::echtr::cubic_fit $inputs $outputs]
+    set a1 [dict get $fit a1]
+    set a3 [dict get $fit a3]
+    set error_pct [dict get $fit error_pct]
+    if {$error_pct > $max_error} {
+        error [format "cubic fit misses the data by %.3g %% (above %.3g %%), a1 %.6g, a3 %.6g" \
+            $error_pct $max_error $a1 $a3]
+    }
+    if {$a1 * $a3 > 0} {
+        puts stderr "post.tcl: a3 has the sign of a1, so the stage expands"
+    }
+
+    figure a1            $a1
+    figure a3            $a3
+    figure iip3_dbm      [::echtr::iip3_dbm $a1 $a3]
+    figure fit_error_pct $error_pct
+    set index 0
+    foreach gain $gains {
+        figure gain_db_[incr index] $gain
+    }
+}
+
+proc ::echtr::post::startup {settings} {
+    set ramp_end [number $settings ramp-end]
+    set tolerance [number $settings tolerance]
+    set minimum_ma [number $settings min-current-ma]
+
+    set table [::echtr::read_table [file join [run_dir] startup.dat]]
+    set times [::echtr::column $table time]
+    set idd [::echtr::column $table idd]
+    ::echtr::check_ascending $times time
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    if {$last - $ramp_end < 1e-6} {
+        error "the run ends at $last s, less than 1 us after the ramp ends at $ramp_end s"
+    }
+
+    set final [::echtr::mean_over $times $idd [expr {$last - 0.05 * ($last - $first)}] $last]
+    check_current [expr {$final * 1e3}] $minimum_ma final
+    set settled [::echtr::settle_time $times $idd $final $tolerance]
+    set settle [expr {max(0.0, $settled - $ramp_end)}]
+
+    figure settle_us    [expr {$settle * 1e6}]
+    figure idd_final_ma [expr {$final * 1e3}]
+}
+
+proc ::echtr::post::function {settings} {
+    set freq [number $settings freq]
+    set emf [number $settings emf]
+    set minimum_ma [number $settings min-current-ma]
+    lassign [window $settings on] on_start on_end
+    lassign [window $settings off] off_start off_end
+    lassign [window $settings pulse] pulse_start pulse_end
+
+    set table [::echtr::read_table [file join [run_dir] function.dat]]
+    set times [::echtr::column $table time]
+    set vd [::echtr::column $table vd]
+    set idd [::echtr::column $table idd]
+
+    set on_current [::echtr::mean_over $times $idd $on_start $on_end]
+    set off_current [::echtr::mean_over $times $idd $off_start $off_end]
+    set on_amplitude [::echtr::amplitude $times $vd $freq $on_start $on_end]
+    set pulse_amplitude [::echtr::amplitude $times $vd $freq $pulse_start $pulse_end]
+    check_current [expr {$on_current * 1e3}] $minimum_ma enabled
+
+    figure gain_db        [::echtr::gain_db $on_amplitude $emf]
+    figure on_current_ma  [expr {$on_current * 1e3}]
+    figure off_current_ua [expr {$off_current * 1e6}]
+    figure pulse_gain_db  [::echtr::gain_db $pulse_amplitude $emf]
+}
+
+#------------------------------------------------------------------------------
+# Entry point
+#------------------------------------------------------------------------------
+
+proc ::echtr::post::main {arguments} {
+    variable options
+    variable figures
+    set kinds [dict keys $options]
+    if {[llength $arguments] < 1 || [lindex $arguments 0] ni $kinds} {
+        puts stderr "usage: tclsh tcl/post.tcl [join $kinds |] ?--option value ...?"
+        return 2
+    }
+    set kind [lindex $arguments 0]
+
+    # Figures are printed only once every one of them is known, so a failed
+    # run leaves none behind.
+    if {[catch {
+        set settings [parse_options $kind [lrange $arguments 1 end]]
+        $kind $settings
+    } message]} {
+        puts stderr "post.tcl $kind: $message"
+        return 1
+    }
+    foreach {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+    return 0
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    exit [::echtr::post::main $argv]
+}

@@ -1,0 +1,438 @@
+#------------------------------------------------------------------------------
+# measure.test    Known-answer tests of the measurement procedures
+#------------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+source [file join [file dirname [file normalize [info script]]] .. tcl measure.tcl]
+
+#------------------------------------------------------------------------------
+# Support procedures
+#------------------------------------------------------------------------------
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+    echtr_measure_[pid]]
+file mkdir $scratch
+
+proc near {got want tolerance} {
+    if {abs($got - $want) <= $tolerance} {
+        return 1
+    }
+    return "got $got, want $want within $tolerance"
+}
+
+proc write_text {name text} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Time steps between half and one and a half of the nominal step, from a
+# fixed seed.
+proc jittered_times {stop step seed} {
+    expr {srand($seed)}
+    set times {0.0}
+    set time 0.0
+    while {$time < $stop} {
+        set time [expr {min($stop, $time + $step * (0.5 + rand()))}]
+        lappend times $time
+    }
+    return $times
+}
+
+proc tone {times amplitude freq phase {offset 0.0} {third 0.0}} {
+    set omega [expr {2.0 * acos(-1.0) * $freq}]
+    lmap time $times {
+        expr {$offset + $amplitude * sin($omega*$time + $phase) + $third * sin(3.0*$omega*$time)}
+    }
+}
+
+set freq    2.44e9
+set period  [expr {1.0 / $freq}]
+set pi      [expr {acos(-1.0)}]
+set k       1.380649e-23
+
+#------------------------------------------------------------------------------
+# Gain convention
+#------------------------------------------------------------------------------
+
+test gain-1.1 {0.1 V out of an EMF of 0.02 V is 20 dB} {
+    near [::echtr::gain_db 0.1 0.02] 20.0 1e-9
+} 1
+
+test gain-1.2 {unity gain means the output equals half the EMF} {
+    near [::echtr::gain_db 0.01 0.02] 0.0 1e-9
+} 1
+
+test gain-1.3 {input amplitude is half the EMF} {
+    ::echtr::source_amplitude 0.04
+} 0.02
+
+test gain-1.4 {zero output amplitude fails} -body {
+    ::echtr::gain_db 0.0 0.02
+} -returnCodes error -match glob -result {*must be positive*}
+
+test gain-1.5 {negative EMF fails} -body {
+    ::echtr::gain_db 0.1 -0.02
+} -returnCodes error -match glob -result {*must be positive*}
+
+#------------------------------------------------------------------------------
+# read_table and columns
+#------------------------------------------------------------------------------
+
+set ac_text {\
+ frequency       v(a)            v(a)            vd             
+ 1.00000000e+09  1.00000000e+00  0.00000000e+00  9.10169838e-01 
+
+ 2.00000000e+09 -2.50000000e-01  3.00000000e-01 -2.85938288e-01 
+}
+
+test table-1.1 {header and rows are read, blank lines skipped} -body {
+    lassign [::echtr::read_table [write_text ac.dat $ac_text]] names rows
+    list $names [llength $rows] [lindex $rows 1 2]
+} -result {{frequency v(a) v(a) vd} 2 0.3}
+
+test table-1.2 {complex column gives real and imaginary pairs} -body {
+    ::echtr::complex_column [::echtr::read_table [write_text ac.dat $ac_text]] v(a)
+} -result {{1.0 0.0} {-0.25 0.3}}
+
+test table-1.3 {real column by name, any case} -body {
+    ::echtr::column [::echtr::read_table [write_text ac.dat $ac_text]] VD
+} -result {0.910169838 -0.285938288}
+
+test table-1.4 {missing column fails} -body {
+    ::echtr::column [::echtr::read_table [write_text ac.dat $ac_text]] idd
+} -returnCodes error -match glob -result {column idd missing*}
+
+test table-1.5 {complex vector read as a real column fails} -body {
+    ::echtr::column [::echtr::read_table [write_text ac.dat $ac_text]] v(a)
+} -returnCodes error -match glob -result {*appears 2 times*}
+
+test table-1.6 {real vector read as a complex column fails} -body {
+    ::echtr::complex_column [::echtr::read_table [write_text ac.dat $ac_text]] vd
+} -returnCodes error -match glob -result {*not one complex vector*}
+
+test table-1.7 {split complex columns fail} -body {
+    set path [write_text split.dat " a b a\n 1 2 3\n"]
+    ::echtr::complex_column [::echtr::read_table $path] a
+} -returnCodes error -match glob -result {*not one complex vector*}
+
+test table-2.1 {missing file fails} -body {
+    ::echtr::read_table [file join $scratch absent.dat]
+} -returnCodes error -match glob -result {cannot read*}
+
+test table-2.2 {empty file fails} -body {
+    ::echtr::read_table [write_text empty.dat ""]
+} -returnCodes error -match glob -result {*empty file}
+
+test table-2.3 {header without rows fails} -body {
+    ::echtr::read_table [write_text header.dat " time vd\n\n"]
+} -returnCodes error -match glob -result {*no data rows}
+
+test table-2.4 {garbled number fails} -body {
+    ::echtr::read_table [write_text garbled.dat " time vd\n 0.0e+00 1.0e+00\n 1.0e-09 1.0#-01\n"]
+} -returnCodes error -match glob -result {*garbled.dat:3:*not a number}
+
+test table-2.5 {short row fails} -body {
+    ::echtr::read_table [write_text short.dat " time vd\n 0.0e+00 1.0e+00\n 1.0e-09\n"]
+} -returnCodes error -match glob -result {*:3: 1 values where the header has 2 columns}
+
+test table-2.6 {long row fails} -body {
+    ::echtr::read_table [write_text long.dat " time vd\n 0.0e+00 1.0e+00 2.0e+00\n"]
+} -returnCodes error -match glob -result {*3 values where the header has 2 columns}
+
+test table-2.7 {nan fails} -body {
+    ::echtr::read_table [write_text nan.dat " time vd\n 0.0e+00 -nan\n"]
+} -returnCodes error -match glob -result {*not a number}
+
+test table-2.8 {inf fails} -body {
+    ::echtr::read_table [write_text inf.dat " time vd\n 0.0e+00 inf\n"]
+} -returnCodes error -match glob -result {*not a number}
+
+test table-2.9 {number beyond double range fails} -body {
+    ::echtr::read_table [write_text huge.dat " time vd\n 0.0e+00 1e999\n"]
+} -returnCodes error -match glob -result {*out of range}
+
+test table-2.10 {file without a header fails} -body {
+    ::echtr::read_table [write_text bare.dat " 0.0e+00 1.0e+00\n 1.0e-09 2.0e+00\n"]
+} -returnCodes error -match glob -result {*header line of column names missing}
+
+#------------------------------------------------------------------------------
+# Interpolation, integration and means
+#------------------------------------------------------------------------------
+
+test interp-1.1 {value between the two neighbours} {
+    ::echtr::interpolate {1.0 2.0 4.0} {10.0 20.0 0.0} 2.5
+} 15.0
+
+test interp-1.2 {value on a sample and at both ends} {
+    list [::echtr::interpolate {1.0 2.0 4.0} {10.0 20.0 0.0} 2.0] \
+        [::echtr::interpolate {1.0 2.0 4.0} {10.0 20.0 0.0} 1.0] \
+        [::echtr::interpolate {1.0 2.0 4.0} {10.0 20.0 0.0} 4.0]
+} {20.0 10.0 0.0}
+
+test interp-1.3 {single row holds its own frequency only} {
+    ::echtr::interpolate {2.44e9} {1.5e-9} 2.44e9
+} 1.5e-9
+
+test interp-1.4 {beyond the last sample fails} -body {
+    ::echtr::interpolate {1.0 2.0 4.0} {10.0 20.0 0.0} 4.5
+} -returnCodes error -match glob -result {*outside the data*}
+
+test interp-1.5 {before the first sample fails} -body {
+    ::echtr::interpolate {1.0 2.0 4.0} {10.0 20.0 0.0} 0.5
+} -returnCodes error -match glob -result {*outside the data*}
+
+test interp-1.6 {descending abscissa fails} -body {
+    ::echtr::interpolate {1.0 4.0 2.0} {10.0 20.0 0.0} 3.0
+} -returnCodes error -match glob -result {*not in ascending order*}
+
+test trapezoid-1.1 {area under a piecewise linear curve} {
+    ::echtr::trapezoid {0.0 1.0 3.0} {0.0 2.0 2.0}
+} 5.0
+
+test mean-1.1 {mean of a ramp over a window between samples} {
+    near [::echtr::mean_over {0.0 1.0 2.0 4.0} {0.0 1.0 2.0 4.0} 0.5 2.5] 1.5 1e-12
+} 1
+
+test mean-1.2 {mean is weighted by time, not by sample count} {
+    set times {0.0 0.1 0.2 0.3 0.4 0.5 1.0 4.0}
+    set values {1.0 1.0 1.0 1.0 1.0 1.0 3.0 3.0}
+    near [::echtr::mean_over $times $values 0.0 4.0] [expr {(0.5 + 1.0 + 9.0) / 4.0}] 1e-12
+} 1
+
+test mean-1.3 {window past the data fails} -body {
+    ::echtr::mean_over {0.0 1.0 2.0} {0.0 1.0 2.0} 1.0 2.5
+} -returnCodes error -match glob -result {*outside the data*}
+
+test mean-1.4 {reversed window fails} -body {
+    ::echtr::mean_over {0.0 1.0 2.0} {0.0 1.0 2.0} 1.5 0.5
+} -returnCodes error -match glob -result {*is empty}
+
+#------------------------------------------------------------------------------
+# Amplitude at one frequency
+#------------------------------------------------------------------------------
+
+set tone_times [jittered_times [expr {45 * $period}] [expr {$period / 30}] 11]
+set tone_end [lindex $tone_times end]
+set tone_start [expr {$tone_end - 40 * $period}]
+
+test amplitude-1.1 {sine with offset and third harmonic on jittered steps} {
+    set values [tone $tone_times 0.37 $freq 0.7 0.2 0.05]
+    near [::echtr::amplitude $tone_times $values $freq $tone_start $tone_end] 0.37 2e-4
+} 1
+
+test amplitude-1.2 {pure sine and pure cosine read the same} {
+    set sine [tone $tone_times 0.37 $freq 0.0]
+    set cosine [tone $tone_times 0.37 $freq [expr {$pi / 2}]]
+    list [near [::echtr::amplitude $tone_times $sine $freq $tone_start $tone_end] 0.37 2e-4] \
+        [near [::echtr::amplitude $tone_times $cosine $freq $tone_start $tone_end] 0.37 2e-4]
+} {1 1}
+
+test amplitude-1.3 {tone at twice the frequency is rejected} {
+    set values [tone $tone_times 0.37 [expr {2 * $freq}] 0.3]
+    near [::echtr::amplitude $tone_times $values $freq $tone_start $tone_end] 0.0 1e-3
+} 1
+
+test amplitude-1.4 {whole periods are taken at the end of the window} {
+    set step_time [expr {$tone_end - 10 * $period}]
+    set values [lmap time $tone_times value [tone $tone_times 1.0 $freq 0.0] {
+        expr {$time < $step_time ? $value : 2.0 * $value}
+    }]
+    near [::echtr::amplitude $tone_times $values $freq [expr {$tone_end - 10.6 * $period}] $tone_end] \
+        2.0 2e-3
+} 1
+
+test amplitude-1.5 {window shorter than one period fails} -body {
+    ::echtr::amplitude $tone_times [tone $tone_times 1.0 $freq 0.0] $freq \
+        [expr {$tone_end - 0.9 * $period}] $tone_end
+} -returnCodes error -match glob -result {*holds no whole period*}
+
+test amplitude-1.6 {window before the data fails} -body {
+    ::echtr::amplitude $tone_times [tone $tone_times 1.0 $freq 0.0] $freq \
+        [expr {-2 * $period}] [expr {8 * $period}]
+} -returnCodes error -match glob -result {*outside the data*}
+
+test periods-1.1 {whole periods end at the end of the window} {
+    lassign [::echtr::whole_periods 0.0 10.5 1.0] start end count
+    list $start $end $count
+} {0.5 10.5 10}
+
+#------------------------------------------------------------------------------
+# Settling
+#------------------------------------------------------------------------------
+
+test settle-1.1 {last sample outside the band} {
+    ::echtr::settle_time {0.0 1.0 2.0 3.2 4.0 5.0} {0.0 0.5 0.9 1.05 1.01 1.0} 1.0 0.02
+} 3.2
+
+test settle-1.2 {undershoot counts as outside the band} {
+    ::echtr::settle_time {0.0 1.0 2.0 3.2 4.5 5.0} {0.0 0.5 0.9 1.05 0.97 1.0} 1.0 0.02
+} 4.5
+
+test settle-1.3 {band is relative to a negative final value too} {
+    ::echtr::settle_time {0.0 1.0 2.0 3.0} {0.0 -1.1 -1.01 -1.0} -1.0 0.02
+} 1.0
+
+test settle-1.4 {signal inside the band throughout settles at once} {
+    ::echtr::settle_time {2.0 3.0 4.0} {1.0 1.01 0.99} 1.0 0.02
+} 2.0
+
+#------------------------------------------------------------------------------
+# Stability factor
+#------------------------------------------------------------------------------
+
+test mu-1.1 {matched 6 dB attenuator has mu of 4} {
+    near [::echtr::stability_mu {0 0} {0.5 0} {0.5 0} {0 0}] 4.0 1e-12
+} 1
+
+test mu-1.2 {input mismatch only, mu of 2.5 and not the output-side 1.43} {
+    near [::echtr::stability_mu {0.5 0} {0.1 0} {2.0 0} {0 0}] 2.5 1e-12
+} 1
+
+test mu-1.3 {complex S11 needs its conjugate} {
+    near [::echtr::stability_mu {0 0.5} {0.1 0} {2.0 0} {0.4 0}] 1.452847075210474 1e-12
+} 1
+
+test mu-1.4 {active unstable two-port has mu under 1} {
+    near [::echtr::stability_mu {0.2 0} {0.2 0} {4.0 0} {0.3 0}] 0.7692307692307692 1e-12
+} 1
+
+test mu-1.5 {gain above one with feedback is not stable} {
+    expr {[::echtr::stability_mu {1.2 0} {0.1 0} {2.0 0} {0.1 0}] < 0}
+} 1
+
+set pad      {{0 0} {0.5 0} {0.5 0} {0 0}}
+set unstable {{0.2 0} {0.2 0} {4.0 0} {0.3 0}}
+set mismatch {{0.5 0} {0.1 0} {2.0 0} {0 0}}
+
+proc sweep_mu {freqs cases} {
+    set columns {{} {} {} {}}
+    foreach case $cases {
+        foreach index {0 1 2 3} {
+            lset columns $index [concat [lindex $columns $index] [list [lindex $case $index]]]
+        }
+    }
+    ::echtr::mu_min $freqs {*}$columns
+}
+
+test mu-2.1 {least mu first in the sweep} {
+    lassign [sweep_mu {1e8 5e9 1e10} [list $unstable $mismatch $pad]] mu at
+    list [near $mu 0.7692307692307692 1e-12] $at
+} {1 1e8}
+
+test mu-2.2 {least mu last in the sweep} {
+    lassign [sweep_mu {1e8 5e9 1e10} [list $pad $mismatch $unstable]] mu at
+    list [near $mu 0.7692307692307692 1e-12] $at
+} {1 1e10}
+
+test mu-2.3 {least mu inside the sweep} {
+    lassign [sweep_mu {1e8 5e9 1e10} [list $pad $unstable $mismatch]] mu at
+    list [near $mu 0.7692307692307692 1e-12] $at
+} {1 5e9}
+
+test mu-2.4 {a tie keeps the first frequency} {
+    lassign [sweep_mu {1e8 5e9 1e10} [list $pad $mismatch $mismatch]] mu at
+    list [near $mu 2.5 1e-12] $at
+} {1 5e9}
+
+test mu-2.5 {undefined mu fails} -body {
+    ::echtr::stability_mu {0 0} {0 0} {1.0 0} {0 0}
+} -returnCodes error -match glob -result {mu is undefined*}
+
+#------------------------------------------------------------------------------
+# Noise figure
+#------------------------------------------------------------------------------
+
+set t0 290.0
+
+test nf-1.1 {twice the source noise at 290 K is 3.0103 dB} {
+    set density [expr {sqrt(2 * 4 * $k * $t0 * 50)}]
+    near [::echtr::noise_figure $density [expr {$t0 - 273.15}] 50] 3.010299956639812 1e-6
+} 1
+
+test nf-1.2 {source noise alone at 85 C is 0 dB, not 0.76 dB} {
+    set density [expr {sqrt(4 * $k * 358.15 * 50)}]
+    near [::echtr::noise_figure $density 85 50] 0.0 1e-6
+} 1
+
+test nf-1.3 {added noise of two sources at 290 K on a -40 C source is 4.77 dB} {
+    set density [expr {sqrt(4 * $k * (233.15 + 2 * $t0) * 50)}]
+    near [::echtr::noise_figure $density -40 50] 4.771212547196624 1e-6
+} 1
+
+test nf-1.4 {the same density on 100 ohm is the source alone} {
+    set density [expr {sqrt(2 * 4 * $k * $t0 * 50)}]
+    near [::echtr::noise_figure $density [expr {$t0 - 273.15}] 100] 0.0 1e-6
+} 1
+
+test nf-1.5 {temperature that is not a number fails} -body {
+    ::echtr::noise_figure 1e-9 warm 50
+} -returnCodes error -match glob -result {*not a number}
+
+test nf-1.6 {density below the source own noise fails} -body {
+    ::echtr::noise_figure 1e-10 85 50
+} -returnCodes error -match glob -result {*below the source*}
+
+#------------------------------------------------------------------------------
+# Third-order fit
+#------------------------------------------------------------------------------
+
+proc cubic {xs a1 a3} {
+    lmap x $xs {expr {$a1*$x + 0.75*$a3*$x**3}}
+}
+
+set levels {0.002 0.005 0.01 0.02 0.05}
+
+test fit-1.1 {exact cubic returns its coefficients} {
+    set fit [::echtr::cubic_fit $levels [cubic $levels 10.0 -40.0]]
+    list [near [dict get $fit a1] 10.0 1e-9] [near [dict get $fit a3] -40.0 1e-6] \
+        [near [dict get $fit error_pct] 0.0 1e-9]
+} {1 1 1}
+
+test fit-1.2 {level order does not matter} {
+    set shuffled {0.02 0.002 0.05 0.01 0.005}
+    set fit [::echtr::cubic_fit $shuffled [cubic $shuffled 5.0 -300.0]]
+    list [near [dict get $fit a1] 5.0 1e-9] [near [dict get $fit a3] -300.0 1e-6]
+} {1 1}
+
+test fit-1.3 {one percent of scatter reads as about one percent} {
+    set outputs [lmap y [cubic $levels 10.0 -40.0] sign {1 -1 1 -1 1} {
+        expr {$y * (1 + 0.01*$sign)}
+    }]
+    set error_pct [dict get [::echtr::cubic_fit $levels $outputs] error_pct]
+    expr {$error_pct > 0.2 && $error_pct < 1.0}
+} 1
+
+test fit-1.4 {two levels fail} -body {
+    ::echtr::cubic_fit {0.01 0.02} {0.1 0.2}
+} -returnCodes error -match glob -result {*at least 3 distinct*}
+
+test fit-1.5 {three files of two levels fail} -body {
+    ::echtr::cubic_fit {0.01 0.02 0.02} {0.1 0.2 0.2}
+} -returnCodes error -match glob -result {*at least 3 distinct*}
+
+test iip3-1.1 {a1 of 10 and a3 of -40 give 5.23 dBm} {
+    near [::echtr::iip3_dbm 10.0 -40.0] 5.228787452803375 1e-9
+} 1
+
+test iip3-1.2 {expanding a3 gives the same intercept} {
+    near [::echtr::iip3_dbm 10.0 40.0] 5.228787452803375 1e-9
+} 1
+
+test iip3-1.3 {a3 of zero fails} -body {
+    ::echtr::iip3_dbm 10.0 0.0
+} -returnCodes error -match glob -result {a3 is zero*}
+
+test iip3-1.4 {a1 of zero fails} -body {
+    ::echtr::iip3_dbm 0.0 -40.0
+} -returnCodes error -match glob -result {a1 is zero*}
+
+#------------------------------------------------------------------------------
+
+file delete -force $scratch
+cleanupTests

@@ -1,0 +1,435 @@
+#------------------------------------------------------------------------------
+# post.test    End-to-end tests of the post-run entry point
+#------------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here  [file dirname [file normalize [info script]]]
+set post  [file join $here .. tcl post.tcl]
+set cases [file join $here cases]
+
+#------------------------------------------------------------------------------
+# Support procedures
+#------------------------------------------------------------------------------
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+    echtr_post_[pid]]
+file mkdir $scratch
+
+proc near {got want tolerance} {
+    if {![string is double -strict $got]} {
+        return "got \"$got\", want $want"
+    }
+    if {abs($got - $want) <= $tolerance} {
+        return 1
+    }
+    return "got $got, want $want within $tolerance"
+}
+
+# Runs post.tcl with the given SIGNOFF_ variables, all others unset, and
+# returns the exit status, the figures and the error text.
+proc run_post {environment args} {
+    set names {SIGNOFF_DIR SIGNOFF_TEMP SIGNOFF_VDD SIGNOFF_CORNER}
+    set saved [dict create]
+    foreach name $names {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+            unset ::env($name)
+        }
+    }
+    dict for {name value} $environment {
+        set ::env($name) $value
+    }
+
+    set error_file [file join $::scratch stderr.txt]
+    set status [catch {exec [info nameofexecutable] $::post {*}$args 2> $error_file} output options]
+    set code 0
+    if {$status} {
+        set code -1
+        lassign [dict get $options -errorcode] kind - exit_code
+        if {$kind eq "CHILDSTATUS"} {
+            set code $exit_code
+        }
+    }
+    set channel [open $error_file r]
+    set error_text [string trim [read $channel]]
+    close $channel
+
+    foreach name $names {
+        unset -nocomplain ::env($name)
+    }
+    dict for {name value} $saved {
+        set ::env($name) $value
+    }
+
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    list $code $figures $error_text
+}
+
+proc new_run {name} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+proc write_table {path names rows} {
+    set channel [open $path w]
+    puts $channel " [join [lmap name $names {format %-15s $name}] { }]"
+    foreach row $rows {
+        puts $channel " [join [lmap value $row {format %.8e $value}] {  }]"
+    }
+    close $channel
+}
+
+# Time steps between half and one and a half of the nominal step, from a
+# fixed seed.
+proc jittered_times {stop step seed} {
+    expr {srand($seed)}
+    set times {0.0}
+    set time 0.0
+    while {$time < $stop} {
+        set time [expr {min($stop, $time + $step * (0.5 + rand()))}]
+        lappend times $time
+    }
+    return $times
+}
+
+set freq    2.44e9
+set period  [expr {1.0 / $freq}]
+set omega   [expr {2.0 * acos(-1.0) * $freq}]
+set k       1.380649e-23
+
+#------------------------------------------------------------------------------
+# sp
+#------------------------------------------------------------------------------
+
+proc sp_row {freq s11 s12 s21 s22} {
+    concat $freq $s11 $s12 $s21 $s22
+}
+set sp_names {frequency S_1_1 S_1_1 S_1_2 S_1_2 S_2_1 S_2_1 S_2_2 S_2_2}
+set pad      {{0 0} {0.5 0} {0.5 0} {0 0}}
+set unstable {{0.2 0} {0.2 0} {4.0 0} {0.3 0}}
+set mismatch {{0.5 0} {0.1 0} {2.0 0} {0 0}}
+
+test sp-1.1 {columns out of order, least mu at the last frequency} -body {
+    lassign [run_post [list SIGNOFF_DIR [file join $cases sp_pad]] sp] code figures
+    list $code [near [dict get $figures mu_min] 1.45285 1e-5] [dict get $figures mu_min_ghz]
+} -result {0 1 10}
+
+test sp-1.2 {least mu at the first frequency} -body {
+    set folder [new_run sp_first]
+    write_table [file join $folder sp.dat] $sp_names [list \
+        [sp_row 1e8 {*}$unstable] [sp_row 5e9 {*}$mismatch] [sp_row 1e10 {*}$pad]]
+    lassign [run_post [list SIGNOFF_DIR $folder] sp] code figures
+    list $code [near [dict get $figures mu_min] 0.769231 1e-6] [dict get $figures mu_min_ghz]
+} -result {0 1 0.1}
+
+test sp-1.3 {least mu at the last frequency} -body {
+    set folder [new_run sp_last]
+    write_table [file join $folder sp.dat] $sp_names [list \
+        [sp_row 1e8 {*}$pad] [sp_row 5e9 {*}$mismatch] [sp_row 1e10 {*}$unstable]]
+    lassign [run_post [list SIGNOFF_DIR $folder] sp] code figures
+    list $code [near [dict get $figures mu_min] 0.769231 1e-6] [dict get $figures mu_min_ghz]
+} -result {0 1 10}
+
+test sp-2.1 {garbled line fails with no figures} -body {
+    lassign [run_post [list SIGNOFF_DIR [file join $cases sp_garbled]] sp] code figures error_text
+    list $code [dict size $figures] [string match {*sp.dat:3:*not a number*} $error_text]
+} -result {1 0 1}
+
+test sp-2.2 {missing S22 fails} -body {
+    set folder [new_run sp_no_s22]
+    write_table [file join $folder sp.dat] [lrange $sp_names 0 6] \
+        [list [lrange [sp_row 1e8 {*}$pad] 0 6]]
+    lassign [run_post [list SIGNOFF_DIR $folder] sp] code figures error_text
+    list $code [dict size $figures] [string match {*column S_2_2 missing*} $error_text]
+} -result {1 0 1}
+
+test sp-2.3 {missing file fails} -body {
+    lassign [run_post [list SIGNOFF_DIR [new_run sp_none]] sp] code figures error_text
+    list $code [dict size $figures] [string match {*cannot read*sp.dat*} $error_text]
+} -result {1 0 1}
+
+test sp-2.4 {empty file fails} -body {
+    set folder [new_run sp_empty]
+    close [open [file join $folder sp.dat] w]
+    lindex [run_post [list SIGNOFF_DIR $folder] sp] 0
+} -result 1
+
+#------------------------------------------------------------------------------
+# noise
+#------------------------------------------------------------------------------
+
+set noise_case [list SIGNOFF_DIR [file join $cases noise_double]]
+
+test noise-1.1 {density interpolated at 2.44 GHz is twice the source noise at 290 K} -body {
+    lassign [run_post [concat $noise_case SIGNOFF_TEMP 16.85] noise --freq 2.44e9 --rsrc 50] code figures
+    list $code [near [dict get $figures nf_db] 3.0103 1e-4]
+} -result {0 1}
+
+test noise-1.2 {the source noise at the corner is taken out at 85 C} -body {
+    set folder [new_run noise_hot]
+    set density [expr {sqrt(4 * $k * 358.15 * 50)}]
+    write_table [file join $folder noise.dat] {frequency inoise_spectrum} \
+        [list [list 2.4e9 $density] [list 2.5e9 $density]]
+    lassign [run_post [list SIGNOFF_DIR $folder SIGNOFF_TEMP 85] noise --freq 2.44e9 --rsrc 50] code figures
+    list $code [near [dict get $figures nf_db] 0.0 1e-6]
+} -result {0 1}
+
+test noise-1.3 {defaults are 2.44 GHz and 50 ohm} -body {
+    lassign [run_post [concat $noise_case SIGNOFF_TEMP 16.85] noise] code figures
+    list $code [near [dict get $figures nf_db] 3.0103 1e-4]
+} -result {0 1}
+
+test noise-2.1 {missing SIGNOFF_TEMP fails} -body {
+    lassign [run_post $noise_case noise --freq 2.44e9 --rsrc 50] code figures error_text
+    list $code [dict size $figures] $error_text
+} -result {1 0 {post.tcl noise: SIGNOFF_TEMP is not set}}
+
+test noise-2.2 {SIGNOFF_TEMP that is not a number fails} -body {
+    lassign [run_post [concat $noise_case SIGNOFF_TEMP 27C] noise] code figures
+    list $code [dict size $figures]
+} -result {1 0}
+
+test noise-2.3 {frequency outside the data fails} -body {
+    lassign [run_post [concat $noise_case SIGNOFF_TEMP 27] noise --freq 20e9] code figures error_text
+    list $code [string match {*outside the data*} $error_text]
+} -result {1 1}
+
+test noise-2.4 {missing SIGNOFF_DIR fails} -body {
+    lassign [run_post {SIGNOFF_TEMP 27} noise] code figures error_text
+    list $code $error_text
+} -result {1 {post.tcl noise: SIGNOFF_DIR is not set}}
+
+#------------------------------------------------------------------------------
+# tran
+#------------------------------------------------------------------------------
+
+# The fundamental follows a1 x + (3/4) a3 x^3 with x half the EMF, over a DC
+# offset and a third harmonic.
+proc write_tran {folder emf_text a1 a3 {periods 45}} {
+    set x [expr {$emf_text / 2.0}]
+    set out [expr {$a1*$x + 0.75*$a3*$x**3}]
+    set times [jittered_times [expr {$periods * $::period}] [expr {$::period / 30}] 7]
+    set rows [lmap time $times {
+        list $time [expr {0.3 + $out * sin($::omega*$time + 0.4) + 0.1*$out * sin(3*$::omega*$time)}]
+    }]
+    write_table [file join $folder tran_$emf_text.dat] {time vd} $rows
+}
+
+# File names whose text order differs from their numeric order
+set tran_levels {0.1 0.04 0.004 1e-2 2e-5 0.02}
+
+test tran-1.1 {compressing cubic, levels sorted by EMF} -body {
+    set folder [new_run tran_cubic]
+    foreach emf $tran_levels {
+        write_tran $folder $emf 5.0 -300.0
+    }
+    lassign [run_post [list SIGNOFF_DIR $folder] tran --freq 2.44e9 --periods 40] code figures
+    list $code \
+        [near [dict get $figures a1] 5.0 5e-3] \
+        [near [dict get $figures a3] -300.0 1.0] \
+        [near [dict get $figures iip3_dbm] -6.5321 0.01] \
+        [expr {[dict get $figures fit_error_pct] < 0.05}] \
+        [near [dict get $figures gain_db_1] 13.9794 0.01] \
+        [near [dict get $figures gain_db_3] 13.9696 0.01] \
+        [near [dict get $figures gain_db_6] 12.9428 0.01] \
+        [dict exists $figures gain_db_7]
+} -result {0 1 1 1 1 1 1 1 0}
+
+test tran-1.2 {expanding cubic still prints its intercept} -body {
+    set folder [new_run tran_expand]
+    foreach emf {0.004 0.02 0.1} {
+        write_tran $folder $emf 5.0 300.0
+    }
+    lassign [run_post [list SIGNOFF_DIR $folder] tran] code figures
+    list $code [near [dict get $figures a3] 300.0 1.0] [near [dict get $figures iip3_dbm] -6.5321 0.01]
+} -result {0 1 1}
+
+test tran-2.1 {two levels fail} -body {
+    set folder [new_run tran_two]
+    foreach emf {0.004 0.04} {
+        write_tran $folder $emf 5.0 -300.0
+    }
+    lassign [run_post [list SIGNOFF_DIR $folder] tran] code figures error_text
+    list $code [dict size $figures] [string match {*at least 3 levels*} $error_text]
+} -result {1 0 1}
+
+test tran-2.2 {a level that is not a number fails} -body {
+    set folder [new_run tran_name]
+    foreach emf {0.004 0.02 0.1} {
+        write_tran $folder $emf 5.0 -300.0
+    }
+    file copy [file join $folder tran_0.1.dat] [file join $folder tran_high.dat]
+    lindex [run_post [list SIGNOFF_DIR $folder] tran] 0
+} -result 1
+
+test tran-2.3 {run shorter than the periods asked for fails} -body {
+    set folder [new_run tran_short]
+    foreach emf {0.004 0.02 0.1} {
+        write_tran $folder $emf 5.0 -300.0 30
+    }
+    lassign [run_post [list SIGNOFF_DIR $folder] tran --periods 40] code figures error_text
+    list $code [string match {*outside the data*} $error_text]
+} -result {1 1}
+
+test tran-2.4 {levels that are no cubic fail on the fit error} -body {
+    set folder [new_run tran_limited]
+    foreach emf {0.004 0.01 0.02 0.04 0.1} {
+        write_tran $folder $emf [expr {0.1 / $emf}] 0.0
+    }
+    lassign [run_post [list SIGNOFF_DIR $folder] tran] code figures error_text
+    list $code [dict size $figures] [string match {*cubic fit misses the data*} $error_text]
+} -result {1 0 1}
+
+test tran-2.5 {missing vd column fails} -body {
+    set folder [new_run tran_column]
+    foreach emf {0.004 0.02 0.1} {
+        write_table [file join $folder tran_$emf.dat] {time v(mixp)} {{0 0} {1e-9 0}}
+    }
+    lassign [run_post [list SIGNOFF_DIR $folder] tran] code figures error_text
+    list $code [string match {*column vd missing*} $error_text]
+} -result {1 1}
+
+#------------------------------------------------------------------------------
+# startup
+#------------------------------------------------------------------------------
+
+# Supply current that ramps with the supply to 10 us, then decays from 10 %
+# above its final 5.2 mA with a 1 us time constant, so it enters the 2 %
+# band ln(5) us after the ramp.
+proc write_startup {folder stop {final 5.2e-3}} {
+    set times [jittered_times $stop 10e-9 3]
+    set rows [lmap time $times {
+        if {$time < 10e-6} {
+            set idd [expr {1.1 * $final * $time / 10e-6}]
+        } else {
+            set idd [expr {$final * (1 + 0.1 * exp(-($time - 10e-6) / 1e-6))}]
+        }
+        list $time $idd
+    }]
+    write_table [file join $folder startup.dat] {time idd} $rows
+}
+
+test startup-1.1 {settling counted from the ramp end} -body {
+    set folder [new_run startup_decay]
+    write_startup $folder 30e-6
+    lassign [run_post [list SIGNOFF_DIR $folder] startup --ramp-end 10e-6 --tolerance 0.02] code figures
+    list $code [near [dict get $figures settle_us] [expr {log(5)}] 0.015] \
+        [near [dict get $figures idd_final_ma] 5.2 1e-4]
+} -result {0 1 1}
+
+test startup-1.2 {bias settled before the ramp ends reads zero} -body {
+    set folder [new_run startup_early]
+    write_startup $folder 30e-6
+    lassign [run_post [list SIGNOFF_DIR $folder] startup --ramp-end 20e-6] code figures
+    list $code [dict get $figures settle_us]
+} -result {0 0}
+
+test startup-2.1 {run ending under 1 us after the ramp fails} -body {
+    set folder [new_run startup_short]
+    write_startup $folder 10.5e-6
+    lassign [run_post [list SIGNOFF_DIR $folder] startup] code figures error_text
+    list $code [dict size $figures] [string match {*less than 1 us after the ramp*} $error_text]
+} -result {1 0 1}
+
+test startup-2.2 {bias that stays off gives no figure} -body {
+    set folder [new_run startup_dead]
+    write_startup $folder 30e-6 2e-6
+    lassign [run_post [list SIGNOFF_DIR $folder] startup] code figures error_text
+    list $code [dict size $figures] [string match {*bias has not started*} $error_text]
+} -result {1 0 1}
+
+test startup-2.3 {unknown option fails} -body {
+    set folder [new_run startup_option]
+    write_startup $folder 30e-6
+    lindex [run_post [list SIGNOFF_DIR $folder] startup --ramp_end 10e-6] 0
+} -result 1
+
+#------------------------------------------------------------------------------
+# function
+#------------------------------------------------------------------------------
+
+# Off to 10 ns with 2 uA, on to 30 ns at 14 dB and 5 mA, a low pulse to
+# 35 ns, then on again at 12 dB. The EMF is 0.02 V.
+proc write_function {folder} {
+    set on_amplitude [expr {0.01 * 10 ** (14 / 20.0)}]
+    set pulse_amplitude [expr {0.01 * 10 ** (12 / 20.0)}]
+    set times [jittered_times 50e-9 [expr {$::period / 25}] 5]
+    set rows [lmap time $times {
+        if {$time < 10e-9 || ($time >= 30e-9 && $time < 35e-9)} {
+            set amplitude 0.0
+            set idd 2e-6
+        } elseif {$time < 30e-9} {
+            set amplitude $on_amplitude
+            set idd 5e-3
+        } else {
+            set amplitude $pulse_amplitude
+            set idd 5e-3
+        }
+        list $time [expr {$amplitude * cos($::omega*$time)}] $idd
+    }]
+    write_table [file join $folder function.dat] {time vd idd} $rows
+}
+
+set function_run [new_run function]
+write_function $function_run
+set function_windows {--on 15e-9,29e-9 --off 2e-9,9e-9 --pulse 38e-9,50e-9}
+
+test function-1.1 {gain, currents and gain after the pulse} -body {
+    lassign [run_post [list SIGNOFF_DIR $function_run] function \
+        --freq 2.44e9 --emf 0.02 {*}$function_windows] code figures
+    list $code \
+        [near [dict get $figures gain_db] 14.0 0.01] \
+        [near [dict get $figures on_current_ma] 5.0 1e-6] \
+        [near [dict get $figures off_current_ua] 2.0 1e-6] \
+        [near [dict get $figures pulse_gain_db] 12.0 0.01]
+} -result {0 1 1 1 1}
+
+test function-2.1 {window past the data fails} -body {
+    lassign [run_post [list SIGNOFF_DIR $function_run] function \
+        --on 15e-9,30e-9 --off 2e-9,9e-9 --pulse 40e-9,60e-9] code figures error_text
+    list $code [dict size $figures] [string match {*outside the data*} $error_text]
+} -result {1 0 1}
+
+test function-2.2 {window of one number fails} -body {
+    lindex [run_post [list SIGNOFF_DIR $function_run] function \
+        --on 15e-9 --off 2e-9,9e-9 --pulse 38e-9,50e-9] 0
+} -result 1
+
+test function-2.3 {missing window fails} -body {
+    lassign [run_post [list SIGNOFF_DIR $function_run] function \
+        --on 15e-9,30e-9 --off 2e-9,9e-9] code figures error_text
+    list $code [string match {*--pulse is required*} $error_text]
+} -result {1 1}
+
+test function-2.4 {enabled window on a dead bias gives no figure} -body {
+    lassign [run_post [list SIGNOFF_DIR $function_run] function \
+        --on 2e-9,9e-9 --off 2e-9,9e-9 --pulse 38e-9,50e-9] code figures error_text
+    list $code [dict size $figures] [string match {*bias has not started*} $error_text]
+} -result {1 0 1}
+
+#------------------------------------------------------------------------------
+# Command line
+#------------------------------------------------------------------------------
+
+test usage-1.1 {unknown kind exits with usage} -body {
+    lindex [run_post {} psr] 0
+} -result 2
+
+test usage-1.2 {no kind exits with usage} -body {
+    lindex [run_post {}] 0
+} -result 2
+
+#------------------------------------------------------------------------------
+
+file delete -force $scratch
+cleanupTests
