@@ -9,7 +9,7 @@ any circuit was designed, and the findings R1 to R9 of ECHTR design review of
 the architecture, section 1, were fixed in the plan. A second reading of the
 plan and the specification added the cases S1 to S3. Each row below gives the
 failing case, its severity, the fix and the run or test that covers it. The
-figures were made by ``signoff run signoff/echtr.toml`` at commit @RUN@ on the
+figures were made by ``signoff run signoff/echtr.toml`` at commit de16dae on the
 schematic with lumped passives, unless a row names another run.
 
 2 Findings
@@ -45,7 +45,7 @@ The table below holds one row for each finding.
 |     | difference of 0.              |          | current is under 2.6 mA.       | start-up fault belongs to the  |
 |     |                               |          |                                | part that adds the faults.     |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
-| R5  | A stuck header, a half-driven | serious  | The ENB inverter sits on VDDB  | Rows off_current (0.053 uA     |
+| R5  | A stuck header, a half-driven | serious  | The ENB inverter sits on VDDB  | Rows off_current (0.51 uA      |
 |     | clamp or a half-discharged    |          | ahead of the header. The       | worst) and pulse_gain (15.4 dB |
 |     | multiplier after a short EN   |          | function bench runs EN low,    | worst) at every corner.        |
 |     | low pulse is never simulated. |          | rising, falling and a 50 ns    |                                |
@@ -96,7 +96,7 @@ The table below holds one row for each finding.
 
 M1's current and its drain less the replica's drain were swept at both supply
 ends by ``signoff sim signoff/echtr.toml bias --corner C`` at each corner, at
-commit @RUN@. The table below gives the result. M1 follows the 1:50 replica
+commit de16dae. The table below gives the result. M1 follows the 1:50 replica
 within 18.3 mV of drain voltage everywhere, so drain-induced barrier lowering
 moves M1's current by no more than 7 % over the supply range.
 
@@ -116,3 +116,9 @@ contributions at tt_1v8_27 show (RB, RF, the multiplier's resistor and the
 drain target's resistor). The noise figure stays under the review's worst
 estimate of 3.2 dB (2.01 dB at ff_1v98_85), and the input match meets its
 -10 dB target at every corner (-16.7 dB worst).
+
+The drain's headroom was taken from a copy of the tran bench with levels up
+to -2 dBm available, run by ``signoff sim signoff/echtr.toml tran --corner
+ss_1v62_m40``. The drain's lowest value was 0.41 V at -7 dBm and 0.01 V at
+-4 dBm, and the gain fell 1 dB near -6.5 dBm. The bench's highest level of
+-20 dBm is therefore 14 dB under clipping.

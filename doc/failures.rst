@@ -38,7 +38,7 @@ note names a ``signoff sim`` run.
 
 5. **Header leakage.** The header at L = 0.15 um leaked 1.15 uA at ff and
    85 C with EN low. It is drawn at L = 0.25 um, and the off current is
-   now 0.053 uA worst (row off_current).
+   now 0.51 uA worst, 50 ns after EN falls (row off_current).
 
 6. **Winding drops starved M1.** The series resistors that give every winding
    Q of 8 put 11.9 ohm in the drain path and 1.9 ohm at the source, so M1
@@ -60,8 +60,8 @@ note names a ``signoff sim`` run.
    250 ns after EN rose and found 3.28 mA and 15.10 dB at ss_1v62_m40, against
    3.73 mA and 15.39 dB settled. With the high resistor corner the multiplier
    runs near 9 uA, which slews VBIAS and the gate's RB and CB slowly, so the
-   bias needs up to 0.4 us. The bench now reads each window 0.45 us or more
-   after its edge.
+   bias needs up to 0.4 us. The bench now reads the gain 0.45 us after EN
+   rises.
 
 2 Benches
 ---------

@@ -37,13 +37,42 @@ sky130_fd_sc_hd buffer.
 ## 2 Results
 
 The table below is `build/signoff/echtr/spec/table.md` as written by
-`signoff run signoff/echtr.toml` at commit @RUN@. Every figure comes from
+`signoff run signoff/echtr.toml` at commit de16dae. Every figure comes from
 the schematic with lumped passives and estimated wire loads, at the three
 corners tt_1v8_27, ss_1v62_m40 and ff_1v98_85.
 
-@TABLE@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Gain at 2.44 GHz, mixer gates over half the source EMF (transistors) | at least 8 | 15.424 | dB | ss_1v62_m40 | 15.424 | 16.658 | met on the schematic |
+| Noise figure at 2.44 GHz from .noise, 50 ohm source (transistors) | at most 4.5 | 2.0109 | dB | ff_1v98_85 | 1.5862 | 2.0109 | met on the schematic |
+| S11, worst from 2.40 to 2.48 GHz (transistors) | at most -8 | -16.704 | dB | ff_1v98_85 | -22.912 | -16.704 | met on the schematic |
+| Supply rejection at 2.44 GHz referred to the input (transistors) | at least 25 | 44.277 | dB | ff_1v98_85 | 44.277 | 47.273 | met on the schematic |
+| Gain change from 1.62 to 1.98 V, with bias mismatch (transistors) | at most 1 | 0.496 | dB | ss_1v62_m40 sample 7 | 0.23611 | 0.496 | met on the schematic |
+| IIP3, tones at 2.440 and 2.445 GHz (model) | at least -10 |  | dBm |  |  |  | not measured |
+| Stability factor mu, least from 0.1 to 10 GHz (transistors) | at least 1 | 1.0541 |  | ss_1v62_m40 | 1.0541 | 1.0622 | met on the schematic |
+| Bias settling after a 10 us supply ramp ends (transistors) | at most 2 | 0 | us | tt_1v8_27 | 0 | 0 | met on the schematic |
+| Model gain against transistor gain at 2.44 GHz | at most 1 |  | dB |  |  |  | not measured |
+| Whole circuit in transient, enabled from off, tone at 2.44 GHz (transistors) | at least 8 | 15.389 | dB | ss_1v62_m40 | 15.389 | 16.63 | met on the schematic |
+| Supply power, enabled (transistors) | at most 12 | 9.2075 | mW | tt_1v8_27 | 9.2075 | 9.2075 | met on the schematic |
+| Whole circuit in transient at the typical corner (transistors) | at least 8 | 16.106 | dB | tt_1v8_27 | 16.106 | 16.106 | met on the schematic |
+| Noise figure at 2.44 GHz, stretch | at most 3.5 | 1.8344 | dB | tt_1v8_27 | 1.8344 | 1.8344 | met on the schematic (stretch) |
+| IIP3 at 2.44 GHz, stretch (model) | at least -5 |  | dBm |  |  |  | not measured (stretch) |
+| Gain at 1.62 V, with bias mismatch (transistors) | at least 8 | 15.197 | dB | ss_1v62_m40 sample 7 | 15.197 | 16.442 | met on the schematic |
+| Gain at 1.98 V, with bias mismatch (transistors) | at least 8 | 15.502 | dB | ss_1v62_m40 sample 4 | 15.502 | 16.743 | met on the schematic |
+| Supply current with EN low (transistors) | at most 5 | 0.51194 | uA | ss_1v62_m40 | 0.44321 | 0.51194 | met on the schematic |
+| Gain after a 50 ns EN low pulse (transistors) | at least 8 | 15.389 | dB | ss_1v62_m40 | 15.389 | 16.63 | met on the schematic |
+| Bias settling after the supply ramp, with mismatch (transistors) | at most 2 | 0 | us | ss_1v62_m40 sample 1 | 0 | 0 | met on the schematic |
+| IIP3 from the single-tone third-order fit (transistors) | at least -10 | 3.4476 | dBm | ss_1v62_m40 | 3.4476 | 6.3796 | met on the schematic |
+| Supply current while the S-parameters run, half the typical or more (transistors) | at least 2.6 | 3.7142 | mA | ss_1v62_m40 | 3.7142 | 6.8098 | met on the schematic |
+| Supply current while the power runs, half the typical or more (transistors) | at least 2.6 | 3.7142 | mA | ss_1v62_m40 | 3.7142 | 6.8098 | met on the schematic |
+| M1's drain less the replica's drain, worst of 1.62 V and 1.98 V (transistors) | at most 50 | 18.331 | mV | ff_1v98_85 | 12.377 | 18.331 | met on the schematic |
 
-@AGREEMENT@
+At tt_1v8_27 the function bench, a transient of the whole circuit with a
+-30 dBm tone, reads 16.106 dB, and the ac bench reads 16.135 dB, so the two
+gains agree within 0.03 dB. The off current is the mean supply current from
+50 to 100 ns after EN falls, and its bound of 5 uA is the design's own. In the
+same run the function bench took 64 to 87 s a corner, and the whole of
+`.ci/run` took 1 min 32 s on 8 cores.
 
 ## 3 Use
 
@@ -68,11 +97,19 @@ is listed in `signoff/pending`.
 ## 4 Open items
 
 `signoff/pending` holds every row that is not met yet and every part that is
-not built yet. At commit @RUN@ it lists the following.
+not built yet. At commit de16dae it lists the following.
 
 | key | reason |
 |---|---|
-@PENDING@
+| `echtr:spec:iip3` | no figure yet: the real-number model and its model bench are not built yet (the transistor fit gives 3.4 dBm worst, row iip3_transistors) |
+| `echtr:spec:model_gain` | no figure yet: the real-number model and its model bench are not built yet |
+| `model` | SystemVerilog real-number model, its model bench and make model, to the ports of ECHTR real-number model interface |
+| `layout` | drawn core from layout/lna_core.tcl, make layout drc lvs pex, and the analog configuration of lna_core with its locked limits |
+| `fault_model_figure` | planted circuit fault that moves a figure of the model |
+| `fault_startup` | planted start-up or enable fault in the circuits |
+| `fault_layout` | planted layout fault aimed at the LVS or DRC of lna_core |
+| `crossings` | the crossings run outside CI (slow and cold, fast and hot at low supply, passives against transistors, aluminium's temperature coefficient) |
+| `datasheet` | datasheet with its plots and the departures from the bipolar original |
 
 ## 5 Documents
 
