@@ -3,18 +3,18 @@
 *------------------------------------------------------------------------------
 
 .subckt balun P1 P2 S1 SC S2 VSS
-LP   P1 NP   4.2n                   $ primary, most of the tank inductance
-RP   NP P2   8.049              $ Q of 8
-LA   S1 NA   3n                     $ secondary half, steps the tank up to the mixer gates
-RA   NA SC   5.749              $ Q of 8
-LB   SC NB   3n                     $ secondary half
-RB   NB S2   5.749              $ Q of 8
-KPA  LP LA   0.7
-KPB  LP LB   0.7
-KAB  LA LB   0.7
-CP1  P1 VSS  31.5f                  $ 15 fF/nH, half at each end
-CP2  P2 VSS  31.5f
-CA1  S1 VSS  22.5f
-CSC  SC VSS  45f                    $ both halves share the centre tap
-CB2  S2 VSS  22.5f
+LP    P1   NP   4.2n                $ primary, most of the tank inductance
+RP    NP   P2   8.049               $ Q of 8 at 2.44 GHz
+LA    S1   NA   3n                  $ secondary half, steps the tank up to the mixer gates
+RA    NA   SC   5.749               $ Q of 8 at 2.44 GHz
+LB    SC   NB   3n                  $ secondary half
+RB    NB   S2   5.749               $ Q of 8 at 2.44 GHz
+KPA   LP   LA   0.7                 $ coupling of every winding pair
+KPB   LP   LB   0.7                 $ coupling of every winding pair
+KAB   LA   LB   0.7                 $ coupling of every winding pair
+CP1   P1   VSS  31.5f               $ 15 fF/nH, half at each end
+CP2   P2   VSS  31.5f               $ 15 fF/nH, half at each end
+CA1   S1   VSS  22.5f               $ 15 fF/nH, half at each end
+CSC   SC   VSS  45f                 $ both halves share the centre tap
+CB2   S2   VSS  22.5f               $ 15 fF/nH, half at each end
 .ends balun

@@ -5,8 +5,8 @@
 * temperature coefficient, so Q holds at every corner.
 
 .subckt ind_gate A B VSS
-L1  A  N1   5n                      $ resonates the neutralised gate with CB at 2.44 GHz
-R1  N1 B    9.582               $ Q of 8
-CA  A  VSS  37.5f                   $ 15 fF/nH, half at each end
-CB  B  VSS  37.5f                   $ 15 fF/nH, half at each end
+L1    A    N1   5n                  $ resonates the neutralised gate with CB at 2.44 GHz
+R1    N1   B    9.582               $ Q of 8 at 2.44 GHz
+CA    A    VSS  37.5f               $ 15 fF/nH, half at each end
+CB    B    VSS  37.5f               $ 15 fF/nH, half at each end
 .ends ind_gate

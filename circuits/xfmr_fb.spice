@@ -6,13 +6,13 @@
 * in antiphase to the drain, which neutralises Cgd and makes the loop negative.
 
 .subckt xfmr_fb D1 D2 S1 S2 VSS
-LD   D1 ND   2n                     $ drain winding, sets the feedback ratio with LS
-RD   ND D2   3.833              $ Q of 8
-LS   S1 NS   1n                     $ source winding, also the input's real part
-RS   NS S2   1.916              $ Q of 8
-KDS  LD LS   0.7
-CD1  D1 VSS  15f                    $ 15 fF/nH, half at each end
-CD2  D2 VSS  15f
-CS1  S1 VSS  7.5f
-CS2  S2 VSS  7.5f
+LD    D1   ND   2n                  $ drain winding, sets the feedback ratio with LS
+RD    ND   D2   3.833               $ Q of 8 at 2.44 GHz
+LS    S1   NS   1n                  $ source winding, also the input's real part
+RS    NS   S2   1.916               $ Q of 8 at 2.44 GHz
+KDS   LD   LS   0.7                 $ coupling of every winding pair
+CD1   D1   VSS  15f                 $ 15 fF/nH, half at each end
+CD2   D2   VSS  15f                 $ 15 fF/nH, half at each end
+CS1   S1   VSS  7.5f                $ 15 fF/nH, half at each end
+CS2   S2   VSS  7.5f                $ 15 fF/nH, half at each end
 .ends xfmr_fb

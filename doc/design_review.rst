@@ -98,7 +98,7 @@ M1's current and its drain less the replica's drain were swept at both supply
 ends by ``signoff sim signoff/echtr.toml bias --corner C`` at each corner, at
 commit de16dae. The table below gives the result. M1 follows the 1:50 replica
 within 18.3 mV of drain voltage everywhere, so drain-induced barrier lowering
-moves M1's current by no more than 7 % over the supply range.
+moves M1's current by about 7 % at most over the supply range.
 
 ============  ==============  ==============  =====================
 Corner        M1 at 1.62 V    M1 at 1.98 V    Drain less replica
