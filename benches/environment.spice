@@ -25,4 +25,6 @@ XMIX MIXP MIXN MIXCT VDDM 0 mixer_gm
 XEN  ENDRV 0 0 VDIG VDIG EN sky130_fd_sc_hd__buf_2
 
 * no figure below half the typical supply current
+* The start-up and function benches read the same floor as the default of
+* --min-current-ma in tcl/post.tcl, since they judge the current after the run.
 .csparam idd_guard = 2.6m

@@ -111,9 +111,11 @@ ff_1v98_85    6.25 mA         6.57 mA         -3.0 to 18.3 mV
 4 Checked and not faulted
 -------------------------
 
-Every poly resistor makes noise in the noise bench, as its device
-contributions at tt_1v8_27 show (RB, RF, the multiplier's resistor and the
-drain target's resistor). The noise figure stays under the review's worst
+Every poly resistor makes noise in the noise bench (RB, RF, the multiplier's
+resistor and the drain target's resistor). This was seen in the device
+contributions printed by a copy of the noise bench, run by ``signoff sim
+signoff/echtr.toml noise --corner tt_1v8_27`` on the circuits of commit
+de16dae. The noise figure stays under the review's worst
 estimate of 3.2 dB (2.01 dB at ff_1v98_85), and the input match meets its
 -10 dB target at every corner (-16.7 dB worst).
 

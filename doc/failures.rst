@@ -5,8 +5,11 @@ ECHTR design failures
 ---------
 
 Each note gives a design failure met while the first circuit was built, its
-cause and its fix. Runs are plain ngspice decks in a scratch folder unless a
-note names a ``signoff sim`` run.
+cause and its fix. Figures of the failing states come from plain ngspice
+decks in a scratch folder, unless a note names a ``signoff sim`` run. Those
+runs used copies of the circuits of commit de16dae, with the benches as they
+stood at the time. Figures of the circuit as it now stands come from
+``signoff run signoff/echtr.toml`` at commit de16dae.
 
 1. **Tank tuned low, input unmatched.** With LG of 7 nH, LS of 0.3 nH, LD of
    1 nH, LP of 2.5 nH and CT of 1 pF the gain peaked at 1.98 GHz and S11 was
