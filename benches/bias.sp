@@ -24,7 +24,7 @@ foreach supply 1.62 1.98
   alter vena dc = $supply
   op
   let m1_ma = v(xdut.src)/rsource*1e3
-  let drain_mv = (v(xdut.drn) - v(xdut.xcore.xbias.replica))*1e3
+  let drain_mv = (v(xdut.drn) - v(xdut.xcore.replica))*1e3
   echo "bias at $supply V: M1 $&m1_ma mA, drain minus replica $&drain_mv mV"
   let worst = $offset_mv
   if abs(drain_mv) > worst

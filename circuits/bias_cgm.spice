@@ -2,7 +2,7 @@
 * bias_cgm.spice    Constant-gm bias with start-up and enable
 *------------------------------------------------------------------------------
 
-.subckt bias_cgm VDDB VSS EN VBIAS
+.subckt bias_cgm VDDB VSS EN VBIAS REPLICA
 
 *------------------------------------------------------------------------------
 * Enable
@@ -47,13 +47,12 @@ XKICKN    KICK    NBIAS   VSS     VSS     sky130_fd_pr__nfet_01v8    w=2    l=1 
 XINJECT   PBIAS   KICK    VSS     VSS     sky130_fd_pr__nfet_01v8    w=1    l=0.5   nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58   $ pulls PBIAS low while KICK is high
 
 *------------------------------------------------------------------------------
-* Replica of M1
+* Replica feed
 *------------------------------------------------------------------------------
 
-* The replica carries the feed less the sense current, 10 of 11 units.
+* The feed carries the replica's current plus the sense current, 11 units.
+* The replica itself sits in lna_core, beside M1.
 XFEED     REPLICA PBIAS   VRAIL   VRAIL   sky130_fd_pr__pfet_01v8    w=220  l=0.5   nf=44 ad=31.9   as=33.35  pd=232.8 ps=243.3  $ 11 mirror units, saturated at 0.14 V
-XREPLICA1 REPLICA VBIAS   VSS     VSS     sky130_fd_pr__nfet_01v8    w=5    l=0.15  nf=1  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ M1 finger, 1 of 2 for 1:50
-XREPLICA2 REPLICA VBIAS   VSS     VSS     sky130_fd_pr__nfet_01v8    w=5    l=0.15  nf=1  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ M1 finger, 2 of 2 for 1:50
 
 *------------------------------------------------------------------------------
 * Drain target and holding loop
@@ -72,16 +71,5 @@ XSINKL    LEVEL   NBIAS   VSS     VSS     sky130_fd_pr__nfet_01v8    w=10   l=1 
 XSINKB    VBIAS   NBIAS   VSS     VSS     sky130_fd_pr__nfet_01v8    w=10   l=1     nf=2  ad=1.45   as=2.9    pd=10.58 ps=21.16  $ 1:1 copy of XMN1
 
 XCBIAS    VBIAS   VSS                     sky130_fd_pr__cap_mim_m3_1 w=30   l=30                                                 $ 1.8 pF dominant pole, 75 deg margin with no core load
-
-*------------------------------------------------------------------------------
-* Wire loads
-*------------------------------------------------------------------------------
-
-CWENB     ENB     VSS     20f  $ estimated wire load, header gate run
-CWRAIL    VRAIL   VSS     30f  $ estimated wire load
-CWPBIAS   PBIAS   VSS     20f  $ estimated wire load
-CWNBIAS   NBIAS   VSS     20f  $ estimated wire load
-CWREP     REPLICA VSS     10f  $ estimated wire load
-CWBIAS    VBIAS   VSS     20f  $ estimated wire load
 
 .ends bias_cgm

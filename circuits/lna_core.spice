@@ -1,5 +1,5 @@
 *------------------------------------------------------------------------------
-* lna_core.spice    Drawn core: M1, coupling, bias feed, tank capacitor
+* lna_core.spice    Drawn core: M1, replica, coupling, bias feed, tank capacitor
 *------------------------------------------------------------------------------
 * Loop gain, hand estimate at tt: T = gm * a * RT with gm near 73 mS, a = M/Ltot
 * = 0.99 nH / 6.2 nH near 0.16 and RT near 275 ohm (tank at Q of 8 in parallel
@@ -12,16 +12,22 @@
 
 * rails and bias
 XFIL VDD VSS VDDF VDDB supply_filter
-XBIAS VDDB VSS EN VBIAS bias_cgm
+XBIAS VDDB VSS EN VBIAS REPLICA bias_cgm
 
 * amplifier device
 XM1  DRN G SRC VSS sky130_fd_pr__nfet_01v8 l=0.15 w=500 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58   $ 100 x 5 um, 10 uA/um at 5 mA
-XCB  RFG G sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                                     $ 5 pF, -13 ohm at 2.44 GHz, absorbed by LG
+
+* The replica is drawn beside M1 with its finger, so it sees M1's gradient.
+XREPLICA1 REPLICA VBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ M1 finger, 1 of 2 for 1:50
+XREPLICA2 REPLICA VBIAS VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ M1 finger, 2 of 2 for 1:50
+
+* CB of 5 pF as four units under the 30 um MIM limit. The top plate is on G,
+* so the bottom plate's substrate capacitance loads the 50 ohm side.
+XCB1 G RFG sky130_fd_pr__cap_mim_m3_1 w=25 l=25    $ 1.25 pF, 1 of 4, -13 ohm in all at 2.44 GHz
+XCB2 G RFG sky130_fd_pr__cap_mim_m3_1 w=25 l=25    $ 2 of 4
+XCB3 G RFG sky130_fd_pr__cap_mim_m3_1 w=25 l=25    $ 3 of 4
+XCB4 G RFG sky130_fd_pr__cap_mim_m3_1 w=25 l=25    $ 4 of 4
+
 XRB  VBIAS G VSS sky130_fd_pr__res_high_po w=0.69 l=10                                              $ 5.2 kohm, well above the gate's 50 ohm match
 XCT  DRN VDDF sky130_fd_pr__cap_mim_m3_1 w=22.7 l=22.7                                              $ 1.04 pF, tunes the tank with the windings
-
-* estimated wire loads
-CWG  G   VSS 10f                    $ estimated wire load, gate strap
-CWD  DRN VSS 20f                    $ estimated wire load, drain strap to the winding pad
-CWS  SRC VSS 20f                    $ estimated wire load, source strap to the winding pad
 .ends lna_core
