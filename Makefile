@@ -10,6 +10,10 @@ SIGNOFF ?= signoff
 
 .PHONY: sp noise tran psr test check corner layout drc lvs pex model datasheet
 
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE     := signoff/lna_core.toml
+
 #------------------------------------------------------------------------------
 # Benches at one corner
 #------------------------------------------------------------------------------
@@ -31,13 +35,33 @@ corner:
 	  *) echo "unknown CORNER '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2 ;; esac
 
 #------------------------------------------------------------------------------
+# Drawn core
+#------------------------------------------------------------------------------
+
+# Magic runs in build/layout, where the scripts write every cell and the GDS.
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl </dev/null
+	@test -s build/layout/lna_core.gds || { echo "make layout: no lna_core.gds was written" >&2; exit 1; }
+
+drc: layout
+	$(SIGNOFF) run $(CORE) --only drc
+
+lvs: layout
+	$(SIGNOFF) run $(CORE) --only lvs
+
+pex: layout corner
+	$(SIGNOFF) extract $(CORE) lna_core
+	$(SIGNOFF) sim $(CONFIG) ac sp noise --corner $(CORNER)
+
+#------------------------------------------------------------------------------
 # Tests and sign-off
 #------------------------------------------------------------------------------
 
 test:
 	tclsh tests/all.tcl
 
-check: test
+check: test layout
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config; done
 	@echo "== signoff/pending"; cat signoff/pending
@@ -46,5 +70,5 @@ check: test
 # Parts not built yet
 #------------------------------------------------------------------------------
 
-layout drc lvs pex model datasheet:
+model datasheet:
 	@echo "make $@: this part of ECHTR is not built yet (see signoff/pending)" >&2; exit 1
