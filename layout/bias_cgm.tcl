@@ -44,7 +44,7 @@ proc bias_cgm::via1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
 }
 
-# metal2 line from the net's trunk east to a via1 centred at x
+# metal2 line from a trunk to a via1 at x
 proc bias_cgm::line {net x y} {
     variable trunks
     lassign [dict get $trunks $net] west east
@@ -53,7 +53,7 @@ proc bias_cgm::line {net x y} {
     rect via2   [expr {$centre - 0.2}] [expr {$y - 0.16}] [expr {$centre + 0.2}] [expr {$y + 0.16}]
 }
 
-# one via1 a diffusion column onto the track of its net, then the tracks
+# column vias and the tracks of their nets
 proc bias_cgm::columns {x0 pitch nets tracks} {
     set reach {}
     set k 0
@@ -68,7 +68,7 @@ proc bias_cgm::columns {x0 pitch nets tracks} {
     }
 }
 
-# gate of an end finger strapped to its outer column
+# dummy gate to its outer column
 proc bias_cgm::tie {column pad_inner pad_y1 pad_y2 column_end} {
     if {$column_end < $pad_y1} {
         rect metal1 [expr {$column - 0.115}] [expr {$column_end - 0.1}] [expr {$column + 0.115}] $pad_y2
@@ -82,14 +82,14 @@ proc bias_cgm::tie {column pad_inner pad_y1 pad_y2 column_end} {
     }
 }
 
-# ring ties of a device whose ring metal1 sits 0.265 um inside its well
+# guard ring ties, 0.265 um inside the well
 proc bias_cgm::rings {net x_centre half_width y} {
     via1 [expr {$x_centre - $half_width + 0.265}] $y
     via1 [expr {$x_centre + $half_width - 0.265}] $y
     line $net [expr {$x_centre + $half_width - 0.265}] $y
 }
 
-# single finger: source west, drain and gate lines to the trunks
+# one-finger device
 proc bias_cgm::single {device name x y parameters half_width column nets levels} {
     device $device $name 0 $x $y $parameters
     lassign $nets source drain gate
@@ -115,12 +115,15 @@ proc bias_cgm::draw {} {
     load bias_cgm -silent
 
     #--------------------------------------------------------------------------
-    # Trunks and ports
+    # Trunks
     #--------------------------------------------------------------------------
 
+    # Only the port trunks reach the edge they leave by.
     dict for {net span} $trunks {
         lassign $span x1 x2
-        rect metal3 $x1 0 $x2 $north
+        set y1 [expr {$net in {EN VDDB VSS} ? 0 : 1.3}]
+        set y2 [expr {$net in {VBIAS REPLICA} ? $north : $north - 0.8}]
+        rect metal3 $x1 $y1 $x2 $y2
     }
 
     #--------------------------------------------------------------------------
@@ -138,8 +141,10 @@ proc bias_cgm::draw {} {
         {w 2 l 0.15 nf 1 botc 0 viagl 50 viagr 50} 1.055 0.22 \
         {VDDB ENB EN} {-0.84 -0.29 1.185}
 
-    # Header: 30 fingers of 5 um and a dummy at each end. Gate contacts
-    # alternate between the top and the bottom at this pitch.
+    # Header with a dummy at each end. Its gate contacts alternate between
+    # the top and the bottom at this pitch, so both rows are strapped. The
+    # 0.16 mA of the rail is 0.5 mA/um on a 0.32 um track, under the
+    # 2.8 mA/um that the kit allows for metal2 at 90 C.
     set y 14.515
     set pitch 0.54
     set half [expr {32 * $pitch / 2 + 0.835}]
@@ -179,7 +184,7 @@ proc bias_cgm::draw {} {
     set half [expr {54 * $pitch / 2 + 0.835}]
     set x [expr {$west + $half}]
     set x0 [expr {$x - 27 * $pitch}]
-    device sky130_fd_pr__pfet_01v8 XFEED 0 $x $y \
+    device sky130_fd_pr__pfet_01v8 XPBIAS 0 $x $y \
         {w 5 l 0.5 nf 54 botc 0 viagl 50 viagr 50}
     set drains [concat [lrepeat 11 REPLICA] {NBIAS PBIAS PBIAS NBIAS} [lrepeat 11 REPLICA]]
     set nets {VRAIL VRAIL}
