@@ -245,25 +245,107 @@ proc ::echtr::whole_periods {start end freq} {
     list [expr {$end - $count / $freq}] $end $count
 }
 
-proc ::echtr::amplitude {times values freq start end} {
+# Fits a constant, a linear drift and the first harmonics to the samples of
+# whole periods at the end of the window, and returns the fundamental's
+# amplitude. The simulator's steps are uneven, and a trapezoid sum of the
+# products reads up to 0.004 dB off there, while the fit is exact for any
+# sampling of a periodic signal.
+proc ::echtr::amplitude {times values freq start end {harmonics 5}} {
     check_window $times $start $end
-    lassign [whole_periods $start $end $freq] start end
-    lassign [window_points $times $values $start $end] window_times window_values
-
-    # Remove the mean first, because on uneven steps a DC offset leaks into
-    # the trapezoid sums of the products.
-    set mean [expr {[trapezoid $window_times $window_values] / ($end - $start)}]
-    set omega [expr {2.0 * acos(-1.0) * $freq}]
-    set in_phase {}
-    set quadrature {}
-    foreach time $window_times value $window_values {
-        set phase [expr {$omega * ($time - $start)}]
-        lappend in_phase [expr {($value - $mean) * cos($phase)}]
-        lappend quadrature [expr {($value - $mean) * sin($phase)}]
+    if {[llength $times] != [llength $values]} {
+        error "amplitude: [llength $times] times and [llength $values] values"
     }
-    set cosine_integral [trapezoid $window_times $in_phase]
-    set sine_integral [trapezoid $window_times $quadrature]
-    expr {2.0 / ($end - $start) * hypot($cosine_integral, $sine_integral)}
+    lassign [whole_periods $start $end $freq] start end
+    set omega [expr {2.0 * acos(-1.0) * $freq}]
+    set middle [expr {0.5 * ($start + $end)}]
+    set half_span [expr {0.5 * ($end - $start)}]
+    set unknowns [expr {2 * $harmonics + 2}]
+
+    set normal [lrepeat $unknowns [lrepeat $unknowns 0.0]]
+    set right [lrepeat $unknowns 0.0]
+    set count 0
+    foreach time $times value $values {
+        if {$time < $start || $time > $end} {
+            continue
+        }
+        incr count
+        set phase [expr {$omega * ($time - $start)}]
+        set basis [list 1.0 [expr {($time - $middle) / $half_span}]]
+        for {set k 1} {$k <= $harmonics} {incr k} {
+            lappend basis [expr {cos($k * $phase)}] [expr {sin($k * $phase)}]
+        }
+        for {set row 0} {$row < $unknowns} {incr row} {
+            set b_row [lindex $basis $row]
+            lset right $row [expr {[lindex $right $row] + $b_row * $value}]
+            for {set column $row} {$column < $unknowns} {incr column} {
+                lset normal $row $column \
+                    [expr {[lindex $normal $row $column] + $b_row * [lindex $basis $column]}]
+            }
+        }
+    }
+
+    # Four samples for each unknown keep the fit far from interpolation.
+    if {$count < 4 * $unknowns} {
+        error "window $start to $end holds $count samples, too few for $harmonics harmonics"
+    }
+    for {set row 1} {$row < $unknowns} {incr row} {
+        for {set column 0} {$column < $row} {incr column} {
+            lset normal $row $column [lindex $normal $column $row]
+        }
+    }
+    set coefficients [solve_linear $normal $right]
+    expr {hypot([lindex $coefficients 2], [lindex $coefficients 3])}
+}
+
+# Gaussian elimination with partial pivoting.
+proc ::echtr::solve_linear {matrix right} {
+    set size [llength $right]
+    set scale 0.0
+    foreach row $matrix {
+        foreach value $row {
+            set scale [expr {max($scale, abs($value))}]
+        }
+    }
+    for {set pivot 0} {$pivot < $size} {incr pivot} {
+        set best $pivot
+        for {set row [expr {$pivot + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $pivot]) > abs([lindex $matrix $best $pivot])} {
+                set best $row
+            }
+        }
+        if {!(abs([lindex $matrix $best $pivot]) > 1e-12 * $scale)} {
+            error "singular system: the samples cannot separate the harmonics"
+        }
+        if {$best != $pivot} {
+            set swap [lindex $matrix $pivot]
+            lset matrix $pivot [lindex $matrix $best]
+            lset matrix $best $swap
+            set swap [lindex $right $pivot]
+            lset right $pivot [lindex $right $best]
+            lset right $best $swap
+        }
+        set diagonal [lindex $matrix $pivot $pivot]
+        for {set row [expr {$pivot + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $matrix $row $pivot] / $diagonal}]
+            if {$factor == 0} {
+                continue
+            }
+            for {set column $pivot} {$column < $size} {incr column} {
+                lset matrix $row $column \
+                    [expr {[lindex $matrix $row $column] - $factor * [lindex $matrix $pivot $column]}]
+            }
+            lset right $row [expr {[lindex $right $row] - $factor * [lindex $right $pivot]}]
+        }
+    }
+    set solution [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $right $row]
+        for {set column [expr {$row + 1}]} {$column < $size} {incr column} {
+            set sum [expr {$sum - [lindex $matrix $row $column] * [lindex $solution $column]}]
+        }
+        lset solution $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $solution
 }
 
 proc ::echtr::settle_time {times values final tolerance} {

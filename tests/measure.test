@@ -221,38 +221,67 @@ set tone_times [jittered_times [expr {45 * $period}] [expr {$period / 30}] 11]
 set tone_end [lindex $tone_times end]
 set tone_start [expr {$tone_end - 40 * $period}]
 
-test amplitude-1.1 {sine with offset and third harmonic on jittered steps} {
-    set values [tone $tone_times 0.37 $freq 0.7 0.2 0.05]
-    near [::echtr::amplitude $tone_times $values $freq $tone_start $tone_end] 0.37 2e-4
+proc level_db {got want} {
+    expr {20.0 * log10($got / $want)}
+}
+
+# Offset, drift and harmonics that a trapezoid sum on uneven steps would
+# read as part of the fundamental
+proc busy_tone {times amplitude} {
+    set omega [expr {2.0 * acos(-1.0) * $::freq}]
+    lmap time $times {
+        expr {0.2 + 3e6 * $time + $amplitude * sin($omega*$time + 0.7)
+              + 0.05 * sin(3.0*$omega*$time) + 0.01 * cos(5.0*$omega*$time + 0.2)}
+    }
+}
+
+test amplitude-1.1 {tone with offset, drift and harmonics on jittered steps, within 0.0001 dB} {
+    set got [::echtr::amplitude $tone_times [busy_tone $tone_times 0.37] $freq $tone_start $tone_end]
+    near [level_db $got 0.37] 0.0 1e-4
 } 1
 
 test amplitude-1.2 {pure sine and pure cosine read the same} {
     set sine [tone $tone_times 0.37 $freq 0.0]
     set cosine [tone $tone_times 0.37 $freq [expr {$pi / 2}]]
-    list [near [::echtr::amplitude $tone_times $sine $freq $tone_start $tone_end] 0.37 2e-4] \
-        [near [::echtr::amplitude $tone_times $cosine $freq $tone_start $tone_end] 0.37 2e-4]
+    list [near [::echtr::amplitude $tone_times $sine $freq $tone_start $tone_end] 0.37 1e-9] \
+        [near [::echtr::amplitude $tone_times $cosine $freq $tone_start $tone_end] 0.37 1e-9]
 } {1 1}
 
-test amplitude-1.3 {tone at twice the frequency is rejected} {
-    set values [tone $tone_times 0.37 [expr {2 * $freq}] 0.3]
-    near [::echtr::amplitude $tone_times $values $freq $tone_start $tone_end] 0.0 1e-3
+test amplitude-1.3 {two tones 0.001 dB apart read 0.001 dB apart} {
+    set louder [expr {0.37 * 10 ** (0.001 / 20.0)}]
+    set low [::echtr::amplitude $tone_times [busy_tone $tone_times 0.37] $freq $tone_start $tone_end]
+    set high [::echtr::amplitude $tone_times [busy_tone $tone_times $louder] $freq $tone_start $tone_end]
+    near [level_db $high $low] 0.001 1e-4
 } 1
 
-test amplitude-1.4 {whole periods are taken at the end of the window} {
+test amplitude-1.4 {tone at twice the frequency and a bare drift read nothing} {
+    set double [tone $tone_times 0.37 [expr {2 * $freq}] 0.3]
+    set drift [lmap time $tone_times {expr {0.5 + 1e7 * $time}}]
+    list [near [::echtr::amplitude $tone_times $double $freq $tone_start $tone_end] 0.0 1e-9] \
+        [near [::echtr::amplitude $tone_times $drift $freq $tone_start $tone_end] 0.0 1e-9]
+} {1 1}
+
+test amplitude-1.5 {whole periods are taken at the end of the window} {
     set step_time [expr {$tone_end - 10 * $period}]
     set values [lmap time $tone_times value [tone $tone_times 1.0 $freq 0.0] {
         expr {$time < $step_time ? $value : 2.0 * $value}
     }]
     near [::echtr::amplitude $tone_times $values $freq [expr {$tone_end - 10.6 * $period}] $tone_end] \
-        2.0 2e-3
+        2.0 1e-9
 } 1
 
-test amplitude-1.5 {window shorter than one period fails} -body {
+test amplitude-1.6 {window of too few samples fails} -body {
+    set sparse [jittered_times [expr {45 * $period}] [expr {$period / 8}] 11]
+    set sparse_end [lindex $sparse end]
+    ::echtr::amplitude $sparse [tone $sparse 1.0 $freq 0.0] $freq [expr {$sparse_end - 3 * $period}] $sparse_end
+} -returnCodes error -match glob -result {*too few for 5 harmonics}
+
+test amplitude-1.7 {window shorter than one period fails} -body {
     ::echtr::amplitude $tone_times [tone $tone_times 1.0 $freq 0.0] $freq \
         [expr {$tone_end - 0.9 * $period}] $tone_end
 } -returnCodes error -match glob -result {*holds no whole period*}
 
-test amplitude-1.6 {window before the data fails} -body {
+test amplitude-1.8 {window before the data fails} -body {
     ::echtr::amplitude $tone_times [tone $tone_times 1.0 $freq 0.0] $freq \
         [expr {-2 * $period}] [expr {8 * $period}]
 } -returnCodes error -match glob -result {*outside the data*}
