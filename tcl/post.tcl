@@ -12,7 +12,7 @@ namespace eval ::echtr::post {
         sp       {}
         noise    {freq 2.44e9 rsrc 50}
         tran     {freq 2.44e9 periods 40 max-fit-error 5}
-        startup  {ramp-end 10e-6 tolerance 0.02 min-current-ma 2.6}
+        startup  {ramp-end 10e-6 enable-at 0 tolerance 0.02 min-current-ma 2.6}
         function {freq 2.44e9 emf 0.02 on {} off {} pulse {} min-current-ma 2.6}
     }
     variable figures {}
@@ -174,10 +174,14 @@ proc ::echtr::post::tran {settings} {
     }
 }
 
+# Settling counts from the later of the ramp's end and EN's rise. A bias
+# that already draws current before a late EN rises is a bench fault.
 proc ::echtr::post::startup {settings} {
     set ramp_end [number $settings ramp-end]
+    set enable_at [number $settings enable-at]
     set tolerance [number $settings tolerance]
     set minimum_ma [number $settings min-current-ma]
+    set reference [expr {max($ramp_end, $enable_at)}]
 
     set table [::echtr::read_table [file join [run_dir] startup.dat]]
     set times [::echtr::column $table time]
@@ -185,14 +189,22 @@ proc ::echtr::post::startup {settings} {
     ::echtr::check_ascending $times time
     set first [lindex $times 0]
     set last [lindex $times end]
-    if {$last - $ramp_end < 1e-6} {
-        error "the run ends at $last s, less than 1 us after the ramp ends at $ramp_end s"
+    if {$last - $reference < 1e-6} {
+        error "the run ends at $last s, less than 1 us after the settling starts at $reference s"
+    }
+
+    if {$enable_at > $ramp_end} {
+        set before [::echtr::mean_over $times $idd $ramp_end $enable_at]
+        if {$before * 1e3 >= $minimum_ma} {
+            error [format "supply current %.4g mA before EN rises at %g s, so EN was not low" \
+                [expr {$before * 1e3}] $enable_at]
+        }
     }
 
     set final [::echtr::mean_over $times $idd [expr {$last - 0.05 * ($last - $first)}] $last]
     check_current [expr {$final * 1e3}] $minimum_ma final
     set settled [::echtr::settle_time $times $idd $final $tolerance]
-    set settle [expr {max(0.0, $settled - $ramp_end)}]
+    set settle [expr {max(0.0, $settled - $reference)}]
 
     figure settle_us    [expr {$settle * 1e6}]
     figure idd_final_ma [expr {$final * 1e3}]

@@ -319,6 +319,21 @@ proc write_startup {folder stop {final 5.2e-3}} {
     write_table [file join $folder startup.dat] {time idd} $rows
 }
 
+# Supply current of 0.5 uA with EN low until 12 us, then the same decay as
+# above from EN's rise, so it enters the band ln(5) us after EN rises.
+proc write_startup_late {folder stop {final 5.2e-3}} {
+    set times [jittered_times $stop 10e-9 4]
+    set rows [lmap time $times {
+        if {$time < 12e-6} {
+            set idd 0.5e-6
+        } else {
+            set idd [expr {$final * (1 + 0.1 * exp(-($time - 12e-6) / 1e-6))}]
+        }
+        list $time $idd
+    }]
+    write_table [file join $folder startup.dat] {time idd} $rows
+}
+
 test startup-1.1 {settling counted from the ramp end} -body {
     set folder [new_run startup_decay]
     write_startup $folder 30e-6
@@ -334,11 +349,40 @@ test startup-1.2 {bias settled before the ramp ends reads zero} -body {
     list $code [dict get $figures settle_us]
 } -result {0 0}
 
+test startup-1.3 {late EN: settling counted from EN's rise, not the ramp end} -body {
+    set folder [new_run startup_late]
+    write_startup_late $folder 30e-6
+    lassign [run_post [list SIGNOFF_DIR $folder] startup --ramp-end 10e-6 --enable-at 12e-6] code figures
+    list $code [near [dict get $figures settle_us] [expr {log(5)}] 0.015] \
+        [near [dict get $figures idd_final_ma] 5.2 0.01]
+} -result {0 1 1}
+
+test startup-1.4 {EN raised before the ramp ends counts from the ramp end} -body {
+    set folder [new_run startup_enable_early]
+    write_startup $folder 30e-6
+    lassign [run_post [list SIGNOFF_DIR $folder] startup --ramp-end 10e-6 --enable-at 5e-6] code figures
+    list $code [near [dict get $figures settle_us] [expr {log(5)}] 0.015]
+} -result {0 1}
+
 test startup-2.1 {run ending under 1 us after the ramp fails} -body {
     set folder [new_run startup_short]
     write_startup $folder 10.5e-6
     lassign [run_post [list SIGNOFF_DIR $folder] startup] code figures error_text
-    list $code [dict size $figures] [string match {*less than 1 us after the ramp*} $error_text]
+    list $code [dict size $figures] [string match {*less than 1 us after the settling starts*} $error_text]
+} -result {1 0 1}
+
+test startup-2.4 {run ending under 1 us after a late EN fails} -body {
+    set folder [new_run startup_late_short]
+    write_startup_late $folder 12.8e-6
+    lassign [run_post [list SIGNOFF_DIR $folder] startup --enable-at 12e-6] code figures error_text
+    list $code [dict size $figures] [string match {*less than 1 us after the settling starts at 1.2e-5 s} $error_text]
+} -result {1 0 1}
+
+test startup-2.5 {bias drawing current before a late EN fails} -body {
+    set folder [new_run startup_early_bias]
+    write_startup $folder 30e-6
+    lassign [run_post [list SIGNOFF_DIR $folder] startup --ramp-end 10e-6 --enable-at 12e-6] code figures error_text
+    list $code [dict size $figures] [string match {*before EN rises*EN was not low} $error_text]
 } -result {1 0 1}
 
 test startup-2.2 {bias that stays off gives no figure} -body {
