@@ -48,3 +48,14 @@ check: test
 
 layout drc lvs pex model datasheet:
 	@echo "make $@: this part of ECHTR is not built yet (see signoff/pending)" >&2; exit 1
+
+#------------------------------------------------------------------------------
+# Records outside CI
+#------------------------------------------------------------------------------
+
+RECORD_JOBS ?= 2
+
+.PHONY: loopgain
+
+loopgain:
+	tclsh tcl/loopgain.tcl -j $(RECORD_JOBS)

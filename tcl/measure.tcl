@@ -413,6 +413,121 @@ proc ::echtr::mu_min {freqs s11s s12s s21s s22s} {
     list $least $least_freq
 }
 
+# Least mu inside a band of the sweep, both ends included.
+proc ::echtr::mu_band_min {freqs s11s s12s s21s s22s low high} {
+    if {!($low < $high)} {
+        error "band $low to $high Hz is empty"
+    }
+    set columns {{} {} {} {} {}}
+    foreach freq $freqs s11 $s11s s12 $s12s s21 $s21s s22 $s22s {
+        if {$freq >= $low && $freq <= $high} {
+            set index 0
+            foreach value [list $freq $s11 $s12 $s21 $s22] {
+                lset columns $index [concat [lindex $columns $index] [list $value]]
+                incr index
+            }
+        }
+    }
+    if {[llength [lindex $columns 0]] == 0} {
+        error "no frequency of the sweep lies in the band $low to $high Hz"
+    }
+    mu_min {*}$columns
+}
+
+# Overshoot of a step response beyond its final value, in percent of the
+# step. The initial value is the mean before the step and the final value
+# the mean over the last tenth of the time after it, which must be flat
+# within the tolerance of the step.
+proc ::echtr::step_overshoot {times values step_time {tolerance 0.02}} {
+    if {[llength $times] != [llength $values]} {
+        error "step_overshoot: [llength $times] times and [llength $values] values"
+    }
+    check_ascending $times time
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    if {!($step_time > $first && $step_time < $last)} {
+        error "step at $step_time lies outside the data ($first to $last)"
+    }
+    set initial [mean_over $times $values $first $step_time]
+    set final_start [expr {$last - 0.1 * ($last - $step_time)}]
+    set final [mean_over $times $values $final_start $last]
+    set step [expr {$final - $initial}]
+    if {$step == 0} {
+        error "the response does not move"
+    }
+    set sign [expr {$step > 0 ? 1.0 : -1.0}]
+
+    set beyond 0.0
+    set drift 0.0
+    foreach time $times value $values {
+        if {$time >= $step_time} {
+            set beyond [expr {max($beyond, $sign * ($value - $final))}]
+        }
+        if {$time >= $final_start} {
+            set drift [expr {max($drift, abs($value - $final))}]
+        }
+    }
+    if {$drift > $tolerance * abs($step)} {
+        error [format "the response still moves by %.3g %% of its step at the end of the run" \
+            [expr {100.0 * $drift / abs($step)}]]
+    }
+    dict create initial $initial final $final step $step \
+        overshoot_pct [expr {100.0 * $beyond / abs($step)}]
+}
+
+# Unity-gain frequency and phase margin of a loop gain given as {re im}
+# pairs, positive at the lowest frequency for negative feedback. The first
+# fall through unity counts, found in dB against log frequency.
+proc ::echtr::loop_margin {freqs loop} {
+    if {[llength $freqs] != [llength $loop] || [llength $freqs] < 2} {
+        error "loop_margin: [llength $freqs] frequencies and [llength $loop] values"
+    }
+    check_ascending $freqs frequency
+    if {!([lindex $freqs 0] > 0)} {
+        error "frequencies must be positive"
+    }
+    set degrees [expr {180.0 / acos(-1.0)}]
+
+    set magnitudes_db {}
+    set phases {}
+    set previous ""
+    foreach value $loop {
+        lassign $value re im
+        set magnitude [cabs $value]
+        if {!($magnitude > 0)} {
+            error "loop gain of zero"
+        }
+        lappend magnitudes_db [expr {20.0 * log10($magnitude)}]
+        set phase [expr {atan2($im, $re) * $degrees}]
+        if {$previous ne ""} {
+            set phase [expr {$previous + fmod(fmod($phase - $previous, 360.0) + 540.0, 360.0) - 180.0}]
+        }
+        lappend phases $phase
+        set previous $phase
+    }
+    if {[lindex $magnitudes_db 0] <= 0} {
+        error "loop gain is under 1 at the lowest frequency"
+    }
+    if {abs([lindex $phases 0]) >= 90} {
+        error [format "loop gain has a phase of %.1f degrees at the lowest frequency, so the feedback is not negative" \
+            [lindex $phases 0]]
+    }
+
+    for {set index 1} {$index < [llength $freqs]} {incr index} {
+        set db1 [lindex $magnitudes_db $index]
+        if {$db1 <= 0} {
+            set db0 [lindex $magnitudes_db $index-1]
+            set x0 [expr {log10([lindex $freqs $index-1])}]
+            set x1 [expr {log10([lindex $freqs $index])}]
+            set fraction [expr {$db0 / ($db0 - $db1)}]
+            set ugf [expr {10 ** ($x0 + $fraction * ($x1 - $x0))}]
+            set phase [expr {[lindex $phases $index-1] + $fraction * ([lindex $phases $index] - [lindex $phases $index-1])}]
+            return [dict create ugf $ugf pm [expr {180.0 + $phase}] dc_db [lindex $magnitudes_db 0]]
+        }
+    }
+    error "loop gain never falls under 1 in the sweep"
+}
+
 #------------------------------------------------------------------------------
 # Noise figure
 #------------------------------------------------------------------------------

@@ -9,11 +9,13 @@ namespace eval ::echtr::post {
     # The current floor is half the 5.2 mA typical budget, under which the
     # bias counts as never started and no figure may be printed.
     variable options {
-        sp       {}
+        sp       {band none}
         noise    {freq 2.44e9 rsrc 50}
         tran     {freq 2.44e9 periods 40 max-fit-error 5}
         startup  {ramp-end 10e-6 enable-at 0 tolerance 0.02 min-current-ma 2.6}
         function {freq 2.44e9 emf 0.02 on {} off {} pulse {} min-current-ma 2.6}
+        loop     {step-at {} min-step-mv {} tolerance 0.02 min-current-ma 2.6}
+        loopgain {}
     }
     variable figures {}
 }
@@ -84,14 +86,23 @@ proc ::echtr::post::check_current {idd_ma minimum_ma what} {
 
 proc ::echtr::post::sp {settings} {
     set table [::echtr::read_table [file join [run_dir] sp.dat]]
-    lassign [::echtr::mu_min \
+    set sweep [list \
         [::echtr::column $table frequency] \
         [::echtr::complex_column $table S_1_1] \
         [::echtr::complex_column $table S_1_2] \
         [::echtr::complex_column $table S_2_1] \
-        [::echtr::complex_column $table S_2_2]] mu freq
+        [::echtr::complex_column $table S_2_2]]
+    lassign [::echtr::mu_min {*}$sweep] mu freq
     figure mu_min     $mu
     figure mu_min_ghz [expr {$freq / 1e9}]
+
+    # second minimum below the band, which falls as the windings' Q rises
+    if {[dict get $settings band] ne "none"} {
+        lassign [window $settings band] low high
+        lassign [::echtr::mu_band_min {*}$sweep $low $high] mu freq
+        figure mu_band_min $mu
+        figure mu_band_ghz [expr {$freq / 1e9}]
+    }
 }
 
 proc ::echtr::post::noise {settings} {
@@ -233,6 +244,48 @@ proc ::echtr::post::function {settings} {
     figure on_current_ma  [expr {$on_current * 1e3}]
     figure off_current_ua [expr {$off_current * 1e6}]
     figure pulse_gain_db  [::echtr::gain_db $pulse_amplitude $emf]
+}
+
+proc ::echtr::post::loop {settings} {
+    set step_at [number $settings step-at]
+    set minimum_mv [number $settings min-step-mv]
+    set tolerance [number $settings tolerance]
+    set minimum_ma [number $settings min-current-ma]
+
+    set table [::echtr::read_table [file join [run_dir] loop.dat]]
+    set times [::echtr::column $table time]
+    set vbias [::echtr::column $table vbias]
+    set m1 [::echtr::column $table m1]
+    set idd [::echtr::column $table idd]
+
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    set idd_ma [expr {[::echtr::mean_over $times $idd $first $last] * 1e3}]
+    check_current $idd_ma $minimum_ma loop
+
+    set response [::echtr::step_overshoot $times $vbias $step_at $tolerance]
+    set step_mv [expr {[dict get $response step] * 1e3}]
+    if {abs($step_mv) < $minimum_mv} {
+        error [format "VBIAS moved %.4g mV, under the %.4g mV that the step must give" $step_mv $minimum_mv]
+    }
+    set final_start [expr {$last - 0.1 * ($last - $step_at)}]
+    set m1_step [expr {[::echtr::mean_over $times $m1 $final_start $last]
+                       - [::echtr::mean_over $times $m1 $first $step_at]}]
+
+    figure overshoot_pct  [dict get $response overshoot_pct]
+    figure vbias_step_mv  $step_mv
+    figure m1_step_ua     [expr {$m1_step * 1e6}]
+    figure idd_ma         $idd_ma
+}
+
+proc ::echtr::post::loopgain {settings} {
+    set table [::echtr::read_table [file join [run_dir] loopgain.dat]]
+    set margin [::echtr::loop_margin \
+        [::echtr::column $table frequency] \
+        [::echtr::complex_column $table loop]]
+    figure ugf_mhz [expr {[dict get $margin ugf] / 1e6}]
+    figure pm_deg  [dict get $margin pm]
+    figure dc_db   [dict get $margin dc_db]
 }
 
 #------------------------------------------------------------------------------

@@ -373,6 +373,154 @@ test mu-2.5 {undefined mu fails} -body {
     ::echtr::stability_mu {0 0} {0 0} {1.0 0} {0 0}
 } -returnCodes error -match glob -result {mu is undefined*}
 
+proc band_mu {freqs cases low high} {
+    set columns {{} {} {} {}}
+    foreach case $cases {
+        foreach index {0 1 2 3} {
+            lset columns $index [concat [lindex $columns $index] [list [lindex $case $index]]]
+        }
+    }
+    ::echtr::mu_band_min $freqs {*}$columns $low $high
+}
+
+test mu-3.1 {least mu inside the band, not the lower one outside it} {
+    lassign [band_mu {1e8 5e8 1e9 5e9} [list $unstable $mismatch $pad $unstable] 3e8 2e9] mu at
+    list [near $mu 2.5 1e-12] $at
+} {1 5e8}
+
+test mu-3.2 {band edges are included} {
+    lassign [band_mu {1e8 5e8 1e9 5e9} [list $pad $pad $unstable $pad] 5e8 1e9] mu at
+    list [near $mu 0.7692307692307692 1e-12] $at
+} {1 1e9}
+
+test mu-3.3 {band between two frequencies fails} -body {
+    band_mu {1e8 5e8 1e9} [list $pad $pad $pad] 6e8 9e8
+} -returnCodes error -match glob -result {no frequency of the sweep lies in the band*}
+
+#------------------------------------------------------------------------------
+# Step overshoot
+#------------------------------------------------------------------------------
+
+# Step response of a second-order loop, 1 - exp(-zeta wn t) (cos wd t +
+# zeta/sqrt(1-zeta^2) sin wd t), which overshoots by exp(-pi zeta/sqrt(1-zeta^2)).
+proc second_order {times step_time zeta natural from to} {
+    set wn [expr {2.0 * acos(-1.0) * $natural}]
+    set wd [expr {$wn * sqrt(1.0 - $zeta**2)}]
+    lmap time $times {
+        if {$time < $step_time} {
+            expr {$from}
+        } else {
+            set t [expr {$time - $step_time}]
+            expr {$from + ($to - $from) * (1.0 - exp(-$zeta*$wn*$t)
+                  * (cos($wd*$t) + $zeta / sqrt(1.0 - $zeta**2) * sin($wd*$t)))}
+        }
+    }
+}
+
+set step_times [jittered_times 300e-9 0.02e-9 5]
+set damped_overshoot [expr {100.0 * exp(-$pi * 0.42 / sqrt(1.0 - 0.42**2))}]
+
+test overshoot-1.1 {damping of 0.42, the 45 degree loop, overshoots by 23.4 %} {
+    set values [second_order $step_times 20e-9 0.42 100e6 0.7 0.7008]
+    set result [::echtr::step_overshoot $step_times $values 20e-9]
+    list [near [dict get $result overshoot_pct] $damped_overshoot 0.05] \
+        [near [dict get $result step] 0.0008 1e-9] [near $damped_overshoot 23.37 0.01]
+} {1 1 1}
+
+test overshoot-1.2 {falling step reads the same overshoot} {
+    set values [second_order $step_times 20e-9 0.42 100e6 0.7 0.6992]
+    set result [::echtr::step_overshoot $step_times $values 20e-9]
+    list [near [dict get $result overshoot_pct] $damped_overshoot 0.05] [near [dict get $result step] -0.0008 1e-9]
+} {1 1}
+
+test overshoot-1.3 {critically damped response does not overshoot} {
+    set values [second_order $step_times 20e-9 0.999 100e6 0.7 0.7008]
+    near [dict get [::echtr::step_overshoot $step_times $values 20e-9] overshoot_pct] 0.0 0.01
+} 1
+
+test overshoot-1.4 {the larger of two lobes counts, early or late} {
+    set early [lmap time $step_times {
+        expr {$time < 20e-9 ? 0.0 : 1.0 + ($time > 25e-9 && $time < 26e-9 ? 0.3 : 0.0)
+              + ($time > 60e-9 && $time < 61e-9 ? 0.1 : 0.0)}
+    }]
+    set late [lmap time $step_times {
+        expr {$time < 20e-9 ? 0.0 : 1.0 + ($time > 25e-9 && $time < 26e-9 ? 0.1 : 0.0)
+              + ($time > 60e-9 && $time < 61e-9 ? 0.3 : 0.0)}
+    }]
+    list [near [dict get [::echtr::step_overshoot $step_times $early 20e-9] overshoot_pct] 30.0 0.01] \
+        [near [dict get [::echtr::step_overshoot $step_times $late 20e-9] overshoot_pct] 30.0 0.01]
+} {1 1}
+
+test overshoot-2.1 {response still ramping at the end fails} -body {
+    set values [lmap time $step_times {expr {$time < 20e-9 ? 0.0 : ($time - 20e-9) / 280e-9}}]
+    ::echtr::step_overshoot $step_times $values 20e-9
+} -returnCodes error -match glob -result {*still moves*}
+
+test overshoot-2.2 {flat response fails} -body {
+    ::echtr::step_overshoot $step_times [lmap time $step_times {expr {0.5}}] 20e-9
+} -returnCodes error -match glob -result {*does not move}
+
+test overshoot-2.3 {step outside the data fails} -body {
+    ::echtr::step_overshoot $step_times [second_order $step_times 20e-9 0.42 100e6 0 1] 400e-9
+} -returnCodes error -match glob -result {*outside the data*}
+
+#------------------------------------------------------------------------------
+# Loop gain
+#------------------------------------------------------------------------------
+
+# Loop gain a0 / ((1 + jf/p1)(1 + jf/p2)(1 + jf/p3)) on 40 points a decade
+proc poles_loop {a0 poles} {
+    set freqs {}
+    set values {}
+    for {set index 0} {$index <= 280} {incr index} {
+        set freq [expr {1e3 * 10 ** ($index / 40.0)}]
+        set value [list $a0 0.0]
+        foreach pole $poles {
+            set denominator_re 1.0
+            set denominator_im [expr {$freq / $pole}]
+            set scale [expr {1.0 / (1.0 + $denominator_im**2)}]
+            set value [::echtr::cmul $value [list $scale [expr {-$denominator_im * $scale}]]]
+        }
+        lappend freqs $freq
+        lappend values $value
+    }
+    list $freqs $values
+}
+
+test loop-1.1 {two poles: unity gain and margin of the closed form} {
+    lassign [poles_loop 1000.0 {1e5 1e8}] freqs values
+    set result [::echtr::loop_margin $freqs $values]
+    # (1 + x/p1^2)(1 + x/p2^2) = a0^2 with x = f^2
+    set a [expr {1.0 / (1e5**2 * 1e8**2)}]
+    set b [expr {1.0 / 1e5**2 + 1.0 / 1e8**2}]
+    set c [expr {1.0 - 1000.0**2}]
+    set ugf [expr {sqrt((-$b + sqrt($b**2 - 4*$a*$c)) / (2*$a))}]
+    set pm [expr {180.0 - (atan($ugf / 1e5) + atan($ugf / 1e8)) * 180.0 / $pi}]
+    list [near [expr {[dict get $result ugf] / $ugf}] 1.0 0.002] [near [dict get $result pm] $pm 0.2] \
+        [near [dict get $result dc_db] 60.0 1e-3] [expr {$pm > 45 && $pm < 60}]
+} {1 1 1 1}
+
+test loop-1.2 {phase past -180 degrees is unwrapped to a negative margin} {
+    lassign [poles_loop 1000.0 {1e5 3e6 5e6}] freqs values
+    set pm [dict get [::echtr::loop_margin $freqs $values] pm]
+    expr {$pm < -5 && $pm > -60}
+} 1
+
+test loop-2.1 {loop gain that never falls under 1 fails} -body {
+    lassign [poles_loop 1e9 {1e5}] freqs values
+    ::echtr::loop_margin $freqs $values
+} -returnCodes error -match glob -result {*never falls under 1*}
+
+test loop-2.2 {loop gain under 1 from the start fails} -body {
+    lassign [poles_loop 0.5 {1e5 1e8}] freqs values
+    ::echtr::loop_margin $freqs $values
+} -returnCodes error -match glob -result {*under 1 at the lowest frequency}
+
+test loop-2.3 {positive feedback at the lowest frequency fails} -body {
+    lassign [poles_loop -1000.0 {1e5 1e8}] freqs values
+    ::echtr::loop_margin $freqs $values
+} -returnCodes error -match glob -result {*feedback is not negative}
+
 #------------------------------------------------------------------------------
 # Noise figure
 #------------------------------------------------------------------------------

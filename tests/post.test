@@ -164,6 +164,25 @@ test sp-2.4 {empty file fails} -body {
     lindex [run_post [list SIGNOFF_DIR $folder] sp] 0
 } -result 1
 
+test sp-3.1 {band minimum beside the whole sweep's} -body {
+    set folder [new_run sp_band]
+    write_table [file join $folder sp.dat] $sp_names [list \
+        [sp_row 1e8 {*}$unstable] [sp_row 7.5e8 {*}$mismatch] [sp_row 2e9 {*}$pad] [sp_row 1e10 {*}$pad]]
+    lassign [run_post [list SIGNOFF_DIR $folder] sp --band 0.3e9,1.5e9] code figures
+    list $code [near [dict get $figures mu_min] 0.769231 1e-6] [dict get $figures mu_min_ghz] \
+        [near [dict get $figures mu_band_min] 2.5 1e-9] [dict get $figures mu_band_ghz]
+} -result {0 1 0.1 1 0.75}
+
+test sp-3.2 {no band, no band figure} -body {
+    lassign [run_post [list SIGNOFF_DIR [file join $cases sp_pad]] sp] code figures
+    list $code [dict exists $figures mu_band_min]
+} -result {0 0}
+
+test sp-3.3 {band with one edge fails} -body {
+    lassign [run_post [list SIGNOFF_DIR [file join $cases sp_pad]] sp --band 0.3e9] code figures error_text
+    list $code [dict size $figures] [string match {*--band must be T0,T1*} $error_text]
+} -result {1 0 1}
+
 #------------------------------------------------------------------------------
 # noise
 #------------------------------------------------------------------------------
@@ -460,6 +479,104 @@ test function-2.4 {enabled window on a dead bias gives no figure} -body {
         --on 2e-9,9e-9 --off 2e-9,9e-9 --pulse 38e-9,50e-9] code figures error_text
     list $code [dict size $figures] [string match {*bias has not started*} $error_text]
 } -result {1 0 1}
+
+#------------------------------------------------------------------------------
+# loop
+#------------------------------------------------------------------------------
+
+# VBIAS from 0.7 V steps up 0.8 mV at 20 ns as a second-order loop of
+# damping 0.42 at 100 MHz, M1 by 40 uA and the supply draws 5 mA.
+proc write_loop {folder {idd 5e-3} {rise 0.0008}} {
+    set times [jittered_times 300e-9 0.02e-9 6]
+    set wn [expr {2.0 * acos(-1.0) * 100e6}]
+    set wd [expr {$wn * sqrt(1.0 - 0.42**2)}]
+    set rows [lmap time $times {
+        if {$time < 20e-9} {
+            set response 0.0
+        } else {
+            set t [expr {$time - 20e-9}]
+            set response [expr {1.0 - exp(-0.42*$wn*$t) * (cos($wd*$t) + 0.42 / sqrt(1.0 - 0.42**2) * sin($wd*$t))}]
+        }
+        list $time [expr {0.7 + $rise * $response}] [expr {5e-3 + 40e-6 * $response}] $idd
+    }]
+    write_table [file join $folder loop.dat] {time vbias m1 idd} $rows
+}
+
+set loop_options {--step-at 20e-9 --min-step-mv 0.1}
+
+test loop-1.1 {overshoot of a 0.42 damping, step sizes and current} -body {
+    set folder [new_run loop_damped]
+    write_loop $folder
+    lassign [run_post [list SIGNOFF_DIR $folder] loop {*}$loop_options] code figures
+    list $code [near [dict get $figures overshoot_pct] 23.37 0.05] \
+        [near [dict get $figures vbias_step_mv] 0.8 1e-4] [near [dict get $figures m1_step_ua] 40.0 0.01] \
+        [near [dict get $figures idd_ma] 5.0 1e-6]
+} -result {0 1 1 1 1}
+
+test loop-2.1 {step under the minimum fails} -body {
+    set folder [new_run loop_small]
+    write_loop $folder 5e-3 0.00005
+    lassign [run_post [list SIGNOFF_DIR $folder] loop {*}$loop_options] code figures error_text
+    list $code [dict size $figures] [string match {*under the 0.1 mV*} $error_text]
+} -result {1 0 1}
+
+test loop-2.2 {dead bias gives no figure} -body {
+    set folder [new_run loop_dead]
+    write_loop $folder 1e-6
+    lassign [run_post [list SIGNOFF_DIR $folder] loop {*}$loop_options] code figures error_text
+    list $code [dict size $figures] [string match {*bias has not started*} $error_text]
+} -result {1 0 1}
+
+test loop-2.3 {missing step time fails} -body {
+    set folder [new_run loop_option]
+    write_loop $folder
+    lassign [run_post [list SIGNOFF_DIR $folder] loop --min-step-mv 0.1] code figures error_text
+    list $code [string match {*--step-at is required*} $error_text]
+} -result {1 1}
+
+test loop-2.4 {missing m1 column fails} -body {
+    set folder [new_run loop_column]
+    write_table [file join $folder loop.dat] {time vbias idd} {{0 0.7 5e-3} {1e-7 0.7008 5e-3}}
+    lassign [run_post [list SIGNOFF_DIR $folder] loop {*}$loop_options] code figures error_text
+    list $code [string match {*column m1 missing*} $error_text]
+} -result {1 1}
+
+#------------------------------------------------------------------------------
+# loopgain
+#------------------------------------------------------------------------------
+
+# Loop gain of 1000 with poles at 100 kHz and 100 MHz, whose unity gain lies
+# near 78.6 MHz with 51.9 degrees of margin.
+proc write_loopgain {folder} {
+    set rows {}
+    for {set index 0} {$index <= 280} {incr index} {
+        set freq [expr {1e3 * 10 ** ($index / 40.0)}]
+        set value [list 1000.0 0.0]
+        foreach pole {1e5 1e8} {
+            set ratio [expr {$freq / $pole}]
+            set scale [expr {1.0 / (1.0 + $ratio**2)}]
+            lassign $value re im
+            set value [list [expr {($re + $im * $ratio) * $scale}] [expr {($im - $re * $ratio) * $scale}]]
+        }
+        lappend rows [concat $freq $value]
+    }
+    write_table [file join $folder loopgain.dat] {frequency loop loop} $rows
+}
+
+test loopgain-1.1 {unity-gain frequency, margin and gain at the lowest frequency} -body {
+    set folder [new_run loopgain_poles]
+    write_loopgain $folder
+    lassign [run_post [list SIGNOFF_DIR $folder] loopgain] code figures
+    list $code [near [dict get $figures ugf_mhz] 78.6 0.2] [near [dict get $figures pm_deg] 51.9 0.2] \
+        [near [dict get $figures dc_db] 60.0 1e-3]
+} -result {0 1 1 1}
+
+test loopgain-2.1 {real loop column fails} -body {
+    set folder [new_run loopgain_real]
+    write_table [file join $folder loopgain.dat] {frequency loop} {{1e3 1000} {1e4 999}}
+    lassign [run_post [list SIGNOFF_DIR $folder] loopgain] code figures error_text
+    list $code [string match {*not one complex vector*} $error_text]
+} -result {1 1}
 
 #------------------------------------------------------------------------------
 # Command line
