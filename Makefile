@@ -54,8 +54,23 @@ layout drc lvs pex model datasheet:
 #------------------------------------------------------------------------------
 
 RECORD_JOBS ?= 2
+CROSSINGS   := ss_1v98_m40,ff_1v62_85,ss_1v62_m40_rclow,ff_1v98_85_rchigh,ss_1v62_m40_q10p8,ff_1v98_85_q6p5
+Q_SWEEP     := ss_1v62_m40_q6p5,ss_1v62_m40,ss_1v62_m40_q10p8,ss_1v62_m40_q16,ss_1v62_m40_q20
 
-.PHONY: loopgain
+.PHONY: crossings loopgain
+
+# The crossings fail the target on any missed row, after both runs. The Q
+# sweep goes past aluminium's range on purpose, to find where mu falls
+# under 1, so there only a corner without a figure fails it.
+crossings:
+	@status=0; \
+	$(SIGNOFF) sim records/crossings.toml ac noise psr sp startup startup_late \
+	  --corner $(CROSSINGS) --samples 0 -j $(RECORD_JOBS) --out build/crossings/corners || status=1; \
+	$(SIGNOFF) sim records/crossings.toml sp \
+	  --corner $(Q_SWEEP) --samples 0 -j $(RECORD_JOBS) --out build/crossings/winding_q; \
+	found=$$(grep -c '^mu,' build/crossings/winding_q/spec/values.csv); \
+	if [ "$$found" != 5 ]; then echo "crossings: mu at $$found of 5 Q values" >&2; status=1; fi; \
+	exit $$status
 
 loopgain:
 	tclsh tcl/loopgain.tcl -j $(RECORD_JOBS)
