@@ -1,0 +1,110 @@
+ECHTR crossings
+===============
+
+1 Corners
+---------
+
+Each sign-off corner of ECHTR ties its process to one end of the supply and
+temperature ranges (ss with 1.62 V and -40 C, ff with 1.98 V and 85 C), with
+the resistors and capacitors of the same speed. The crossings run the
+shortest benches where the specification's ranges allow other ties, outside
+CI. Every winding in sign-off has Q of 8 at 2.44 GHz at every temperature.
+Aluminium's temperature coefficient of 0.39 %/K would give Q of 10.8 at
+-40 C and 6.5 at 85 C, which the crossings set through the corner parameter
+``winding_q``.
+
+The crossing corners are listed in the table below. They are defined in
+``records/crossings.toml``, which includes the benches and rows of
+``signoff/echtr.toml`` and adds its own corners.
+
+===================  =======  ======  ======  ===========  =========
+Corner               Process  Supply  Temp.   Res. and     Winding Q
+                                              cap.
+===================  =======  ======  ======  ===========  =========
+ss_1v98_m40          ss       1.98 V  -40 C   high         8
+ff_1v62_85           ff       1.62 V  85 C    low          8
+ss_1v62_m40_rclow    ss       1.62 V  -40 C   low          8
+ff_1v98_85_rchigh    ff       1.98 V  85 C    high         8
+ss_1v62_m40_q10p8    ss       1.62 V  -40 C   high         10.8
+ff_1v98_85_q6p5      ff       1.98 V  85 C    low          6.5
+===================  =======  ======  ======  ===========  =========
+
+2 Results
+---------
+
+Every figure below was made by ``make crossings`` at commit 54d9c8e, whose
+first command is ``signoff sim records/crossings.toml ac noise psr sp startup
+startup_late --corner CORNERS --samples 0 -j 2``, on the schematic with
+lumped windings and without mismatch. The whole target took 12 s on two
+cores. The table gives the figures of the ac, noise, psr and sp benches.
+
+===================  ========  =========  =======  ========  =====  ===========  =======
+Corner               Gain      S11        NF       PSR       mu     mu, 0.3 to   Supply
+                                                                    1.5 GHz      current
+===================  ========  =========  =======  ========  =====  ===========  =======
+ss_1v98_m40          15.77 dB  -21.60 dB  1.53 dB  47.58 dB  1.053  1.146        3.99 mA
+ff_1v62_85           16.44 dB  -16.45 dB  2.06 dB  44.21 dB  1.062  1.156        6.47 mA
+ss_1v62_m40_rclow    16.95 dB  -19.40 dB  1.50 dB  43.65 dB  1.057  1.163        5.03 mA
+ff_1v98_85_rchigh    15.48 dB  -20.98 dB  2.12 dB  48.19 dB  1.058  1.123        5.05 mA
+ss_1v62_m40_q10p8    16.27 dB  -22.59 dB  1.32 dB  47.62 dB  1.037  1.072        3.85 mA
+ff_1v98_85_q6p5      16.06 dB  -21.39 dB  2.29 dB  44.18 dB  1.076  1.214        6.56 mA
+===================  ========  =========  =======  ========  =====  ===========  =======
+
+Every row of the specification that these benches feed is met at every
+crossing: gain of at least 8 dB, S11 of at most -8 dB, NF of at most 4.5 dB,
+supply rejection of at least 25 dB and mu above 1. The least mu over the
+whole sweep lies at 10 GHz at every crossing, where the two-port is passive.
+
+The start-up benches give the settling in the table below. The ramp case
+settles before the ramp ends at every crossing, as it does at the sign-off
+corners, so only the late case (EN raised 2 us after the ramp ends) shows
+the start-up's speed.
+
+===================  ===========  ==============
+Corner               Ramp case    EN raised late
+===================  ===========  ==============
+ss_1v98_m40          0 us         0.280 us
+ff_1v62_85           0 us         0.183 us
+ss_1v62_m40_rclow    0 us         0.196 us
+ff_1v98_85_rchigh    0 us         0.276 us
+ss_1v62_m40_q10p8    0 us         0.305 us
+ff_1v98_85_q6p5      0 us         0.172 us
+===================  ===========  ==============
+
+Every block works at every crossing, and no row is missed there.
+
+3 Stability against winding Q
+-----------------------------
+
+Besides its least value at 10 GHz, mu has a second minimum near 0.75 GHz,
+below the band, which falls as the windings' Q rises. The table below gives
+that minimum at ss_1v62_m40 for Q from 6.5 to 20. It was made by the second
+command of ``make crossings``, ``signoff sim records/crossings.toml sp
+--corner Q_SWEEP --samples 0 -j 2``, at commit 54d9c8e. The sweep has 40
+points a decade, so the minimum is read at 0.750 GHz or 0.794 GHz.
+
+=========  ================  =========  ==============
+Winding Q  Least mu, 0.3 to  Frequency  Least mu, 0.1
+           1.5 GHz                      to 10 GHz
+=========  ================  =========  ==============
+6.5        1.211             0.750 GHz  1.067
+8          1.145             0.750 GHz  1.053
+10.8       1.072             0.750 GHz  1.037
+16         1.002             0.794 GHz  1.002
+20         0.972             0.794 GHz  0.972
+=========  ================  =========  ==============
+
+Stability is shown for windings with Q of at most 16 at 2.44 GHz. With Q of
+20 mu falls to 0.972 near 0.79 GHz, under the row's limit of 1. The
+specification sets Q of 8, where mu is 1.145 below the band, and aluminium's
+Q of 10.8 at -40 C still gives 1.072, so no row is missed at a crossing.
+Windings of higher Q than 16 would need more loss or more source feedback
+below the band.
+
+4 Not run
+---------
+
+The crossings hold no mismatch samples, and they ran on the schematic. Once
+``signoff/echtr.toml`` names the drawn core's layout, the same command runs
+the extracted core. The function, tran, supply, power, bias and loop benches
+were not run at the crossings.
