@@ -10,8 +10,8 @@ ECHTR tran: single tone at seven levels for the third-order fit
 * EMF amplitude in volts.
 *
 * The rectified bias still settles with a time constant near 50 ns at
-* ss_1v62_m40, so 60 ns a level reads IIP3 0.06 to 0.13 dB lower than 100 ns
-* a level does.
+* ss_1v62_m40, so 60 ns a level reads IIP3 0.06 to 0.12 dB lower than 100 ns
+* a level does, and about 0.25 dB lower than 300 ns at ss_1v62_m40.
 
 .include environment.spice
 

@@ -247,9 +247,8 @@ proc ::echtr::whole_periods {start end freq} {
 
 # Fits a constant, a linear drift and the first harmonics to the samples of
 # whole periods at the end of the window, and returns the fundamental's
-# amplitude. The simulator's steps are uneven, and a trapezoid sum of the
-# products reads up to 0.004 dB off there, while the fit is exact for any
-# sampling of a periodic signal.
+# amplitude. The fit is exact for any sampling of such a signal, where a
+# trapezoid sum of the products reads up to 0.008 dB off on uneven steps.
 proc ::echtr::amplitude {times values freq start end {harmonics 5}} {
     check_window $times $start $end
     if {[llength $times] != [llength $values]} {
@@ -261,25 +260,39 @@ proc ::echtr::amplitude {times values freq start end {harmonics 5}} {
     set half_span [expr {0.5 * ($end - $start)}]
     set unknowns [expr {2 * $harmonics + 2}]
 
+    # Each sample is weighted by the time it stands for. Unweighted, the
+    # simulator's clusters of short steps pulled the fit towards what lies
+    # beyond the fifth harmonic, 0.04 dB at reltol 1e-5.
+    set inside_times {}
+    set inside_values {}
+    foreach time $times value $values {
+        if {$time >= $start && $time <= $end} {
+            lappend inside_times $time
+            lappend inside_values $value
+        }
+    }
+    set count [llength $inside_times]
+    set weights {}
+    for {set index 0} {$index < $count} {incr index} {
+        set before [lindex $inside_times [expr {max(0, $index - 1)}]]
+        set after [lindex $inside_times [expr {min($count - 1, $index + 1)}]]
+        lappend weights [expr {0.5 * ($after - $before)}]
+    }
+
     set normal [lrepeat $unknowns [lrepeat $unknowns 0.0]]
     set right [lrepeat $unknowns 0.0]
-    set count 0
-    foreach time $times value $values {
-        if {$time < $start || $time > $end} {
-            continue
-        }
-        incr count
+    foreach time $inside_times value $inside_values weight $weights {
         set phase [expr {$omega * ($time - $start)}]
         set basis [list 1.0 [expr {($time - $middle) / $half_span}]]
         for {set k 1} {$k <= $harmonics} {incr k} {
             lappend basis [expr {cos($k * $phase)}] [expr {sin($k * $phase)}]
         }
         for {set row 0} {$row < $unknowns} {incr row} {
-            set b_row [lindex $basis $row]
-            lset right $row [expr {[lindex $right $row] + $b_row * $value}]
+            set weighted [expr {$weight * [lindex $basis $row]}]
+            lset right $row [expr {[lindex $right $row] + $weighted * $value}]
             for {set column $row} {$column < $unknowns} {incr column} {
                 lset normal $row $column \
-                    [expr {[lindex $normal $row $column] + $b_row * [lindex $basis $column]}]
+                    [expr {[lindex $normal $row $column] + $weighted * [lindex $basis $column]}]
             }
         }
     }

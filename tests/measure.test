@@ -270,18 +270,34 @@ test amplitude-1.5 {whole periods are taken at the end of the window} {
         2.0 1e-9
 } 1
 
-test amplitude-1.6 {window of too few samples fails} -body {
+test amplitude-1.6 {a cluster of short steps does not pull the reading} {
+    set times {}
+    set time 0.0
+    while {$time < 45 * $period} {
+        lappend times $time
+        set fraction [expr {fmod($time, $period) / $period}]
+        set time [expr {$time + ($fraction < 0.25 ? $period / 400.0 : $period / 60.0)}]
+    }
+    set values [lmap time $times {
+        expr {0.37 * sin(2.0*$pi*$freq*$time + 0.7) + 0.02 * sin(14.0*$pi*$freq*$time)}
+    }]
+    set end [lindex $times end]
+    set got [::echtr::amplitude $times $values $freq [expr {$end - 40 * $period}] $end]
+    near [level_db $got 0.37] 0.0 1e-3
+} 1
+
+test amplitude-1.7 {window of too few samples fails} -body {
     set sparse [jittered_times [expr {45 * $period}] [expr {$period / 8}] 11]
     set sparse_end [lindex $sparse end]
     ::echtr::amplitude $sparse [tone $sparse 1.0 $freq 0.0] $freq [expr {$sparse_end - 3 * $period}] $sparse_end
 } -returnCodes error -match glob -result {*too few for 5 harmonics}
 
-test amplitude-1.7 {window shorter than one period fails} -body {
+test amplitude-1.8 {window shorter than one period fails} -body {
     ::echtr::amplitude $tone_times [tone $tone_times 1.0 $freq 0.0] $freq \
         [expr {$tone_end - 0.9 * $period}] $tone_end
 } -returnCodes error -match glob -result {*holds no whole period*}
 
-test amplitude-1.8 {window before the data fails} -body {
+test amplitude-1.9 {window before the data fails} -body {
     ::echtr::amplitude $tone_times [tone $tone_times 1.0 $freq 0.0] $freq \
         [expr {-2 * $period}] [expr {8 * $period}]
 } -returnCodes error -match glob -result {*outside the data*}
