@@ -1,6 +1,6 @@
 ECHTR loop: step response of the bias holding loop
 *------------------------------------------------------------------------------
-* loop.sp    1 uA step into the replica's drain, read at VBIAS
+* loop.sp    Step into the replica's drain, read at VBIAS
 *------------------------------------------------------------------------------
 * The step enters at REPLICA, where the loop compares the replica's drain
 * with its target, so VBIAS answers with the closed loop T/(1 + T) alone.

@@ -101,7 +101,54 @@ Q of 10.8 at -40 C still gives 1.072, so no row is missed at a crossing.
 Windings of higher Q than 16 would need more loss or more source feedback
 below the band.
 
-4 Not run
+4 Holding loop
+--------------
+
+The bias holding loop (the replica, the common-gate pair XLEVEL and XSENSE
+and the VBIAS capacitor XCBIAS, with RB and M1 on its output) is broken at
+the replica's gates by ``make loopgain``, which runs ``tclsh
+tcl/loopgain.tcl`` on a copy of the schematic under ``build/loopgain``. The
+table below gives its result at commit 5e0a46e.
+
+============  ==========  ============  =============
+Corner        Unity gain  Phase margin  Gain at 1 kHz
+============  ==========  ============  =============
+tt_1v8_27     79.9 MHz    76.4 deg      61.7 dB
+ss_1v62_m40   60.0 MHz    77.4 deg      60.0 dB
+ff_1v98_85    104.4 MHz   76.2 deg      64.0 dB
+============  ==========  ============  =============
+
+In CI the loop bench steps 1 uA into the replica's drain and reads VBIAS,
+whose overshoot must stay under 16 % (row loop_overshoot). It reads under
+0.01 % at the three corners. The bound was set on copies of
+``circuits/bias_cgm.spice`` with XCBIAS cut, each run through the loop-gain
+copy and the loop bench at commit 5e0a46e. The table below gives the phase
+margin and the overshoot that each copy gave.
+
+============  =================  =================  =================
+XCBIAS side   tt_1v8_27          ss_1v62_m40        ff_1v98_85
+============  =================  =================  =================
+30 um         76.4 deg, 0.0 %    77.4 deg, 0.0 %    76.2 deg, 0.0 %
+15 um         58.5 deg, 3.4 %    61.5 deg, 0.5 %    58.1 deg, 4.0 %
+12 um         52.1 deg, 9.1 %    55.8 deg, 5.2 %    51.3 deg, 10.1 %
+10 um         47.3 deg, 13.6 %   51.5 deg, 9.2 %    46.1 deg, 15.3 %
+9 um          44.9 deg, 16.0 %   49.2 deg, 11.5 %   43.5 deg, 18.5 %
+7 um          40.2 deg, 21.5 %   44.9 deg, 16.5 %   38.3 deg, 24.6 %
+============  =================  =================  =================
+
+A second-order loop with 45 degrees overshoots by 23 %. This loop reads
+about 16 % at 45 degrees at every corner, because RB and the gate add a slow
+pole and zero that raise the final value. The overshoot was checked to be
+the loop's in three ways. The step reaches neither the supply filter nor the
+package, and at tt_1v8_27 it moved VDDB by 0.03 mV and VDDF by 1.4 mV, the
+latter slowly through M1's 34.5 uA of extra current. Only XCBIAS differs
+between the copies, and the reading follows the loop-gain record's margin,
+with its first peak 1.2 ns after the step at 45 degrees and none at 76
+degrees. A 10 mV step of the supply, the port step that was tried first,
+gave the same peak in M1's current (29 uA at tt_1v8_27) at 76 and 45
+degrees, so no step at a port shows this loop.
+
+5 Not run
 ---------
 
 The crossings hold no mismatch samples, and they ran on the schematic. Once

@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# loopgain.tcl    Breaks the holding loop in a copy and runs it
+# loopgain.tcl    Holding-loop gain on a broken schematic copy
 #------------------------------------------------------------------------------
 
 set root [file dirname [file dirname [file normalize [info script]]]]
