@@ -245,25 +245,120 @@ proc ::echtr::whole_periods {start end freq} {
     list [expr {$end - $count / $freq}] $end $count
 }
 
-proc ::echtr::amplitude {times values freq start end} {
+# Fits a constant, a linear drift and the first harmonics to the samples of
+# whole periods at the end of the window, and returns the fundamental's
+# amplitude. The fit is exact for any sampling of such a signal, where a
+# trapezoid sum of the products reads up to 0.008 dB off on uneven steps.
+proc ::echtr::amplitude {times values freq start end {harmonics 5}} {
     check_window $times $start $end
-    lassign [whole_periods $start $end $freq] start end
-    lassign [window_points $times $values $start $end] window_times window_values
-
-    # Remove the mean first, because on uneven steps a DC offset leaks into
-    # the trapezoid sums of the products.
-    set mean [expr {[trapezoid $window_times $window_values] / ($end - $start)}]
-    set omega [expr {2.0 * acos(-1.0) * $freq}]
-    set in_phase {}
-    set quadrature {}
-    foreach time $window_times value $window_values {
-        set phase [expr {$omega * ($time - $start)}]
-        lappend in_phase [expr {($value - $mean) * cos($phase)}]
-        lappend quadrature [expr {($value - $mean) * sin($phase)}]
+    if {[llength $times] != [llength $values]} {
+        error "amplitude: [llength $times] times and [llength $values] values"
     }
-    set cosine_integral [trapezoid $window_times $in_phase]
-    set sine_integral [trapezoid $window_times $quadrature]
-    expr {2.0 / ($end - $start) * hypot($cosine_integral, $sine_integral)}
+    lassign [whole_periods $start $end $freq] start end
+    set omega [expr {2.0 * acos(-1.0) * $freq}]
+    set middle [expr {0.5 * ($start + $end)}]
+    set half_span [expr {0.5 * ($end - $start)}]
+    set unknowns [expr {2 * $harmonics + 2}]
+
+    # Each sample is weighted by the time it stands for. Unweighted, the
+    # simulator's clusters of short steps pulled the fit towards what lies
+    # beyond the fifth harmonic, 0.04 dB at reltol 1e-5.
+    set inside_times {}
+    set inside_values {}
+    foreach time $times value $values {
+        if {$time >= $start && $time <= $end} {
+            lappend inside_times $time
+            lappend inside_values $value
+        }
+    }
+    set count [llength $inside_times]
+    set weights {}
+    for {set index 0} {$index < $count} {incr index} {
+        set before [lindex $inside_times [expr {max(0, $index - 1)}]]
+        set after [lindex $inside_times [expr {min($count - 1, $index + 1)}]]
+        lappend weights [expr {0.5 * ($after - $before)}]
+    }
+
+    set normal [lrepeat $unknowns [lrepeat $unknowns 0.0]]
+    set right [lrepeat $unknowns 0.0]
+    foreach time $inside_times value $inside_values weight $weights {
+        set phase [expr {$omega * ($time - $start)}]
+        set basis [list 1.0 [expr {($time - $middle) / $half_span}]]
+        for {set k 1} {$k <= $harmonics} {incr k} {
+            lappend basis [expr {cos($k * $phase)}] [expr {sin($k * $phase)}]
+        }
+        for {set row 0} {$row < $unknowns} {incr row} {
+            set weighted [expr {$weight * [lindex $basis $row]}]
+            lset right $row [expr {[lindex $right $row] + $weighted * $value}]
+            for {set column $row} {$column < $unknowns} {incr column} {
+                lset normal $row $column \
+                    [expr {[lindex $normal $row $column] + $weighted * [lindex $basis $column]}]
+            }
+        }
+    }
+
+    # Four samples for each unknown keep the fit far from interpolation.
+    if {$count < 4 * $unknowns} {
+        error "window $start to $end holds $count samples, too few for $harmonics harmonics"
+    }
+    for {set row 1} {$row < $unknowns} {incr row} {
+        for {set column 0} {$column < $row} {incr column} {
+            lset normal $row $column [lindex $normal $column $row]
+        }
+    }
+    set coefficients [solve_linear $normal $right]
+    expr {hypot([lindex $coefficients 2], [lindex $coefficients 3])}
+}
+
+# Gaussian elimination with partial pivoting.
+proc ::echtr::solve_linear {matrix right} {
+    set size [llength $right]
+    set scale 0.0
+    foreach row $matrix {
+        foreach value $row {
+            set scale [expr {max($scale, abs($value))}]
+        }
+    }
+    for {set pivot 0} {$pivot < $size} {incr pivot} {
+        set best $pivot
+        for {set row [expr {$pivot + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $pivot]) > abs([lindex $matrix $best $pivot])} {
+                set best $row
+            }
+        }
+        if {!(abs([lindex $matrix $best $pivot]) > 1e-12 * $scale)} {
+            error "singular system: the samples cannot separate the harmonics"
+        }
+        if {$best != $pivot} {
+            set swap [lindex $matrix $pivot]
+            lset matrix $pivot [lindex $matrix $best]
+            lset matrix $best $swap
+            set swap [lindex $right $pivot]
+            lset right $pivot [lindex $right $best]
+            lset right $best $swap
+        }
+        set diagonal [lindex $matrix $pivot $pivot]
+        for {set row [expr {$pivot + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $matrix $row $pivot] / $diagonal}]
+            if {$factor == 0} {
+                continue
+            }
+            for {set column $pivot} {$column < $size} {incr column} {
+                lset matrix $row $column \
+                    [expr {[lindex $matrix $row $column] - $factor * [lindex $matrix $pivot $column]}]
+            }
+            lset right $row [expr {[lindex $right $row] - $factor * [lindex $right $pivot]}]
+        }
+    }
+    set solution [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $right $row]
+        for {set column [expr {$row + 1}]} {$column < $size} {incr column} {
+            set sum [expr {$sum - [lindex $matrix $row $column] * [lindex $solution $column]}]
+        }
+        lset solution $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $solution
 }
 
 proc ::echtr::settle_time {times values final tolerance} {
@@ -329,6 +424,121 @@ proc ::echtr::mu_min {freqs s11s s12s s21s s22s} {
         }
     }
     list $least $least_freq
+}
+
+# Least mu inside a band of the sweep, both ends included.
+proc ::echtr::mu_band_min {freqs s11s s12s s21s s22s low high} {
+    if {!($low < $high)} {
+        error "band $low to $high Hz is empty"
+    }
+    set columns {{} {} {} {} {}}
+    foreach freq $freqs s11 $s11s s12 $s12s s21 $s21s s22 $s22s {
+        if {$freq >= $low && $freq <= $high} {
+            set index 0
+            foreach value [list $freq $s11 $s12 $s21 $s22] {
+                lset columns $index [concat [lindex $columns $index] [list $value]]
+                incr index
+            }
+        }
+    }
+    if {[llength [lindex $columns 0]] == 0} {
+        error "no frequency of the sweep lies in the band $low to $high Hz"
+    }
+    mu_min {*}$columns
+}
+
+# Overshoot of a step response beyond its final value, in percent of the
+# step. The initial value is the mean before the step and the final value
+# the mean over the last tenth of the time after it, which must be flat
+# within the tolerance of the step.
+proc ::echtr::step_overshoot {times values step_time {tolerance 0.02}} {
+    if {[llength $times] != [llength $values]} {
+        error "step_overshoot: [llength $times] times and [llength $values] values"
+    }
+    check_ascending $times time
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    if {!($step_time > $first && $step_time < $last)} {
+        error "step at $step_time lies outside the data ($first to $last)"
+    }
+    set initial [mean_over $times $values $first $step_time]
+    set final_start [expr {$last - 0.1 * ($last - $step_time)}]
+    set final [mean_over $times $values $final_start $last]
+    set step [expr {$final - $initial}]
+    if {$step == 0} {
+        error "the response does not move"
+    }
+    set sign [expr {$step > 0 ? 1.0 : -1.0}]
+
+    set beyond 0.0
+    set drift 0.0
+    foreach time $times value $values {
+        if {$time >= $step_time} {
+            set beyond [expr {max($beyond, $sign * ($value - $final))}]
+        }
+        if {$time >= $final_start} {
+            set drift [expr {max($drift, abs($value - $final))}]
+        }
+    }
+    if {$drift > $tolerance * abs($step)} {
+        error [format "the response still moves by %.3g %% of its step at the end of the run" \
+            [expr {100.0 * $drift / abs($step)}]]
+    }
+    dict create initial $initial final $final step $step \
+        overshoot_pct [expr {100.0 * $beyond / abs($step)}]
+}
+
+# Unity-gain frequency and phase margin of a loop gain given as {re im}
+# pairs, positive at the lowest frequency for negative feedback. The first
+# fall through unity counts, found in dB against log frequency.
+proc ::echtr::loop_margin {freqs loop} {
+    if {[llength $freqs] != [llength $loop] || [llength $freqs] < 2} {
+        error "loop_margin: [llength $freqs] frequencies and [llength $loop] values"
+    }
+    check_ascending $freqs frequency
+    if {!([lindex $freqs 0] > 0)} {
+        error "frequencies must be positive"
+    }
+    set degrees [expr {180.0 / acos(-1.0)}]
+
+    set magnitudes_db {}
+    set phases {}
+    set previous ""
+    foreach value $loop {
+        lassign $value re im
+        set magnitude [cabs $value]
+        if {!($magnitude > 0)} {
+            error "loop gain of zero"
+        }
+        lappend magnitudes_db [expr {20.0 * log10($magnitude)}]
+        set phase [expr {atan2($im, $re) * $degrees}]
+        if {$previous ne ""} {
+            set phase [expr {$previous + fmod(fmod($phase - $previous, 360.0) + 540.0, 360.0) - 180.0}]
+        }
+        lappend phases $phase
+        set previous $phase
+    }
+    if {[lindex $magnitudes_db 0] <= 0} {
+        error "loop gain is under 1 at the lowest frequency"
+    }
+    if {abs([lindex $phases 0]) >= 90} {
+        error [format "loop gain has a phase of %.1f degrees at the lowest frequency, so the feedback is not negative" \
+            [lindex $phases 0]]
+    }
+
+    for {set index 1} {$index < [llength $freqs]} {incr index} {
+        set db1 [lindex $magnitudes_db $index]
+        if {$db1 <= 0} {
+            set db0 [lindex $magnitudes_db $index-1]
+            set x0 [expr {log10([lindex $freqs $index-1])}]
+            set x1 [expr {log10([lindex $freqs $index])}]
+            set fraction [expr {$db0 / ($db0 - $db1)}]
+            set ugf [expr {10 ** ($x0 + $fraction * ($x1 - $x0))}]
+            set phase [expr {[lindex $phases $index-1] + $fraction * ([lindex $phases $index] - [lindex $phases $index-1])}]
+            return [dict create ugf $ugf pm [expr {180.0 + $phase}] dc_db [lindex $magnitudes_db 0]]
+        }
+    }
+    error "loop gain never falls under 1 in the sweep"
 }
 
 #------------------------------------------------------------------------------

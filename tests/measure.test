@@ -221,38 +221,83 @@ set tone_times [jittered_times [expr {45 * $period}] [expr {$period / 30}] 11]
 set tone_end [lindex $tone_times end]
 set tone_start [expr {$tone_end - 40 * $period}]
 
-test amplitude-1.1 {sine with offset and third harmonic on jittered steps} {
-    set values [tone $tone_times 0.37 $freq 0.7 0.2 0.05]
-    near [::echtr::amplitude $tone_times $values $freq $tone_start $tone_end] 0.37 2e-4
+proc level_db {got want} {
+    expr {20.0 * log10($got / $want)}
+}
+
+# Offset, drift and harmonics that a trapezoid sum on uneven steps would
+# read as part of the fundamental
+proc busy_tone {times amplitude} {
+    set omega [expr {2.0 * acos(-1.0) * $::freq}]
+    lmap time $times {
+        expr {0.2 + 3e6 * $time + $amplitude * sin($omega*$time + 0.7)
+              + 0.05 * sin(3.0*$omega*$time) + 0.01 * cos(5.0*$omega*$time + 0.2)}
+    }
+}
+
+test amplitude-1.1 {tone with offset, drift and harmonics on jittered steps, within 0.0001 dB} {
+    set got [::echtr::amplitude $tone_times [busy_tone $tone_times 0.37] $freq $tone_start $tone_end]
+    near [level_db $got 0.37] 0.0 1e-4
 } 1
 
 test amplitude-1.2 {pure sine and pure cosine read the same} {
     set sine [tone $tone_times 0.37 $freq 0.0]
     set cosine [tone $tone_times 0.37 $freq [expr {$pi / 2}]]
-    list [near [::echtr::amplitude $tone_times $sine $freq $tone_start $tone_end] 0.37 2e-4] \
-        [near [::echtr::amplitude $tone_times $cosine $freq $tone_start $tone_end] 0.37 2e-4]
+    list [near [::echtr::amplitude $tone_times $sine $freq $tone_start $tone_end] 0.37 1e-9] \
+        [near [::echtr::amplitude $tone_times $cosine $freq $tone_start $tone_end] 0.37 1e-9]
 } {1 1}
 
-test amplitude-1.3 {tone at twice the frequency is rejected} {
-    set values [tone $tone_times 0.37 [expr {2 * $freq}] 0.3]
-    near [::echtr::amplitude $tone_times $values $freq $tone_start $tone_end] 0.0 1e-3
+test amplitude-1.3 {two tones 0.001 dB apart read 0.001 dB apart} {
+    set louder [expr {0.37 * 10 ** (0.001 / 20.0)}]
+    set low [::echtr::amplitude $tone_times [busy_tone $tone_times 0.37] $freq $tone_start $tone_end]
+    set high [::echtr::amplitude $tone_times [busy_tone $tone_times $louder] $freq $tone_start $tone_end]
+    near [level_db $high $low] 0.001 1e-4
 } 1
 
-test amplitude-1.4 {whole periods are taken at the end of the window} {
+test amplitude-1.4 {tone at twice the frequency and a bare drift read nothing} {
+    set double [tone $tone_times 0.37 [expr {2 * $freq}] 0.3]
+    set drift [lmap time $tone_times {expr {0.5 + 1e7 * $time}}]
+    list [near [::echtr::amplitude $tone_times $double $freq $tone_start $tone_end] 0.0 1e-9] \
+        [near [::echtr::amplitude $tone_times $drift $freq $tone_start $tone_end] 0.0 1e-9]
+} {1 1}
+
+test amplitude-1.5 {whole periods are taken at the end of the window} {
     set step_time [expr {$tone_end - 10 * $period}]
     set values [lmap time $tone_times value [tone $tone_times 1.0 $freq 0.0] {
         expr {$time < $step_time ? $value : 2.0 * $value}
     }]
     near [::echtr::amplitude $tone_times $values $freq [expr {$tone_end - 10.6 * $period}] $tone_end] \
-        2.0 2e-3
+        2.0 1e-9
 } 1
 
-test amplitude-1.5 {window shorter than one period fails} -body {
+test amplitude-1.6 {a cluster of short steps does not pull the reading} {
+    set times {}
+    set time 0.0
+    while {$time < 45 * $period} {
+        lappend times $time
+        set fraction [expr {fmod($time, $period) / $period}]
+        set time [expr {$time + ($fraction < 0.25 ? $period / 400.0 : $period / 60.0)}]
+    }
+    set values [lmap time $times {
+        expr {0.37 * sin(2.0*$pi*$freq*$time + 0.7) + 0.02 * sin(14.0*$pi*$freq*$time)}
+    }]
+    set end [lindex $times end]
+    set got [::echtr::amplitude $times $values $freq [expr {$end - 40 * $period}] $end]
+    near [level_db $got 0.37] 0.0 1e-3
+} 1
+
+test amplitude-1.7 {window of too few samples fails} -body {
+    set sparse [jittered_times [expr {45 * $period}] [expr {$period / 8}] 11]
+    set sparse_end [lindex $sparse end]
+    ::echtr::amplitude $sparse [tone $sparse 1.0 $freq 0.0] $freq [expr {$sparse_end - 3 * $period}] $sparse_end
+} -returnCodes error -match glob -result {*too few for 5 harmonics}
+
+test amplitude-1.8 {window shorter than one period fails} -body {
     ::echtr::amplitude $tone_times [tone $tone_times 1.0 $freq 0.0] $freq \
         [expr {$tone_end - 0.9 * $period}] $tone_end
 } -returnCodes error -match glob -result {*holds no whole period*}
 
-test amplitude-1.6 {window before the data fails} -body {
+test amplitude-1.9 {window before the data fails} -body {
     ::echtr::amplitude $tone_times [tone $tone_times 1.0 $freq 0.0] $freq \
         [expr {-2 * $period}] [expr {8 * $period}]
 } -returnCodes error -match glob -result {*outside the data*}
@@ -343,6 +388,154 @@ test mu-2.4 {a tie keeps the first frequency} {
 test mu-2.5 {undefined mu fails} -body {
     ::echtr::stability_mu {0 0} {0 0} {1.0 0} {0 0}
 } -returnCodes error -match glob -result {mu is undefined*}
+
+proc band_mu {freqs cases low high} {
+    set columns {{} {} {} {}}
+    foreach case $cases {
+        foreach index {0 1 2 3} {
+            lset columns $index [concat [lindex $columns $index] [list [lindex $case $index]]]
+        }
+    }
+    ::echtr::mu_band_min $freqs {*}$columns $low $high
+}
+
+test mu-3.1 {least mu inside the band, not the lower one outside it} {
+    lassign [band_mu {1e8 5e8 1e9 5e9} [list $unstable $mismatch $pad $unstable] 3e8 2e9] mu at
+    list [near $mu 2.5 1e-12] $at
+} {1 5e8}
+
+test mu-3.2 {band edges are included} {
+    lassign [band_mu {1e8 5e8 1e9 5e9} [list $pad $pad $unstable $pad] 5e8 1e9] mu at
+    list [near $mu 0.7692307692307692 1e-12] $at
+} {1 1e9}
+
+test mu-3.3 {band between two frequencies fails} -body {
+    band_mu {1e8 5e8 1e9} [list $pad $pad $pad] 6e8 9e8
+} -returnCodes error -match glob -result {no frequency of the sweep lies in the band*}
+
+#------------------------------------------------------------------------------
+# Step overshoot
+#------------------------------------------------------------------------------
+
+# Step response of a second-order loop, 1 - exp(-zeta wn t) (cos wd t +
+# zeta/sqrt(1-zeta^2) sin wd t), which overshoots by exp(-pi zeta/sqrt(1-zeta^2)).
+proc second_order {times step_time zeta natural from to} {
+    set wn [expr {2.0 * acos(-1.0) * $natural}]
+    set wd [expr {$wn * sqrt(1.0 - $zeta**2)}]
+    lmap time $times {
+        if {$time < $step_time} {
+            expr {$from}
+        } else {
+            set t [expr {$time - $step_time}]
+            expr {$from + ($to - $from) * (1.0 - exp(-$zeta*$wn*$t)
+                  * (cos($wd*$t) + $zeta / sqrt(1.0 - $zeta**2) * sin($wd*$t)))}
+        }
+    }
+}
+
+set step_times [jittered_times 300e-9 0.02e-9 5]
+set damped_overshoot [expr {100.0 * exp(-$pi * 0.42 / sqrt(1.0 - 0.42**2))}]
+
+test overshoot-1.1 {damping of 0.42, the 45 degree loop, overshoots by 23.4 %} {
+    set values [second_order $step_times 20e-9 0.42 100e6 0.7 0.7008]
+    set result [::echtr::step_overshoot $step_times $values 20e-9]
+    list [near [dict get $result overshoot_pct] $damped_overshoot 0.05] \
+        [near [dict get $result step] 0.0008 1e-9] [near $damped_overshoot 23.37 0.01]
+} {1 1 1}
+
+test overshoot-1.2 {falling step reads the same overshoot} {
+    set values [second_order $step_times 20e-9 0.42 100e6 0.7 0.6992]
+    set result [::echtr::step_overshoot $step_times $values 20e-9]
+    list [near [dict get $result overshoot_pct] $damped_overshoot 0.05] [near [dict get $result step] -0.0008 1e-9]
+} {1 1}
+
+test overshoot-1.3 {critically damped response does not overshoot} {
+    set values [second_order $step_times 20e-9 0.999 100e6 0.7 0.7008]
+    near [dict get [::echtr::step_overshoot $step_times $values 20e-9] overshoot_pct] 0.0 0.01
+} 1
+
+test overshoot-1.4 {the larger of two lobes counts, early or late} {
+    set early [lmap time $step_times {
+        expr {$time < 20e-9 ? 0.0 : 1.0 + ($time > 25e-9 && $time < 26e-9 ? 0.3 : 0.0)
+              + ($time > 60e-9 && $time < 61e-9 ? 0.1 : 0.0)}
+    }]
+    set late [lmap time $step_times {
+        expr {$time < 20e-9 ? 0.0 : 1.0 + ($time > 25e-9 && $time < 26e-9 ? 0.1 : 0.0)
+              + ($time > 60e-9 && $time < 61e-9 ? 0.3 : 0.0)}
+    }]
+    list [near [dict get [::echtr::step_overshoot $step_times $early 20e-9] overshoot_pct] 30.0 0.01] \
+        [near [dict get [::echtr::step_overshoot $step_times $late 20e-9] overshoot_pct] 30.0 0.01]
+} {1 1}
+
+test overshoot-2.1 {response still ramping at the end fails} -body {
+    set values [lmap time $step_times {expr {$time < 20e-9 ? 0.0 : ($time - 20e-9) / 280e-9}}]
+    ::echtr::step_overshoot $step_times $values 20e-9
+} -returnCodes error -match glob -result {*still moves*}
+
+test overshoot-2.2 {flat response fails} -body {
+    ::echtr::step_overshoot $step_times [lmap time $step_times {expr {0.5}}] 20e-9
+} -returnCodes error -match glob -result {*does not move}
+
+test overshoot-2.3 {step outside the data fails} -body {
+    ::echtr::step_overshoot $step_times [second_order $step_times 20e-9 0.42 100e6 0 1] 400e-9
+} -returnCodes error -match glob -result {*outside the data*}
+
+#------------------------------------------------------------------------------
+# Loop gain
+#------------------------------------------------------------------------------
+
+# Loop gain a0 / ((1 + jf/p1)(1 + jf/p2)(1 + jf/p3)) on 40 points a decade
+proc poles_loop {a0 poles} {
+    set freqs {}
+    set values {}
+    for {set index 0} {$index <= 280} {incr index} {
+        set freq [expr {1e3 * 10 ** ($index / 40.0)}]
+        set value [list $a0 0.0]
+        foreach pole $poles {
+            set denominator_re 1.0
+            set denominator_im [expr {$freq / $pole}]
+            set scale [expr {1.0 / (1.0 + $denominator_im**2)}]
+            set value [::echtr::cmul $value [list $scale [expr {-$denominator_im * $scale}]]]
+        }
+        lappend freqs $freq
+        lappend values $value
+    }
+    list $freqs $values
+}
+
+test loop-1.1 {two poles: unity gain and margin of the closed form} {
+    lassign [poles_loop 1000.0 {1e5 1e8}] freqs values
+    set result [::echtr::loop_margin $freqs $values]
+    # (1 + x/p1^2)(1 + x/p2^2) = a0^2 with x = f^2
+    set a [expr {1.0 / (1e5**2 * 1e8**2)}]
+    set b [expr {1.0 / 1e5**2 + 1.0 / 1e8**2}]
+    set c [expr {1.0 - 1000.0**2}]
+    set ugf [expr {sqrt((-$b + sqrt($b**2 - 4*$a*$c)) / (2*$a))}]
+    set pm [expr {180.0 - (atan($ugf / 1e5) + atan($ugf / 1e8)) * 180.0 / $pi}]
+    list [near [expr {[dict get $result ugf] / $ugf}] 1.0 0.002] [near [dict get $result pm] $pm 0.2] \
+        [near [dict get $result dc_db] 60.0 1e-3] [expr {$pm > 45 && $pm < 60}]
+} {1 1 1 1}
+
+test loop-1.2 {phase past -180 degrees is unwrapped to a negative margin} {
+    lassign [poles_loop 1000.0 {1e5 3e6 5e6}] freqs values
+    set pm [dict get [::echtr::loop_margin $freqs $values] pm]
+    expr {$pm < -5 && $pm > -60}
+} 1
+
+test loop-2.1 {loop gain that never falls under 1 fails} -body {
+    lassign [poles_loop 1e9 {1e5}] freqs values
+    ::echtr::loop_margin $freqs $values
+} -returnCodes error -match glob -result {*never falls under 1*}
+
+test loop-2.2 {loop gain under 1 from the start fails} -body {
+    lassign [poles_loop 0.5 {1e5 1e8}] freqs values
+    ::echtr::loop_margin $freqs $values
+} -returnCodes error -match glob -result {*under 1 at the lowest frequency}
+
+test loop-2.3 {positive feedback at the lowest frequency fails} -body {
+    lassign [poles_loop -1000.0 {1e5 1e8}] freqs values
+    ::echtr::loop_margin $freqs $values
+} -returnCodes error -match glob -result {*feedback is not negative}
 
 #------------------------------------------------------------------------------
 # Noise figure
