@@ -1,0 +1,283 @@
+#------------------------------------------------------------------------------
+# lna_core.tcl    Drawn core of the amplifier stage
+#------------------------------------------------------------------------------
+
+set ::echtr_nested 1
+set layout_folder [file dirname [info script]]
+source [file join $layout_folder supply_filter.tcl]
+source [file join $layout_folder bias_cgm.tcl]
+
+#------------------------------------------------------------------------------
+# Helpers
+#------------------------------------------------------------------------------
+
+namespace eval lna_core {}
+
+proc lna_core::device {device name orientation x y parameters} {
+    set parameters [magic::gencell_defaults $device sky130 $parameters]
+    set parameters [sky130::${device}_check $parameters]
+    set cell [magic::gencell_makecell sky130::$device {*}$parameters]
+    select cell [getcell $cell $orientation child 0 0 parent ${x}um ${y}um]
+    identify $name
+}
+
+proc lna_core::rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc lna_core::stack {layers x1 y1 x2 y2} {
+    foreach layer $layers {
+        lna_core::rect $layer $x1 $y1 $x2 $y2
+    }
+}
+
+proc lna_core::pin {name index layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make $index
+}
+
+proc lna_core::probe {name layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+}
+
+# Port position of a placed subcell, as the parent's box in um.
+proc lna_core::port_box {cell name x y} {
+    load $cell
+    findlabel $name
+    set scale [expr {[cif scale out] * 0.01}]
+    lassign [box values] x1 y1 x2 y2
+    load lna_core
+    return [list [expr {$x + $x1 * $scale}] [expr {$y + $y1 * $scale}] \
+                 [expr {$x + $x2 * $scale}] [expr {$y + $y2 * $scale}]]
+}
+
+load lna_core -silent
+box 0 0 0 0
+
+#------------------------------------------------------------------------------
+# M1 and its dummies
+#------------------------------------------------------------------------------
+
+# Two rows of 50 fingers. Fingers sit on a 0.48 um pitch, so column k of a
+# row (k = 0 to 50) is centred at (k - 25) * 0.48 um. Even columns are SRC
+# and odd ones DRN, so both row ends are source.
+set pitch     0.48
+set row_a     7.0
+set row_b     0.0
+set row_c    -7.0
+set dummy_x  12.78
+
+foreach {name y} [list XM1A $row_a XM1B $row_b] {
+    lna_core::device sky130_fd_pr__nfet_01v8 $name 0 0 $y \
+        {w 5 l 0.15 nf 50 guard 0}
+    lna_core::device sky130_fd_pr__nfet_01v8 ${name}_DW 0 -$dummy_x $y \
+        {w 5 l 0.15 nf 1 guard 0}
+    lna_core::device sky130_fd_pr__nfet_01v8 ${name}_DE 0 $dummy_x $y \
+        {w 5 l 0.15 nf 1 guard 0}
+}
+
+# column vias
+foreach y [list $row_a $row_b] {
+    for {set k 0} {$k <= 50} {incr k} {
+        set x [expr {($k - 25) * $pitch}]
+        set x1 [expr {$x - 0.13}]
+        set x2 [expr {$x + 0.13}]
+        if {$k % 2 == 0} {
+            lna_core::rect via1 $x1 [expr {$y - 2.3}] $x2 [expr {$y - 0.3}]
+        } else {
+            lna_core::rect via1 $x1 [expr {$y + 0.3}] $x2 [expr {$y + 2.3}]
+        }
+    }
+}
+
+# Drain and source bars. M1 carries up to 6 mA, 3 mA a row. The kit's
+# technology LEF allows 2.8 mA/um on metal1 and metal2 and 6.8 mA/um on
+# metal3 and metal4 (average, junction at 90 C), so 2.2 um of metal2 holds
+# 6.2 mA and 3 um of metal3 holds 20 mA.
+foreach y [list $row_a $row_b] {
+    lna_core::rect metal2 -12.3 [expr {$y + 0.2}] 18.0 [expr {$y + 2.4}]
+    lna_core::rect metal2 -12.3 [expr {$y - 2.4}] 22.0 [expr {$y - 0.2}]
+}
+
+# Gate pads alternate between the top and bottom of the fingers, so every
+# row has a strap on both sides, joined on metal2 at the west.
+foreach y [list $row_a $row_b] {
+    foreach {y1 y2} [list [expr {$y + 2.66}] [expr {$y + 3.16}] \
+                          [expr {$y - 3.16}] [expr {$y - 2.66}]] {
+        lna_core::rect metal1 -12.0 $y1 12.0 $y2
+        lna_core::rect via1   -11.9 $y1 11.9 $y2
+        lna_core::rect metal2 -16.6 $y1 12.0 $y2
+    }
+}
+
+# dummies tied to the ring
+foreach y [list $row_a $row_b] {
+    lna_core::rect metal1 -13.9 [expr {$y - 2.89}] -12.445 [expr {$y + 2.89}]
+    lna_core::rect metal1 12.445 [expr {$y - 2.89}] 13.9 [expr {$y + 2.89}]
+}
+
+#------------------------------------------------------------------------------
+# Replica
+#------------------------------------------------------------------------------
+
+# The replica is one more row of M1's fingers, south of M1, with its own
+# dummies. Column 1 is REPLICA and columns 0 and 2 are VSS.
+lna_core::device sky130_fd_pr__nfet_01v8 XREPLICA 0 0 $row_c \
+    {w 5 l 0.15 nf 2 guard 0}
+lna_core::device sky130_fd_pr__nfet_01v8 XREPLICA_DW 0 -1.3 $row_c \
+    {w 5 l 0.15 nf 1 guard 0}
+lna_core::device sky130_fd_pr__nfet_01v8 XREPLICA_DE 0 1.3 $row_c \
+    {w 5 l 0.15 nf 1 guard 0}
+
+lna_core::rect metal1 -1.635 -10.9 -0.965 [expr {$row_c + 2.89}]
+lna_core::rect metal1  0.965 -10.9  1.635 [expr {$row_c + 2.89}]
+lna_core::rect metal1 -0.965 -7.5 -0.5 -6.5
+lna_core::rect metal1  0.5   -7.5  0.965 -6.5
+
+# gate, top pad and bottom pad
+lna_core::rect via1    0.11 -4.34  0.37 -4.02
+lna_core::rect via1   -0.37 -9.98 -0.11 -9.66
+lna_core::rect metal2  0.11 -4.34  2.2  -4.02
+lna_core::rect metal2 -0.37 -9.98  2.2  -9.66
+lna_core::rect metal2  1.8  -16.0  2.2  -4.02
+
+# drain
+lna_core::rect via1   -0.13 -8.0  0.13 -6.0
+lna_core::rect metal2 -3.0  -8.0  0.13 -6.0
+lna_core::rect metal2 -3.0  -16.0 -2.6 -6.0
+
+#------------------------------------------------------------------------------
+# Guard ring
+#------------------------------------------------------------------------------
+
+set ring_x 13.6
+set ring_y 10.7
+set ring_w 0.6
+
+foreach {x1 y1 x2 y2} [list \
+        [expr {-$ring_x - $ring_w}] [expr {-$ring_y - $ring_w}] \
+        [expr {$ring_x + $ring_w}] [expr {-$ring_y}] \
+        [expr {-$ring_x - $ring_w}] $ring_y \
+        [expr {$ring_x + $ring_w}] [expr {$ring_y + $ring_w}] \
+        [expr {-$ring_x - $ring_w}] [expr {-$ring_y}] \
+        [expr {-$ring_x}] $ring_y \
+        $ring_x [expr {-$ring_y}] \
+        [expr {$ring_x + $ring_w}] $ring_y] {
+    lna_core::stack {psubdiff locali metal1} $x1 $y1 $x2 $y2
+}
+set inset [expr {($ring_w - 0.17) / 2}]
+foreach {x1 y1 x2 y2} [list \
+        [expr {-$ring_x - $ring_w + $inset}] [expr {-$ring_y - $ring_w + $inset}] \
+        [expr {$ring_x + $ring_w - $inset}] [expr {-$ring_y - $inset}] \
+        [expr {-$ring_x - $ring_w + $inset}] [expr {$ring_y + $inset}] \
+        [expr {$ring_x + $ring_w - $inset}] [expr {$ring_y + $ring_w - $inset}] \
+        [expr {-$ring_x - $ring_w + $inset}] [expr {-$ring_y - $inset}] \
+        [expr {-$ring_x - $inset}] [expr {$ring_y + $inset}] \
+        [expr {$ring_x + $inset}] [expr {-$ring_y - $inset}] \
+        [expr {$ring_x + $ring_w - $inset}] [expr {$ring_y + $inset}]] {
+    lna_core::stack {psubdiffcont mcon} $x1 $y1 $x2 $y2
+}
+
+#------------------------------------------------------------------------------
+# RB
+#------------------------------------------------------------------------------
+
+set rb_x -19.5
+set rb_y -6.0
+lna_core::device sky130_fd_pr__res_high_po_0p69 XRB 0 $rb_x $rb_y {l 10}
+
+# G end to the gate trunk, VBIAS end south
+lna_core::rect via1   -19.75 -0.9  -19.25 0.9
+lna_core::rect metal2 -19.75 -0.9  -15.0  0.9
+lna_core::rect via1   -19.75 -12.9 -19.25 -11.1
+lna_core::rect metal2 -19.75 -16.0 -19.25 -11.1
+
+# VBIAS joined on metal3, across REPLICA
+lna_core::rect via2   -19.7 -15.95 -19.3 -15.25
+lna_core::rect via2    1.8  -15.95  2.2  -15.25
+lna_core::rect metal3 -19.75 -16.0 2.2 -15.2
+
+# RB's own ring to the M1 ring
+lna_core::rect locali -18.6 -7.0 -13.9 -6.5
+
+#------------------------------------------------------------------------------
+# Gate trunk
+#------------------------------------------------------------------------------
+
+lna_core::rect metal2 -16.6 -3.16 -15.0 10.16
+lna_core::stack {via2 via3} -16.5 2.0 -15.1 5.0
+lna_core::rect metal3 -16.6 1.9 -15.0 5.1
+
+#------------------------------------------------------------------------------
+# CB
+#------------------------------------------------------------------------------
+
+# Four 25 um units in two rows. The top row is turned so its bottom-plate
+# strip faces north and the bottom row so its strip faces south, so the top
+# plates face each other across a metal4 gate band in the middle.
+set cb_gap     2.0
+set cb_middle  3.5
+set cb_east  -24.0
+set cb_half_x 12.7
+set cb_half_y 13.43
+set cb_north [expr {$cb_middle + $cb_gap / 2 + $cb_half_y}]
+set cb_south [expr {$cb_middle - $cb_gap / 2 - $cb_half_y}]
+set cb_column_east [expr {$cb_east - $cb_half_x}]
+set cb_column_west [expr {$cb_column_east - 2 * $cb_half_x - 1.5}]
+set cb_west [expr {$cb_column_west - $cb_half_x}]
+
+lna_core::device sky130_fd_pr__cap_mim_m3_1 XCB1 270 $cb_column_west $cb_north {w 25 l 25}
+lna_core::device sky130_fd_pr__cap_mim_m3_1 XCB2 270 $cb_column_east $cb_north {w 25 l 25}
+lna_core::device sky130_fd_pr__cap_mim_m3_1 XCB3 90  $cb_column_west $cb_south {w 25 l 25}
+lna_core::device sky130_fd_pr__cap_mim_m3_1 XCB4 90  $cb_column_east $cb_south {w 25 l 25}
+
+# gate band across the top plates and on to the trunk
+lna_core::rect metal4 [expr {$cb_west + 0.9}] [expr {$cb_middle - 2.0}] \
+    -15.0 [expr {$cb_middle + 2.0}]
+
+# RFG strips joined at the west
+set rfg_north [expr {$cb_north + $cb_half_y}]
+set rfg_south [expr {$cb_south - $cb_half_y}]
+lna_core::rect metal4 [expr {$cb_west - 2.0}] [expr {$rfg_north - 0.5}] \
+    $cb_east $rfg_north
+lna_core::rect metal4 [expr {$cb_west - 2.0}] $rfg_south \
+    $cb_east [expr {$rfg_south + 0.5}]
+lna_core::rect metal4 [expr {$cb_west - 2.0}] $rfg_south \
+    [expr {$cb_west - 0.5}] $rfg_north
+
+#------------------------------------------------------------------------------
+# Drain and source trunks
+#------------------------------------------------------------------------------
+
+lna_core::rect metal3 15.0 [expr {$row_b + 0.2}] 18.0 [expr {$row_a + 2.4}]
+lna_core::rect metal3 19.0 -4.0 22.0 [expr {$row_a - 0.2}]
+foreach y [list $row_a $row_b] {
+    lna_core::rect via2 15.2 [expr {$y + 0.3}] 17.8 [expr {$y + 2.3}]
+    lna_core::rect via2 19.2 [expr {$y - 2.3}] 21.8 [expr {$y - 0.3}]
+}
+
+#------------------------------------------------------------------------------
+# CT
+#------------------------------------------------------------------------------
+
+set ct_x 36.0
+set ct_y 20.5
+set ct_half 11.55
+lna_core::device sky130_fd_pr__cap_mim_m3_1 XCT 0 $ct_x $ct_y {w 22.7 l 22.7}
+
+# DRN on metal4 from the trunk to the top plate and the east edge
+set east 52.0
+lna_core::rect via3   15.2 2.5 17.8 7.0
+lna_core::rect metal4 15.0 2.0 $east 7.5
+lna_core::rect metal4 [expr {$ct_x - 10.0}] 7.5 [expr {$ct_x + 6.0}] \
+    [expr {$ct_y - 6.0}]
+
+# SRC on metal3 to the east edge
+lna_core::rect metal3 19.0 -4.0 $east -1.0
+
+# VDDF from the bottom-plate strip to the east edge
+lna_core::rect metal4 [expr {$ct_x + 12.0}] [expr {$ct_y - 11.0}] \
+    $east [expr {$ct_y + 11.0}]
