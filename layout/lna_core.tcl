@@ -22,7 +22,7 @@ proc lna_core::device {device name orientation x y parameters} {
 }
 
 proc lna_core::rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
 }
 
@@ -33,26 +33,38 @@ proc lna_core::stack {layers x1 y1 x2 y2} {
 }
 
 proc lna_core::pin {name index layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
     port make $index
 }
 
 proc lna_core::probe {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
 }
 
-# Port position of a placed subcell, as the parent's box in um.
-proc lna_core::port_box {cell name x y} {
+# Ports and outline of a subcell in its own um, read before the top cell is
+# opened. findlabel needs the cell's own box, hence the select.
+proc lna_core::read_ports {cell names} {
     load $cell
-    findlabel $name
-    set scale [expr {[cif scale out] * 0.01}]
-    lassign [box values] x1 y1 x2 y2
-    load lna_core
-    return [list [expr {$x + $x1 * $scale}] [expr {$y + $y1 * $scale}] \
-                 [expr {$x + $x2 * $scale}] [expr {$y + $y2 * $scale}]]
+    select top cell
+    set ports [dict create outline [lmap value [box values] {magic::i2u $value}]]
+    foreach name $names {
+        select top cell
+        findlabel $name
+        dict set ports $name [lmap value [box values] {magic::i2u $value}]
+    }
+    select clear
+    return $ports
 }
+
+# A subcell port as a box in the top cell, for a subcell placed at x, y
+proc lna_core::port_box {ports name x y} {
+    lassign [dict get $ports $name] x1 y1 x2 y2
+    list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]
+}
+
+set filter_ports [lna_core::read_ports supply_filter {VDD VSS VDDF VDDB}]
 
 load lna_core -silent
 box 0 0 0 0
@@ -229,6 +241,12 @@ set cb_column_east [expr {$cb_east - $cb_half_x}]
 set cb_column_west [expr {$cb_column_east - 2 * $cb_half_x - 1.5}]
 set cb_west [expr {$cb_column_west - $cb_half_x}]
 
+# The filter's VDD and VDDB come down west of CB, so the filter's west edge
+# is the core's.
+set filter_x [expr {$cb_west - 15.5}]
+set filter_y 40.0
+set east     [expr {$filter_x + [lindex [dict get $filter_ports outline] 2]}]
+
 lna_core::device sky130_fd_pr__cap_mim_m3_1 XCB1 270 $cb_column_west $cb_north {w 25 l 25}
 lna_core::device sky130_fd_pr__cap_mim_m3_1 XCB2 270 $cb_column_east $cb_north {w 25 l 25}
 lna_core::device sky130_fd_pr__cap_mim_m3_1 XCB3 90  $cb_column_west $cb_south {w 25 l 25}
@@ -269,7 +287,6 @@ set ct_half 11.55
 lna_core::device sky130_fd_pr__cap_mim_m3_1 XCT 0 $ct_x $ct_y {w 22.7 l 22.7}
 
 # DRN on metal4 from the trunk to the top plate and the east edge
-set east 52.0
 lna_core::rect via3   15.2 2.5 17.8 7.0
 lna_core::rect metal4 15.0 2.0 $east 7.5
 lna_core::rect metal4 [expr {$ct_x - 10.0}] 7.5 [expr {$ct_x + 6.0}] \
@@ -278,6 +295,33 @@ lna_core::rect metal4 [expr {$ct_x - 10.0}] 7.5 [expr {$ct_x + 6.0}] \
 # SRC on metal3 to the east edge
 lna_core::rect metal3 19.0 -4.0 $east -1.0
 
-# VDDF from the bottom-plate strip to the east edge
+# VDDF from the bottom-plate strip up to the filter's band
 lna_core::rect metal4 [expr {$ct_x + 12.0}] [expr {$ct_y - 11.0}] \
-    $east [expr {$ct_y + 11.0}]
+    [expr {$ct_x + 16.0}] 38.0
+
+#------------------------------------------------------------------------------
+# Supply filter
+#------------------------------------------------------------------------------
+
+box values 0 0 0 0
+select cell [getcell supply_filter 0 child 0 0 parent ${filter_x}um ${filter_y}um]
+identify XFIL
+
+# VDDF band along the filter's south edge, 5.2 mA over 4 um of metal4
+lassign [lna_core::port_box $filter_ports VDDF $filter_x $filter_y] x1 y1 x2 y2
+lna_core::rect metal1 $x1 34.0 $x2 $y2
+lna_core::stack {metal2 metal3} $x1 34.0 $x2 38.0
+lna_core::stack {via1 via2 via3} [expr {$x1 + 0.1}] 34.1 [expr {$x2 - 0.1}] 37.9
+lna_core::rect metal4 $x1 34.0 $east 38.0
+
+# VSS sheet down to the M1 ring
+lassign [lna_core::port_box $filter_ports VSS $filter_x $filter_y] x1 y1 x2 y2
+lna_core::rect metal3 -5.0 $ring_y 5.0 [expr {$y1 + 1.0}]
+lna_core::stack {via1 via2} -4.9 [expr {$ring_y + 0.05}] 4.9 [expr {$ring_y + $ring_w - 0.05}]
+
+# VDD and VDDB lanes down the west edge
+set south -60.0
+lassign [lna_core::port_box $filter_ports VDD $filter_x $filter_y] vdd_x1 y1 vdd_x2 y2
+lna_core::rect metal1 $vdd_x1 $south $vdd_x2 $y2
+lassign [lna_core::port_box $filter_ports VDDB $filter_x $filter_y] vddb_x1 y1 vddb_x2 y2
+lna_core::rect metal1 $vddb_x1 [expr {$south + 10.0}] $vddb_x2 $y2
