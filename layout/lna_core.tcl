@@ -2,16 +2,18 @@
 # lna_core.tcl    Drawn core of the amplifier stage
 #------------------------------------------------------------------------------
 
-set ::echtr_nested 1
-set layout_folder [file dirname [info script]]
-source [file join $layout_folder supply_filter.tcl]
-source [file join $layout_folder bias_cgm.tcl]
-
 #------------------------------------------------------------------------------
 # Helpers
 #------------------------------------------------------------------------------
 
 namespace eval lna_core {}
+
+# Magic carries on after a script error and exits with 0, so a failure must
+# end the run itself.
+proc lna_core::fail {message} {
+    puts stderr "lna_core.tcl: $message"
+    exit 1
+}
 
 proc lna_core::device {device name orientation x y parameters} {
     set parameters [magic::gencell_defaults $device sky130 $parameters]
@@ -51,7 +53,11 @@ proc lna_core::read_ports {cell names} {
     set ports [dict create outline [lmap value [box values] {magic::i2u $value}]]
     foreach name $names {
         select top cell
+        set outline [box values]
         findlabel $name
+        if {[box values] eq $outline} {
+            lna_core::fail "$cell has no label $name"
+        }
         dict set ports $name [lmap value [box values] {magic::i2u $value}]
     }
     select clear
@@ -64,10 +70,68 @@ proc lna_core::port_box {ports name x y} {
     list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]
 }
 
+#------------------------------------------------------------------------------
+# Subcells
+#------------------------------------------------------------------------------
+
+set ::echtr_nested 1
+set layout_folder [file dirname [info script]]
+foreach script {supply_filter.tcl bias_cgm.tcl} {
+    if {[catch {source [file join $layout_folder $script]} message]} {
+        lna_core::fail "$script: $message"
+    }
+}
+
 set filter_ports [lna_core::read_ports supply_filter {VDD VSS VDDF VDDB}]
+set bias_ports   [lna_core::read_ports bias_cgm {VDDB VSS EN VBIAS REPLICA}]
+
+#------------------------------------------------------------------------------
+# Floor plan
+#------------------------------------------------------------------------------
+
+# M1 rows and the replica row, centre lines
+set pitch       0.48
+set row_a       7.0
+set row_b       0.0
+set row_c      -7.0
+set dummy_x    12.78
+
+# guard ring, inner edge
+set ring_x     13.6
+set ring_y     10.7
+set ring_w      0.6
+
+set rb_x      -19.5
+set rb_y       -6.0
+
+# CB units, metal3 half sizes once turned
+set cb_gap      2.0
+set cb_middle   3.5
+set cb_east   -24.0
+set cb_half_x  12.7
+set cb_half_y  13.43
+
+set ct_x       36.0
+set ct_y       20.5
+
+set cb_north       [expr {$cb_middle + $cb_gap / 2 + $cb_half_y}]
+set cb_south       [expr {$cb_middle - $cb_gap / 2 - $cb_half_y}]
+set cb_column_east [expr {$cb_east - $cb_half_x}]
+set cb_column_west [expr {$cb_column_east - 2 * $cb_half_x - 1.5}]
+set cb_west        [expr {$cb_column_west - $cb_half_x}]
+
+# The filter's VDD and VDDB lanes run down west of CB, so the filter's west
+# edge is the core's. The bias sits under M1 with its VBIAS trunk just east
+# of the replica's REPLICA lane.
+set filter_x [expr {$cb_west - 15.5}]
+set filter_y 40.0
+set east     [expr {$filter_x + [lindex [dict get $filter_ports outline] 2]}]
+set bias_x   [expr {-0.3 - [lindex [dict get $bias_ports VBIAS] 0]}]
+set bias_y   [expr {-20.0 - [lindex [dict get $bias_ports outline] 3]}]
+set south    [expr {$bias_y - 8.0}]
 
 load lna_core -silent
-box 0 0 0 0
+box values 0 0 0 0
 
 #------------------------------------------------------------------------------
 # M1 and its dummies
@@ -76,12 +140,6 @@ box 0 0 0 0
 # Two rows of 50 fingers. Fingers sit on a 0.48 um pitch, so column k of a
 # row (k = 0 to 50) is centred at (k - 25) * 0.48 um. Even columns are SRC
 # and odd ones DRN, so both row ends are source.
-set pitch     0.48
-set row_a     7.0
-set row_b     0.0
-set row_c    -7.0
-set dummy_x  12.78
-
 foreach {name y} [list XM1A $row_a XM1B $row_b] {
     lna_core::device sky130_fd_pr__nfet_01v8 $name 0 0 $y \
         {w 5 l 0.15 nf 50 guard 0}
@@ -165,10 +223,6 @@ lna_core::rect metal2 -3.0  -16.0 -2.6 -6.0
 # Guard ring
 #------------------------------------------------------------------------------
 
-set ring_x 13.6
-set ring_y 10.7
-set ring_w 0.6
-
 foreach {x1 y1 x2 y2} [list \
         [expr {-$ring_x - $ring_w}] [expr {-$ring_y - $ring_w}] \
         [expr {$ring_x + $ring_w}] [expr {-$ring_y}] \
@@ -197,8 +251,6 @@ foreach {x1 y1 x2 y2} [list \
 # RB
 #------------------------------------------------------------------------------
 
-set rb_x -19.5
-set rb_y -6.0
 lna_core::device sky130_fd_pr__res_high_po_0p69 XRB 0 $rb_x $rb_y {l 10}
 
 # G end to the gate trunk, VBIAS end south
@@ -230,23 +282,6 @@ lna_core::rect metal3 -16.6 1.9 -15.0 5.1
 # Four 25 um units in two rows. The top row is turned so its bottom-plate
 # strip faces north and the bottom row so its strip faces south, so the top
 # plates face each other across a metal4 gate band in the middle.
-set cb_gap     2.0
-set cb_middle  3.5
-set cb_east  -24.0
-set cb_half_x 12.7
-set cb_half_y 13.43
-set cb_north [expr {$cb_middle + $cb_gap / 2 + $cb_half_y}]
-set cb_south [expr {$cb_middle - $cb_gap / 2 - $cb_half_y}]
-set cb_column_east [expr {$cb_east - $cb_half_x}]
-set cb_column_west [expr {$cb_column_east - 2 * $cb_half_x - 1.5}]
-set cb_west [expr {$cb_column_west - $cb_half_x}]
-
-# The filter's VDD and VDDB come down west of CB, so the filter's west edge
-# is the core's.
-set filter_x [expr {$cb_west - 15.5}]
-set filter_y 40.0
-set east     [expr {$filter_x + [lindex [dict get $filter_ports outline] 2]}]
-
 lna_core::device sky130_fd_pr__cap_mim_m3_1 XCB1 270 $cb_column_west $cb_north {w 25 l 25}
 lna_core::device sky130_fd_pr__cap_mim_m3_1 XCB2 270 $cb_column_east $cb_north {w 25 l 25}
 lna_core::device sky130_fd_pr__cap_mim_m3_1 XCB3 90  $cb_column_west $cb_south {w 25 l 25}
@@ -281,9 +316,6 @@ foreach y [list $row_a $row_b] {
 # CT
 #------------------------------------------------------------------------------
 
-set ct_x 36.0
-set ct_y 20.5
-set ct_half 11.55
 lna_core::device sky130_fd_pr__cap_mim_m3_1 XCT 0 $ct_x $ct_y {w 22.7 l 22.7}
 
 # DRN on metal4 from the trunk to the top plate and the east edge
@@ -309,19 +341,95 @@ identify XFIL
 
 # VDDF band along the filter's south edge, 5.2 mA over 4 um of metal4
 lassign [lna_core::port_box $filter_ports VDDF $filter_x $filter_y] x1 y1 x2 y2
-lna_core::rect metal1 $x1 34.0 $x2 $y2
+lna_core::rect  metal1 $x1 34.0 $x2 $y2
 lna_core::stack {metal2 metal3} $x1 34.0 $x2 38.0
 lna_core::stack {via1 via2 via3} [expr {$x1 + 0.1}] 34.1 [expr {$x2 - 0.1}] 37.9
-lna_core::rect metal4 $x1 34.0 $east 38.0
+lna_core::rect  metal4 $x1 34.0 $east 38.0
 
 # VSS sheet down to the M1 ring
 lassign [lna_core::port_box $filter_ports VSS $filter_x $filter_y] x1 y1 x2 y2
-lna_core::rect metal3 -5.0 $ring_y 5.0 [expr {$y1 + 1.0}]
+lna_core::rect  metal3 -5.0 $ring_y 5.0 [expr {$y1 + 1.0}]
 lna_core::stack {via1 via2} -4.9 [expr {$ring_y + 0.05}] 4.9 [expr {$ring_y + $ring_w - 0.05}]
 
-# VDD and VDDB lanes down the west edge
-set south -60.0
+# VDD lane down the west edge, 5.36 mA over 4.4 um of metal4
 lassign [lna_core::port_box $filter_ports VDD $filter_x $filter_y] vdd_x1 y1 vdd_x2 y2
-lna_core::rect metal1 $vdd_x1 $south $vdd_x2 $y2
-lassign [lna_core::port_box $filter_ports VDDB $filter_x $filter_y] vddb_x1 y1 vddb_x2 y2
-lna_core::rect metal1 $vddb_x1 [expr {$south + 10.0}] $vddb_x2 $y2
+lna_core::rect  metal1 $vdd_x1 34.0 $vdd_x2 $y2
+lna_core::stack {metal2 metal3} $vdd_x1 34.0 $vdd_x2 38.0
+lna_core::stack {via1 via2 via3} [expr {$vdd_x1 + 0.1}] 34.1 [expr {$vdd_x2 - 0.1}] 37.9
+lna_core::rect  metal4 $vdd_x1 $south $vdd_x2 38.0
+
+# VDDB lane down the west edge and under the bias to its port
+lassign [lna_core::port_box $filter_ports VDDB $filter_x $filter_y] vddb_x1 y1 vddb_x2 vddb_top
+lassign [lna_core::port_box $bias_ports VDDB $bias_x $bias_y] x1 y1 x2 y2
+set vddb_y [expr {$bias_y - 4.0}]
+lna_core::rect  metal1 $vddb_x1 [expr {$vddb_y - 1.0}] $vddb_x2 $vddb_top
+lna_core::rect  via1   [expr {$vddb_x1 + 0.1}] [expr {$vddb_y - 0.9}] [expr {$vddb_x2 - 0.1}] [expr {$vddb_y + 0.9}]
+lna_core::rect  metal2 $vddb_x1 [expr {$vddb_y - 1.0}] $x2 [expr {$vddb_y + 1.0}]
+lna_core::rect  via2   [expr {$x1 + 0.1}] [expr {$vddb_y - 0.9}] [expr {$x2 - 0.1}] [expr {$vddb_y + 0.9}]
+lna_core::rect  metal3 $x1 [expr {$vddb_y - 1.0}] $x2 [expr {$y1 + 0.5}]
+
+#------------------------------------------------------------------------------
+# Bias
+#------------------------------------------------------------------------------
+
+box values 0 0 0 0
+select cell [getcell bias_cgm 0 child 0 0 parent ${bias_x}um ${bias_y}um]
+identify XBIAS
+
+# VBIAS trunk up to the metal3 join
+lassign [lna_core::port_box $bias_ports VBIAS $bias_x $bias_y] x1 y1 x2 y2
+lna_core::rect metal3 $x1 [expr {$y2 - 0.5}] $x2 -15.2
+
+# REPLICA lane across to the bias trunk
+lassign [lna_core::port_box $bias_ports REPLICA $bias_x $bias_y] x1 y1 x2 y2
+lna_core::rect metal2 -3.0 -18.6 -2.6 -16.0
+lna_core::rect metal2 -3.0 -18.6 $x2 -17.8
+lna_core::rect via2   [expr {$x1 + 0.05}] -18.55 [expr {$x2 - 0.05}] -17.85
+lna_core::rect metal3 $x1 [expr {$y2 - 0.5}] $x2 -17.8
+
+# The bias VSS trunk stops short of the north edge, so the drop from the
+# M1 ring overlaps its end.
+lassign [lna_core::port_box $bias_ports VSS $bias_x $bias_y] vss_x1 y1 vss_x2 y2
+set bias_north [expr {$bias_y + [lindex [dict get $bias_ports outline] 3]}]
+lna_core::rect  metal3 $vss_x1 [expr {$bias_north - 1.5}] $vss_x2 [expr {-$ring_y}]
+lna_core::stack {via1 via2} [expr {$vss_x1 + 0.1}] [expr {-$ring_y - $ring_w + 0.05}] \
+    [expr {$vss_x2 - 0.1}] [expr {-$ring_y - 0.05}]
+lna_core::rect  metal3 $vss_x1 $south $vss_x2 [expr {$y2 - 0.5}]
+
+lassign [lna_core::port_box $bias_ports EN $bias_x $bias_y] en_x1 y1 en_x2 y2
+lna_core::rect metal3 $en_x1 $south $en_x2 [expr {$y2 - 0.5}]
+
+#------------------------------------------------------------------------------
+# Ports
+#------------------------------------------------------------------------------
+
+lna_core::pin VDD  1 metal4 $vdd_x1 $south $vdd_x2 [expr {$south + 1.5}]
+lna_core::pin VSS  2 metal3 $vss_x1 $south $vss_x2 [expr {$south + 1.5}]
+lna_core::pin EN   3 metal3 $en_x1  $south $en_x2  [expr {$south + 1.5}]
+lna_core::pin RFG  4 metal4 [expr {$cb_west - 2.0}] [expr {$cb_middle - 1.0}] \
+    [expr {$cb_west - 0.5}] [expr {$cb_middle + 1.0}]
+lna_core::pin SRC  5 metal3 [expr {$east - 1.5}] -4.0 $east -1.0
+lna_core::pin DRN  6 metal4 [expr {$east - 1.5}]  2.0 $east  7.5
+lna_core::pin VDDF 7 metal4 [expr {$east - 1.5}] 34.0 $east 38.0
+
+# Benches probe these on the extracted core.
+lna_core::probe VBIAS   metal3 -10.0 -16.0 -5.0 -15.2
+lna_core::probe REPLICA metal2  -3.0 -14.0 -2.6 -12.0
+
+#------------------------------------------------------------------------------
+# Output
+#------------------------------------------------------------------------------
+
+# A gds write leaves out the RPM implant of cells that an earlier gds write in
+# the same session streamed out already (the subcell scripts write their own),
+# so every saved cell is read back before the core is written.
+load lna_core
+writeall force lna_core {*}[cellname list children lna_core]
+foreach cell [cellname list allcells] {
+    if {$cell ne "lna_core" && [file exists $cell.mag]} {
+        flush $cell
+    }
+}
+load lna_core
+gds write lna_core.gds
+quit -noprompt
