@@ -163,10 +163,11 @@ foreach y [list $row_a $row_b] {
     }
 }
 
-# Drain and source bars. M1 carries up to 6 mA, 3 mA a row. The kit's
-# technology LEF allows 2.8 mA/um on metal1 and metal2 and 6.8 mA/um on
-# metal3 and metal4 (average, junction at 90 C), so 2.2 um of metal2 holds
-# 6.2 mA and 3 um of metal3 holds 20 mA.
+# Drain and source bars. The stage draws up to 6.8 mA (ff_1v98_85), and the
+# kit's technology LEF allows an average of 2.8 mA/um on metal1 and metal2 and
+# 6.8 mA/um on metal3 and metal4 at a junction temperature of 90 C. Every wire
+# of M1's current is sized for 7 mA against those figures: 3.5 mA a row over
+# 2.2 um of metal2 is 1.6 mA/um.
 foreach y [list $row_a $row_b] {
     lna_core::rect metal2 -12.3 [expr {$y + 0.2}] 18.0 [expr {$y + 2.4}]
     lna_core::rect metal2 -12.3 [expr {$y - 2.4}] 22.0 [expr {$y - 0.2}]
@@ -305,6 +306,7 @@ lna_core::rect metal4 [expr {$cb_west - 2.0}] $rfg_south \
 # Drain and source trunks
 #------------------------------------------------------------------------------
 
+# 7 mA over 3 um of metal3 (2.3 mA/um), about 30 via2 cuts a row
 lna_core::rect metal3 15.0 [expr {$row_b + 0.2}] 18.0 [expr {$row_a + 2.4}]
 lna_core::rect metal3 19.0 -4.0 22.0 [expr {$row_a - 0.2}]
 foreach y [list $row_a $row_b] {
@@ -318,16 +320,17 @@ foreach y [list $row_a $row_b] {
 
 lna_core::device sky130_fd_pr__cap_mim_m3_1 XCT 0 $ct_x $ct_y {w 22.7 l 22.7}
 
-# DRN on metal4 from the trunk to the top plate and the east edge
+# DRN to the top plate and the east edge, 7 mA over 5.5 um of metal4
+# (1.3 mA/um)
 lna_core::rect via3   15.2 2.5 17.8 7.0
 lna_core::rect metal4 15.0 2.0 $east 7.5
 lna_core::rect metal4 [expr {$ct_x - 10.0}] 7.5 [expr {$ct_x + 6.0}] \
     [expr {$ct_y - 6.0}]
 
-# SRC on metal3 to the east edge
+# SRC to the east edge, 7 mA over 3 um of metal3 (2.3 mA/um)
 lna_core::rect metal3 19.0 -4.0 $east -1.0
 
-# VDDF from the bottom-plate strip up to the filter's band
+# VDDF from the bottom-plate strip up to the filter's band (4 um of metal4)
 lna_core::rect metal4 [expr {$ct_x + 12.0}] [expr {$ct_y - 11.0}] \
     [expr {$ct_x + 16.0}] 38.0
 
@@ -339,7 +342,7 @@ box values 0 0 0 0
 select cell [getcell supply_filter 0 child 0 0 parent ${filter_x}um ${filter_y}um]
 identify XFIL
 
-# VDDF band along the filter's south edge, 5.2 mA over 4 um of metal4
+# VDDF band along the filter's south edge, 7 mA over 4 um of metal4 (1.8 mA/um)
 lassign [lna_core::port_box $filter_ports VDDF $filter_x $filter_y] x1 y1 x2 y2
 lna_core::rect  metal1 $x1 34.0 $x2 $y2
 lna_core::stack {metal2 metal3} $x1 34.0 $x2 38.0
@@ -351,7 +354,7 @@ lassign [lna_core::port_box $filter_ports VSS $filter_x $filter_y] x1 y1 x2 y2
 lna_core::rect  metal3 -5.0 $ring_y 5.0 [expr {$y1 + 1.0}]
 lna_core::stack {via1 via2} -4.9 [expr {$ring_y + 0.05}] 4.9 [expr {$ring_y + $ring_w - 0.05}]
 
-# VDD lane down the west edge, 5.36 mA over 4.4 um of metal4
+# VDD lane down the west edge, 7 mA over 4.4 um of metal4 (1.6 mA/um)
 lassign [lna_core::port_box $filter_ports VDD $filter_x $filter_y] vdd_x1 y1 vdd_x2 y2
 lna_core::rect  metal1 $vdd_x1 34.0 $vdd_x2 $y2
 lna_core::stack {metal2 metal3} $vdd_x1 34.0 $vdd_x2 38.0
