@@ -34,6 +34,24 @@ proc lna_core::stack {layers x1 y1 x2 y2} {
     }
 }
 
+proc lna_core::frame {layers x1 y1 x2 y2 width} {
+    set inner_x1 [expr {$x1 + $width}]
+    set inner_y1 [expr {$y1 + $width}]
+    set inner_x2 [expr {$x2 - $width}]
+    set inner_y2 [expr {$y2 - $width}]
+    lna_core::stack $layers $x1       $y1       $x2       $inner_y1
+    lna_core::stack $layers $x1       $inner_y2 $x2       $y2
+    lna_core::stack $layers $x1       $y1       $inner_x1 $y2
+    lna_core::stack $layers $inner_x2 $y1       $x2       $y2
+}
+
+# metal1 to metal4, vias kept 0.1 um inside the metal
+proc lna_core::via_stack {x1 y1 x2 y2} {
+    lna_core::stack {metal2 metal3} $x1 $y1 $x2 $y2
+    lna_core::stack {via1 via2 via3} [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] \
+        [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+}
+
 proc lna_core::pin {name index layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
@@ -50,12 +68,13 @@ proc lna_core::probe {name layer x1 y1 x2 y2} {
 proc lna_core::read_ports {cell names} {
     load $cell
     select top cell
-    set ports [dict create outline [lmap value [box values] {magic::i2u $value}]]
+    set outline [lmap value [box values] {magic::i2u $value}]
+    set ports [dict create outline $outline]
     foreach name $names {
         select top cell
-        set outline [box values]
+        set cell_box [box values]
         findlabel $name
-        if {[box values] eq $outline} {
+        if {[box values] eq $cell_box} {
             lna_core::fail "$cell has no label $name"
         }
         dict set ports $name [lmap value [box values] {magic::i2u $value}]
@@ -224,29 +243,16 @@ lna_core::rect metal2 -3.0  -16.0 -2.6 -6.0
 # Guard ring
 #------------------------------------------------------------------------------
 
-foreach {x1 y1 x2 y2} [list \
-        [expr {-$ring_x - $ring_w}] [expr {-$ring_y - $ring_w}] \
-        [expr {$ring_x + $ring_w}] [expr {-$ring_y}] \
-        [expr {-$ring_x - $ring_w}] $ring_y \
-        [expr {$ring_x + $ring_w}] [expr {$ring_y + $ring_w}] \
-        [expr {-$ring_x - $ring_w}] [expr {-$ring_y}] \
-        [expr {-$ring_x}] $ring_y \
-        $ring_x [expr {-$ring_y}] \
-        [expr {$ring_x + $ring_w}] $ring_y] {
-    lna_core::stack {psubdiff locali metal1} $x1 $y1 $x2 $y2
-}
-set inset [expr {($ring_w - 0.17) / 2}]
-foreach {x1 y1 x2 y2} [list \
-        [expr {-$ring_x - $ring_w + $inset}] [expr {-$ring_y - $ring_w + $inset}] \
-        [expr {$ring_x + $ring_w - $inset}] [expr {-$ring_y - $inset}] \
-        [expr {-$ring_x - $ring_w + $inset}] [expr {$ring_y + $inset}] \
-        [expr {$ring_x + $ring_w - $inset}] [expr {$ring_y + $ring_w - $inset}] \
-        [expr {-$ring_x - $ring_w + $inset}] [expr {-$ring_y - $inset}] \
-        [expr {-$ring_x - $inset}] [expr {$ring_y + $inset}] \
-        [expr {$ring_x + $inset}] [expr {-$ring_y - $inset}] \
-        [expr {$ring_x + $ring_w - $inset}] [expr {$ring_y + $inset}]] {
-    lna_core::stack {psubdiffcont mcon} $x1 $y1 $x2 $y2
-}
+set ring_x1 [expr {-$ring_x - $ring_w}]
+set ring_y1 [expr {-$ring_y - $ring_w}]
+set ring_x2 [expr {$ring_x + $ring_w}]
+set ring_y2 [expr {$ring_y + $ring_w}]
+set inset   [expr {($ring_w - 0.17) / 2}]
+lna_core::frame {psubdiff locali metal1} $ring_x1 $ring_y1 $ring_x2 $ring_y2 \
+    $ring_w
+lna_core::frame {psubdiffcont mcon} [expr {$ring_x1 + $inset}] \
+    [expr {$ring_y1 + $inset}] [expr {$ring_x2 - $inset}] \
+    [expr {$ring_y2 - $inset}] 0.17
 
 #------------------------------------------------------------------------------
 # RB
@@ -283,10 +289,14 @@ lna_core::rect metal3 -16.6 1.9 -15.0 5.1
 # Four 25 um units in two rows. The top row is turned so its bottom-plate
 # strip faces north and the bottom row so its strip faces south, so the top
 # plates face each other across a metal4 gate band in the middle.
-lna_core::device sky130_fd_pr__cap_mim_m3_1 XCB1 270 $cb_column_west $cb_north {w 25 l 25}
-lna_core::device sky130_fd_pr__cap_mim_m3_1 XCB2 270 $cb_column_east $cb_north {w 25 l 25}
-lna_core::device sky130_fd_pr__cap_mim_m3_1 XCB3 90  $cb_column_west $cb_south {w 25 l 25}
-lna_core::device sky130_fd_pr__cap_mim_m3_1 XCB4 90  $cb_column_east $cb_south {w 25 l 25}
+foreach {name orientation x y} [list \
+        XCB1 270 $cb_column_west $cb_north \
+        XCB2 270 $cb_column_east $cb_north \
+        XCB3 90  $cb_column_west $cb_south \
+        XCB4 90  $cb_column_east $cb_south] {
+    lna_core::device sky130_fd_pr__cap_mim_m3_1 $name $orientation $x $y \
+        {w 25 l 25}
+}
 
 # gate band across the top plates and on to the trunk
 lna_core::rect metal4 [expr {$cb_west + 0.9}] [expr {$cb_middle - 2.0}] \
@@ -339,44 +349,50 @@ lna_core::rect metal4 [expr {$ct_x + 12.0}] [expr {$ct_y - 11.0}] \
 #------------------------------------------------------------------------------
 
 box values 0 0 0 0
-select cell [getcell supply_filter 0 child 0 0 parent ${filter_x}um ${filter_y}um]
+select cell [getcell supply_filter 0 child 0 0 \
+    parent ${filter_x}um ${filter_y}um]
 identify XFIL
 
 # VDDF band along the filter's south edge, 7 mA over 4 um of metal4 (1.8 mA/um)
 lassign [lna_core::port_box $filter_ports VDDF $filter_x $filter_y] x1 y1 x2 y2
-lna_core::rect  metal1 $x1 34.0 $x2 $y2
-lna_core::stack {metal2 metal3} $x1 34.0 $x2 38.0
-lna_core::stack {via1 via2 via3} [expr {$x1 + 0.1}] 34.1 [expr {$x2 - 0.1}] 37.9
-lna_core::rect  metal4 $x1 34.0 $east 38.0
+lna_core::rect      metal1 $x1 34.0 $x2 $y2
+lna_core::via_stack $x1 34.0 $x2 38.0
+lna_core::rect      metal4 $x1 34.0 $east 38.0
 
 # VSS sheet down to the M1 ring
 lassign [lna_core::port_box $filter_ports VSS $filter_x $filter_y] x1 y1 x2 y2
 lna_core::rect  metal3 -5.0 $ring_y 5.0 [expr {$y1 + 1.0}]
-lna_core::stack {via1 via2} -4.9 [expr {$ring_y + 0.05}] 4.9 [expr {$ring_y + $ring_w - 0.05}]
+lna_core::stack {via1 via2} -4.9 [expr {$ring_y + 0.05}] 4.9 \
+    [expr {$ring_y2 - 0.05}]
 
 # VDD lane down the west edge, 7 mA over 4.4 um of metal4 (1.6 mA/um)
-lassign [lna_core::port_box $filter_ports VDD $filter_x $filter_y] vdd_x1 y1 vdd_x2 y2
-lna_core::rect  metal1 $vdd_x1 34.0 $vdd_x2 $y2
-lna_core::stack {metal2 metal3} $vdd_x1 34.0 $vdd_x2 38.0
-lna_core::stack {via1 via2 via3} [expr {$vdd_x1 + 0.1}] 34.1 [expr {$vdd_x2 - 0.1}] 37.9
-lna_core::rect  metal4 $vdd_x1 $south $vdd_x2 38.0
+lassign [lna_core::port_box $filter_ports VDD $filter_x $filter_y] \
+    vdd_x1 y1 vdd_x2 y2
+lna_core::rect      metal1 $vdd_x1 34.0 $vdd_x2 $y2
+lna_core::via_stack $vdd_x1 34.0 $vdd_x2 38.0
+lna_core::rect      metal4 $vdd_x1 $south $vdd_x2 38.0
 
 # VDDB lane down the west edge and under the bias to its port
-lassign [lna_core::port_box $filter_ports VDDB $filter_x $filter_y] vddb_x1 y1 vddb_x2 vddb_top
+lassign [lna_core::port_box $filter_ports VDDB $filter_x $filter_y] \
+    vddb_x1 y1 vddb_x2 vddb_top
 lassign [lna_core::port_box $bias_ports VDDB $bias_x $bias_y] x1 y1 x2 y2
-set vddb_y [expr {$bias_y - 4.0}]
-lna_core::rect  metal1 $vddb_x1 [expr {$vddb_y - 1.0}] $vddb_x2 $vddb_top
-lna_core::rect  via1   [expr {$vddb_x1 + 0.1}] [expr {$vddb_y - 0.9}] [expr {$vddb_x2 - 0.1}] [expr {$vddb_y + 0.9}]
-lna_core::rect  metal2 $vddb_x1 [expr {$vddb_y - 1.0}] $x2 [expr {$vddb_y + 1.0}]
-lna_core::rect  via2   [expr {$x1 + 0.1}] [expr {$vddb_y - 0.9}] [expr {$x2 - 0.1}] [expr {$vddb_y + 0.9}]
-lna_core::rect  metal3 $x1 [expr {$vddb_y - 1.0}] $x2 [expr {$y1 + 0.5}]
+set vddb_y1 [expr {$bias_y - 5.0}]
+set vddb_y2 [expr {$bias_y - 3.0}]
+lna_core::rect metal1 $vddb_x1 $vddb_y1 $vddb_x2 $vddb_top
+lna_core::rect via1   [expr {$vddb_x1 + 0.1}] [expr {$vddb_y1 + 0.1}] \
+    [expr {$vddb_x2 - 0.1}] [expr {$vddb_y2 - 0.1}]
+lna_core::rect metal2 $vddb_x1 $vddb_y1 $x2 $vddb_y2
+lna_core::rect via2   [expr {$x1 + 0.1}] [expr {$vddb_y1 + 0.1}] \
+    [expr {$x2 - 0.1}] [expr {$vddb_y2 - 0.1}]
+lna_core::rect metal3 $x1 $vddb_y1 $x2 [expr {$y1 + 0.5}]
 
 #------------------------------------------------------------------------------
 # Bias
 #------------------------------------------------------------------------------
 
 box values 0 0 0 0
-select cell [getcell bias_cgm 0 child 0 0 parent ${bias_x}um ${bias_y}um]
+select cell [getcell bias_cgm 0 child 0 0 \
+    parent ${bias_x}um ${bias_y}um]
 identify XBIAS
 
 # VBIAS trunk up to the metal3 join
@@ -394,8 +410,8 @@ lna_core::rect metal3 $x1 [expr {$y2 - 0.5}] $x2 -17.8
 # M1 ring overlaps its end.
 lassign [lna_core::port_box $bias_ports VSS $bias_x $bias_y] vss_x1 y1 vss_x2 y2
 set bias_north [expr {$bias_y + [lindex [dict get $bias_ports outline] 3]}]
-lna_core::rect  metal3 $vss_x1 [expr {$bias_north - 1.5}] $vss_x2 [expr {-$ring_y}]
-lna_core::stack {via1 via2} [expr {$vss_x1 + 0.1}] [expr {-$ring_y - $ring_w + 0.05}] \
+lna_core::rect  metal3 $vss_x1 [expr {$bias_north - 1.5}] $vss_x2 -$ring_y
+lna_core::stack {via1 via2} [expr {$vss_x1 + 0.1}] [expr {$ring_y1 + 0.05}] \
     [expr {$vss_x2 - 0.1}] [expr {-$ring_y - 0.05}]
 lna_core::rect  metal3 $vss_x1 $south $vss_x2 [expr {$y2 - 0.5}]
 
