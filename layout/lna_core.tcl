@@ -114,6 +114,7 @@ set row_a       7.0
 set row_b       0.0
 set row_c      -7.0
 set dummy_x    12.78
+set bar_edge    1.9
 
 # guard ring, inner edge
 set ring_x     13.6
@@ -175,9 +176,9 @@ foreach y [list $row_a $row_b] {
         set x1 [expr {$x - 0.13}]
         set x2 [expr {$x + 0.13}]
         if {$k % 2 == 0} {
-            lna_core::rect via1 $x1 [expr {$y - 2.3}] $x2 [expr {$y - 0.3}]
+            lna_core::rect via1 $x1 [expr {$y - $bar_edge + 0.1}] $x2 [expr {$y - 0.3}]
         } else {
-            lna_core::rect via1 $x1 [expr {$y + 0.3}] $x2 [expr {$y + 2.3}]
+            lna_core::rect via1 $x1 [expr {$y + 0.3}] $x2 [expr {$y + $bar_edge - 0.1}]
         }
     }
 }
@@ -186,10 +187,10 @@ foreach y [list $row_a $row_b] {
 # kit's technology LEF allows an average of 2.8 mA/um on metal1 and metal2 and
 # 6.8 mA/um on metal3 and metal4 at a junction temperature of 90 C. Every wire
 # of M1's current is sized for 7 mA against those figures: 3.5 mA a row over
-# 2.2 um of metal2 is 1.6 mA/um.
+# 1.7 um of metal2 is 2.1 mA/um.
 foreach y [list $row_a $row_b] {
-    lna_core::rect metal2 -12.3 [expr {$y + 0.2}] 18.0 [expr {$y + 2.4}]
-    lna_core::rect metal2 -12.3 [expr {$y - 2.4}] 22.0 [expr {$y - 0.2}]
+    lna_core::rect metal2 -12.3 [expr {$y + 0.2}] 18.0 [expr {$y + $bar_edge}]
+    lna_core::rect metal2 -12.3 [expr {$y - $bar_edge}] 22.0 [expr {$y - 0.2}]
 }
 
 # Gate pads alternate between the top and bottom of the fingers, so every
@@ -317,11 +318,11 @@ lna_core::rect metal4 [expr {$cb_west - 2.0}] $rfg_south \
 #------------------------------------------------------------------------------
 
 # 7 mA over 3 um of metal3 (2.3 mA/um), about 30 via2 cuts a row
-lna_core::rect metal3 15.0 [expr {$row_b + 0.2}] 18.0 [expr {$row_a + 2.4}]
+lna_core::rect metal3 15.0 [expr {$row_b + 0.2}] 18.0 [expr {$row_a + $bar_edge}]
 lna_core::rect metal3 19.0 -4.0 22.0 [expr {$row_a - 0.2}]
 foreach y [list $row_a $row_b] {
-    lna_core::rect via2 15.2 [expr {$y + 0.3}] 17.8 [expr {$y + 2.3}]
-    lna_core::rect via2 19.2 [expr {$y - 2.3}] 21.8 [expr {$y - 0.3}]
+    lna_core::rect via2 15.2 [expr {$y + 0.3}] 17.8 [expr {$y + $bar_edge - 0.1}]
+    lna_core::rect via2 19.2 [expr {$y - $bar_edge + 0.1}] 21.8 [expr {$y - 0.3}]
 }
 
 #------------------------------------------------------------------------------
