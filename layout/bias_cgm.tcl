@@ -395,8 +395,9 @@ bias_cgm::draw
 
 load bias_cgm
 writeall force bias_cgm {*}[cellname list children bias_cgm]
-gds write bias_cgm.gds
-
+# A second gds write in one session drops the RPM implant of cells already
+# streamed out, so the cell writes its own GDS only when run alone.
 if {![info exists ::echtr_nested]} {
+    gds write bias_cgm.gds
     quit -noprompt
 }

@@ -440,16 +440,7 @@ lna_core::probe REPLICA metal2  -3.0 -14.0 -2.6 -12.0
 # Output
 #------------------------------------------------------------------------------
 
-# A gds write leaves out the RPM implant of cells that an earlier gds write in
-# the same session streamed out already (the subcell scripts write their own),
-# so every saved cell is read back before the core is written.
 load lna_core
 writeall force lna_core {*}[cellname list children lna_core]
-foreach cell [cellname list allcells] {
-    if {$cell ne "lna_core" && [file exists $cell.mag]} {
-        flush $cell
-    }
-}
-load lna_core
 gds write lna_core.gds
 quit -noprompt

@@ -175,8 +175,9 @@ supply_filter::draw
 
 load supply_filter
 writeall force supply_filter {*}[cellname list children supply_filter]
-gds write supply_filter.gds
-
+# A second gds write in one session drops the RPM implant of cells already
+# streamed out, so the cell writes its own GDS only when run alone.
 if {![info exists ::echtr_nested]} {
+    gds write supply_filter.gds
     quit -noprompt
 }
