@@ -9,8 +9,8 @@
 .param winding_q = 8
 
 .subckt ind_gate A B VSS
-L1    A    N1   5n                  $ resonates the neutralised gate with CB at 2.44 GHz
-R1    N1   B    {9.582*8/winding_q} $ Q of winding_q at 2.44 GHz
-CA    A    VSS  37.5f               $ 15 fF/nH, half at each end
-CB    B    VSS  37.5f               $ 15 fF/nH, half at each end
+L1    A    N1   4.6n                $ resonates the extracted gate with CB at 2.44 GHz
+R1    N1   B    {8.815*8/winding_q} $ Q of winding_q at 2.44 GHz
+CA    A    VSS  34.5f               $ 15 fF/nH, half at each end
+CB    B    VSS  34.5f               $ 15 fF/nH, half at each end
 .ends ind_gate
