@@ -8,7 +8,7 @@ CONFIG  := signoff/echtr.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 
-.PHONY: sp noise tran psr test check corner layout drc lvs pex model datasheet
+.PHONY: sp noise tran psr test check corner layout drc lvs pex picture model datasheet
 
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -49,6 +49,9 @@ drc: layout
 
 lvs: layout
 	$(SIGNOFF) run $(CORE) --only lvs
+
+picture: layout
+	klayout -zz -r layout/lna_core_picture.py
 
 pex: layout corner
 	$(SIGNOFF) extract $(CORE) lna_core

@@ -75,3 +75,91 @@ stood at the time. Figures of the circuit as it now stands come from
 
 2. **No pi in the kit's mode.** ngspice with ngbehavior=hsa does not know
    ``pi`` in an expression, so the winding resistors are written as numbers.
+
+3 Drawn core
+------------
+
+Each note below was met while lna_core was drawn and extracted. The layout
+checks are ``signoff run signoff/lna_core.toml --only drc,lvs`` and the
+extracted figures are ``signoff sim signoff/echtr.toml BENCH --corner C``,
+both on the scripts of the commit that fixed the note.
+
+1. **Subcell ports read from the wrong place.** ``findlabel`` after ``load``
+   left the box where it was, so the top cell drew its supply wires to the
+   wrong spots, and LVS found VDD, VDDF and VDDB shorted to VSS through the
+   substrate. The top script now selects the subcell's top before each
+   ``findlabel``, reads every port before it opens lna_core, and stops on a
+   missing label.
+
+2. **Bias resistors lost their implant.** A second ``gds write`` in one Magic
+   session leaves out the RPM layer of cells that an earlier write streamed
+   out. The subcell scripts wrote their own GDS before the core's, so LVS read
+   XRS and XRTARGET as res_generic_po. The subcell scripts now write GDS only
+   when they run alone.
+
+3. **Script errors passed silently.** Magic exits with status 0 after an
+   error in a batch script, so a broken build left an old GDS in place. The
+   core script exits with 1 on a missing subcell or port, and ``make layout``
+   empties build/layout first and fails when no lna_core.gds is written.
+
+4. **Finger coupling cost gain and match.** The first extraction read
+   14.94 dB and -17.66 dB of S11 at tt_1v8_27, against 16.23 dB and -22.11 dB
+   on the schematic. Removing one extracted capacitor at a time in a copy
+   showed that the drain-to-gate coupling of M1's fingers (16.5 fF, about
+   13 % on top of Cgd) cost 0.63 dB and most of the S11, and the
+   drain-to-source coupling (104 fF) 0.35 dB. The plate coupling of CT
+   (47.6 fF) cost only 0.13 dB. M1's drain and source bars were narrowed to
+   1.7 um, which cut the drain-to-gate coupling to 14.4 fF (15.03 dB and
+   -18.02 dB).
+
+5. **Input match moved below the band.** On the extracted core the least S11
+   fell at 2.34 GHz at tt_1v8_27 and 2.35 GHz at ff_1v98_85, where the
+   in-band worst was -13.8 dB, because the extra gate capacitance lowers the
+   input resonance. LG went from 5 nH to 4.6 nH, which puts the least S11 at
+   2.40 to 2.47 GHz and the in-band worst at -16.1 dB (ff_1v98_85).
+
+6. **CT can't centre the gain without losing the match.** The gain on the
+   extracted core peaks near 2.0 GHz and falls 1.2 dB by 2.44 GHz, because
+   the closed loop flattens the tank. A copy with CT drawn at 19 um a side
+   moved the peak to 2.52 GHz, but the worst S11 in band rose to -3.8 dB,
+   since the input's real part comes from the tank current through the
+   source winding. CT stays at 22.7 um (1.04 pF), and the gain at 2.44 GHz
+   keeps more than 6 dB of margin at every corner.
+
+4 Corners and mismatch
+----------------------
+
+1. **A supply step can't show the holding loop.** A 10 mV step on the supply
+   gave the same peak in M1's current (29 uA at tt_1v8_27) in copies at 76
+   and at 45 degrees of phase margin, and M1's current reaches VBIAS only
+   through RB and the gate, so it never overshoots. The loop bench steps
+   1 uA into the replica's drain and reads VBIAS, which is labelled in the
+   core's top cell. Copies with XCBIAS cut until the loop-gain record read
+   45 degrees overshot by 16.0 to 16.6 %, which sets the bound of row
+   loop_overshoot.
+
+2. **A plain least-squares amplitude read high.** Fitted without weights,
+   the tone's amplitude was 0.04 dB above a run with even 1 ps steps,
+   because ngspice clusters its short steps where the waveform bends. Each
+   sample is now weighted by the time it stands for, and the two agree within
+   0.0011 dB.
+
+3. **The fit's top levels settle slowly at ss.** At ss_1v62_m40 the bias
+   shifted by the rectified tone settles with a time constant near 50 ns, so
+   60 ns a level reads IIP3 about 0.25 dB low against 300 ns a level. The
+   error is on the pessimistic side, and 60 ns keeps the bench short on the
+   extracted core.
+
+4. **Replica drain offset close to its bound under mismatch.** With 10
+   samples at every corner the worst offset on the schematic was 49.68 mV
+   (ff_1v98_85, sample 10) against the design's own 50 mV. The spread
+   (sigma near 17 mV at 1.98 V) is the drain target's drop, a mirrored
+   multiplier current through 19.4 kohm, while the holding loop keeps the
+   replica within 3 mV of the target.
+
+5. **A dead bias is no catch.** A start-up slip that leaves the bias off
+   gives no figure, and signoff counts a row with no value as no catch. The
+   injector's drain on NBIAS, the kick pull-up's gate on VRAIL or on KICK, a
+   weaker injector and a stronger XKICKN either left the bias dead or moved
+   the late settling only from 0.17 to 0.49 us on the schematic, so the
+   planted start-up slip slows the gate's bias instead.

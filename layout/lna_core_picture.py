@@ -7,6 +7,9 @@
 # The picture is drawn by KLayout's LayoutView with the kit's layer colours.
 
 import os
+import struct
+import zlib
+
 import pya
 
 root     = os.getcwd()
@@ -29,4 +32,13 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.zoom_fit()
 view.save_image(picture, width, height)
+
+# generator note
+with open(picture, "rb") as stream:
+    data = stream.read()
+text  = b"Software\0klayout -zz -r layout/lna_core_picture.py (make picture)"
+chunk = struct.pack(">I", len(text)) + b"tEXt" + text
+chunk += struct.pack(">I", zlib.crc32(b"tEXt" + text) & 0xffffffff)
+with open(picture, "wb") as stream:
+    stream.write(data[:33] + chunk + data[33:])
 print("wrote " + picture)

@@ -22,7 +22,7 @@ digital rail, and EN turns the amplifier off.
                    VSS         replica, clamp          DRN ────────┘
                                    │ VBIAS              │
                                [RB 5.2 kohm]            │
- RFIN ──[LG 5 nH]── RFG ──[CB 5 pF]── G ───┴──── M1 gate    M1 drain
+ RFIN ──[LG 4.6 nH]─ RFG ──[CB 5 pF]── G ───┴──── M1 gate    M1 drain
                                              M1 source ── SRC ── T1 source winding ── VSS
  T2 secondary: MIXP, MIXN, centre tap MIXCT ──> mixer_gm (next stage)
 ```
@@ -34,7 +34,35 @@ a coupling of 0.7. Every bench under `benches/` shares the environment of
 through 0.5 ohm and 1 nH, the mixer on its own supply, and EN from a
 sky130_fd_sc_hd buffer.
 
-## 2 Results
+## 2 Drawn core
+
+The core lna_core (M1, its replica, CB, RB, CT, the bias and the supply
+filter) is drawn by three Magic Tcl scripts under `layout/`, which place the
+kit's device generators and draw every wire. `layout/lna_core.tcl` places
+`bias_cgm.tcl` and `supply_filter.tcl` as subcells. The windings stay lumped
+outside the core and meet it at labelled ports on its edge. The picture below
+shows the drawn core, 199 by 264 um, with the supply filter's MIM array at
+the north, CB at the west, M1 in two rows of 50 fingers in the centre with
+its replica below, CT at the east and the bias at the south. It was made by
+`make picture`, which runs `klayout -zz -r layout/lna_core_picture.py` on
+the built layout.
+
+![lna_core as drawn](doc/lna_core_layout.png)
+
+The following table gives the ports of the core.
+
+| port | function |
+|---|---|
+| VDD, VSS | digital rail and ground, at the south edge |
+| EN | enable, at the south edge |
+| RFG | gate inductor's end, CB's bottom plate, at the west edge |
+| SRC, DRN | M1's source and drain, to the feedback transformer, at the east edge |
+| VDDF | filtered stage rail, to the balun's primary, at the east edge |
+
+VBIAS and REPLICA are labelled in the top cell too, so that benches can probe
+them on the extracted netlist.
+
+## 3 Results
 
 The table below is `build/signoff/echtr/spec/table.md` as written by
 `signoff run signoff/echtr.toml` at commit de16dae. Every figure comes from
@@ -74,27 +102,31 @@ gains agree within 0.03 dB. The off current is the mean supply current from
 same run the function bench took 64 to 87 s a corner, and the whole of
 `.ci/run` took 1 min 32 s on 8 cores.
 
-## 3 Use
+## 4 Use
 
-Two commands cover normal use:
+The commands below cover normal use. Each bench target takes CORNER
+(tt_1v8_27 by default), and an unknown CORNER stops with the list of corners.
 
 | command | what it does |
 |---|---|
-| `make sp` | runs the ac and sp benches (gain, S11 and mu from 0.1 to 10 GHz) at CORNER, by default tt_1v8_27 |
-| `make check` | runs the Tcl tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make sp` | runs the ac and sp benches (gain, S11 and mu from 0.1 to 10 GHz) |
+| `make noise`, `make tran`, `make psr` | run the noise, single-tone and supply rejection benches |
+| `make layout` | builds the drawn core from `layout/lna_core.tcl` into `build/layout/lna_core.gds` |
+| `make drc`, `make lvs` | build the layout, then run that check of `signoff/lna_core.toml` |
+| `make pex` | builds and extracts the core, then runs ac, sp and noise on the extraction |
+| `make check` | runs the Tcl tests, builds the layout, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make crossings`, `make loopgain` | the records outside CI (ECHTR crossings, and the holding loop's gain) |
 
-`make noise`, `make tran` and `make psr` take CORNER in the same way, and an
-unknown CORNER stops with the list of corners. `make layout`, `drc`, `lvs`,
-`pex`, `model` and `datasheet` belong to parts that are not built yet, and
+`make model` and `make datasheet` belong to parts that are not built yet and
 exit with an error. `.ci/run` installs what is missing and runs `make check`.
 
-The project needs these tools on the machine: ngspice, tclsh with tcltest,
-GNU make, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's
-sign-off command. The last line of `signoff run` is its verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed
-is listed in `signoff/pending`.
+The project needs these tools on the machine: ngspice, Magic, Netgen,
+KLayout, tclsh with tcltest, GNU make, the sky130A kit under `$PDK_ROOT`, and
+`signoff`, the project's sign-off command. The last line of `signoff run` is
+its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every check that failed is listed in `signoff/pending`.
 
-## 4 Open items
+## 5 Open items
 
 `signoff/pending` holds every row that is not met yet and every part that is
 not built yet. At commit de16dae it lists the following.
@@ -111,7 +143,7 @@ not built yet. At commit de16dae it lists the following.
 | `crossings` | the crossings run outside CI (slow and cold, fast and hot at low supply, passives against transistors, aluminium's temperature coefficient) |
 | `datasheet` | datasheet with its plots and the departures from the bipolar original |
 
-## 5 Documents
+## 6 Documents
 
 ECHTR design review holds the review table, with the test or run that covers
 each finding, and the DC sweep of M1 against its replica. ECHTR design
