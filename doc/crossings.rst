@@ -32,22 +32,22 @@ ff_1v98_85_q6p5      ff       1.98 V  85 C    low          6.5
 2 Results
 ---------
 
-Every figure below was made by ``make crossings`` at commit 54d9c8e, whose
+Every figure below was made by ``make crossings`` at commit 9303646, whose
 first command is ``signoff sim records/crossings.toml ac noise psr sp startup
-startup_late --corner CORNERS --samples 0 -j 2``, on the schematic with
-lumped windings and without mismatch. The whole target took 12 s on two
+startup_late --corner CORNERS --samples 0 -j 2``, on the extracted core with
+lumped windings and without mismatch. The whole target took 47 s on two
 cores. The table gives the figures of the ac, noise, psr and sp benches.
 
 ===================  ========  =========  =======  ========  =====  ===========  =======
 Corner               Gain      S11        NF       PSR       mu     mu, 0.3 to   Supply
                                                                     1.5 GHz      current
 ===================  ========  =========  =======  ========  =====  ===========  =======
-ss_1v98_m40          15.77 dB  -21.60 dB  1.53 dB  47.58 dB  1.053  1.146        3.99 mA
-ff_1v62_85           16.44 dB  -16.45 dB  2.06 dB  44.21 dB  1.062  1.156        6.47 mA
-ss_1v62_m40_rclow    16.95 dB  -19.40 dB  1.50 dB  43.65 dB  1.057  1.163        5.03 mA
-ff_1v98_85_rchigh    15.48 dB  -20.98 dB  2.12 dB  48.19 dB  1.058  1.123        5.05 mA
-ss_1v62_m40_q10p8    16.27 dB  -22.59 dB  1.32 dB  47.62 dB  1.037  1.072        3.85 mA
-ff_1v98_85_q6p5      16.06 dB  -21.39 dB  2.29 dB  44.18 dB  1.076  1.214        6.56 mA
+ss_1v98_m40          14.66 dB  -29.79 dB  1.51 dB  46.80 dB  1.064  1.148        3.84 mA
+ff_1v62_85           15.39 dB  -16.00 dB  2.00 dB  43.62 dB  1.069  1.164        6.63 mA
+ss_1v62_m40_rclow    15.80 dB  -19.11 dB  1.47 dB  43.13 dB  1.065  1.167        4.85 mA
+ff_1v98_85_rchigh    14.52 dB  -25.97 dB  2.06 dB  47.40 dB  1.067  1.131        5.19 mA
+ss_1v62_m40_q10p8    15.10 dB  -29.78 dB  1.31 dB  46.85 dB  1.042  1.068        3.70 mA
+ff_1v98_85_q6p5      15.06 dB  -20.10 dB  2.22 dB  43.60 dB  1.085  1.225        6.72 mA
 ===================  ========  =========  =======  ========  =====  ===========  =======
 
 Every row of the specification that these benches feed is met at every
@@ -63,12 +63,12 @@ the start-up's speed.
 ===================  ===========  ==============
 Corner               Ramp case    EN raised late
 ===================  ===========  ==============
-ss_1v98_m40          0 us         0.280 us
-ff_1v62_85           0 us         0.183 us
-ss_1v62_m40_rclow    0 us         0.196 us
-ff_1v98_85_rchigh    0 us         0.276 us
-ss_1v62_m40_q10p8    0 us         0.305 us
-ff_1v98_85_q6p5      0 us         0.172 us
+ss_1v98_m40          0 us         0.306 us
+ff_1v62_85           0 us         0.208 us
+ss_1v62_m40_rclow    0 us         0.226 us
+ff_1v98_85_rchigh    0 us         0.298 us
+ss_1v62_m40_q10p8    0 us         0.346 us
+ff_1v98_85_q6p5      0 us         0.189 us
 ===================  ===========  ==============
 
 Every block works at every crossing, and no row is missed there.
@@ -80,26 +80,29 @@ Besides its least value at 10 GHz, mu has a second minimum near 0.75 GHz,
 below the band, which falls as the windings' Q rises. The table below gives
 that minimum at ss_1v62_m40 for Q from 6.5 to 20. It was made by the second
 command of ``make crossings``, ``signoff sim records/crossings.toml sp
---corner Q_SWEEP --samples 0 -j 2``, at commit 54d9c8e. The sweep has 40
-points a decade, so the minimum is read at 0.750 GHz or 0.794 GHz.
+--corner Q_SWEEP --samples 0 -j 2``, in the same run. The sweep has 40
+points a decade, so the minimum is read at 0.708 GHz to 0.794 GHz.
 
 =========  ================  =========  ==============
 Winding Q  Least mu, 0.3 to  Frequency  Least mu, 0.1
            1.5 GHz                      to 10 GHz
 =========  ================  =========  ==============
-6.5        1.211             0.750 GHz  1.067
-8          1.145             0.750 GHz  1.053
-10.8       1.072             0.750 GHz  1.037
-16         1.002             0.794 GHz  1.002
-20         0.972             0.794 GHz  0.972
+6.5        1.216             0.708 GHz  1.081
+8          1.147             0.708 GHz  1.064
+10.8       1.068             0.708 GHz  1.042
+16         0.990             0.750 GHz  0.990
+20         0.954             0.794 GHz  0.954
 =========  ================  =========  ==============
 
-Stability is shown for windings with Q of at most 16 at 2.44 GHz. With Q of
-20 mu falls to 0.972 near 0.79 GHz, under the row's limit of 1. The
-specification sets Q of 8, where mu is 1.145 below the band, and aluminium's
-Q of 10.8 at -40 C still gives 1.072, so no row is missed at a crossing.
-Windings of higher Q than 16 would need more loss or more source feedback
-below the band.
+Stability is shown for windings with Q of at most 10.8 at 2.44 GHz. On the
+extracted core mu falls to 0.990 near 0.75 GHz with Q of 16 and to 0.954
+with Q of 20, under the row's limit of 1 (on the schematic, at commit
+54d9c8e, Q of 16 still gave 1.002). The specification sets Q of 8, where mu
+is 1.147 below the band, and aluminium's Q of 10.8 at -40 C still gives
+1.068, so no row is missed at a crossing. Windings of higher Q than about 15
+would need more loss or more source feedback below the band. The Q sweep's
+misses at 16 and 20 are expected, and ``make crossings`` fails only when a
+Q value gives no figure.
 
 4 Holding loop
 --------------
@@ -151,7 +154,7 @@ degrees, so no step at a port shows this loop.
 5 Not run
 ---------
 
-The crossings hold no mismatch samples, and they ran on the schematic. Once
-``signoff/echtr.toml`` names the drawn core's layout, the same command runs
-the extracted core. The function, tran, supply, power, bias and loop benches
-were not run at the crossings.
+The crossings hold no mismatch samples. The function, tran, supply, power,
+bias and loop benches were not run at the crossings. The holding loop's
+record of section 4 ran on a copy of the schematic, since the loop can't be
+broken inside the extracted core.

@@ -126,6 +126,16 @@ both on the scripts of the commit that fixed the note.
    source winding. CT stays at 22.7 um (1.04 pF), and the gain at 2.44 GHz
    keeps more than 6 dB of margin at every corner.
 
+7. **Gate resistance higher than planned.** The plan estimated 1.3 ohm for
+   M1's gate with every finger contacted at both ends. At L = 0.15 um the
+   kit's generator contacts each finger at one end only, alternating from
+   finger to finger, so ``tclsh records/gate_resistance.tcl`` estimates
+   7.0 ohm (536 ohm of poly and 161 ohm of contact a finger). In a copy of the
+   noise bench the noise figure at tt_1v8_27 rose from 1.813 dB to 2.288 dB on
+   the schematic. Neither the kit's model nor the capacitance-only extraction
+   holds this resistor, so the rows do not see it, and the datasheet must
+   state it.
+
 4 Corners and mismatch
 ----------------------
 
@@ -163,3 +173,4 @@ both on the scripts of the commit that fixed the note.
    weaker injector and a stronger XKICKN either left the bias dead or moved
    the late settling only from 0.17 to 0.49 us on the schematic, so the
    planted start-up slip slows the gate's bias instead.
+

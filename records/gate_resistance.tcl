@@ -18,13 +18,14 @@ set finger_l       0.15    ;# um
 set poly_sheet     48.2    ;# ohm per square, sky130A.tech
 set poly_contact   152.0   ;# ohm, licon on poly, sky130A.tech
 set mcon           9.3     ;# ohm, li to metal1, sky130A.tech
-set end_contacts   1       ;# licons at each end of a finger, as drawn
 
-# A finger fed from both ends has a twelfth of its end-to-end resistance.
-set finger_r [expr {$poly_sheet * $finger_w / $finger_l / 12.0}]
-set end_r    [expr {$poly_contact / $end_contacts + $mcon}]
-set gate_r   [expr {($finger_r + $end_r / 2.0) / $fingers}]
-puts [format "gate resistance: %.3f ohm (%.1f ohm a finger, %.1f ohm a contacted end, %d fingers)" \
+# At L = 0.15 um the generator contacts each finger at one end only, the
+# ends alternating from finger to finger, so a finger is fed from one end
+# and has a third of its end-to-end resistance.
+set finger_r [expr {$poly_sheet * $finger_w / $finger_l / 3.0}]
+set end_r    [expr {$poly_contact + $mcon}]
+set gate_r   [expr {($finger_r + $end_r) / $fingers}]
+puts [format "gate resistance: %.3f ohm (%.1f ohm of poly and %.1f ohm of contact a finger, %d fingers)" \
     $gate_r $finger_r $end_r $fingers]
 
 #------------------------------------------------------------------------------
