@@ -9,8 +9,8 @@ any circuit was designed, and the findings R1 to R9 of ECHTR design review of
 the architecture, section 1, were fixed in the plan. A second reading of the
 plan and the specification added the cases S1 to S3. Each row below gives the
 failing case, its severity, the fix and the run or test that covers it. The
-figures were made by ``signoff run signoff/echtr.toml`` at commit de16dae on the
-schematic with lumped passives, unless a row names another run.
+figures were made by ``signoff run signoff/echtr.toml`` at commit 5882433 on the
+extracted core with lumped windings, unless a row names another run.
 
 2 Findings
 ----------
@@ -21,32 +21,38 @@ The table below holds one row for each finding.
 | ID  | Failing case                  | Severity | Fix                            | Covered by                     |
 +=====+===============================+==========+================================+================================+
 | R1  | With a 100 ohm load resistor  | serious  | No load resistor. The gain is  | Rows gain and function at      |
-|     | the loop gain T is near 1 and |          | budgeted in closed loop, and   | every corner (15.4 to 16.7 dB  |
-|     | the mixer gates reach about   |          | the balun's 3 nH halves step   | on ac). The hand estimate of T |
-|     | 7 dB, under the 8 dB row.     |          | the 6.2 nH tank up.            | stands beside the sizes in     |
+|     | the loop gain T is near 1 and |          | budgeted in closed loop, and   | every corner (14.4 to 15.7 dB  |
+|     | the mixer gates reach about 7 |          | the balun's 3 nH halves step   | on ac, extracted core). The    |
+|     | dB, under the 8 dB row.       |          | the 6.2 nH tank up.            | hand estimate of T stands      |
+|     |                               |          |                                | beside the sizes in            |
 |     |                               |          |                                | lna_core.spice.                |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
-| R2  | A diode replica near 0.55 V   | serious  | The replica's drain is held at | Row replica_drain (bias bench, |
-|     | against M1 near 1.6 V gives   |          | a fixed drop below the bias    | 18.3 mV worst), row power      |
-|     | M1 1.4 to 1.7 times its share |          | rail, which tracks RF's drop   | (9.21 mW), rows gain_supply,   |
-|     | and over 12 mW.               |          | (see S1). The 1:50 ratio is    | gain_low and gain_high. The    |
-|     |                               |          | held by the DC sweep of        | sweep is recorded in section   |
-|     |                               |          | section 3.                     | 3.                             |
+| R2  | A diode replica near 0.55 V   | serious  | The replica's drain is held at | Row replica_drain with 10      |
+|     | against M1 near 1.6 V gives   |          | a fixed drop below the bias    | mismatch samples at every      |
+|     | M1 1.4 to 1.7 times its share |          | rail, which tracks RF's drop   | corner (37.2 mV worst), rows   |
+|     | and over 12 mW.               |          | (see S1). The 1:50 ratio is    | power (9.21 mW) and            |
+|     |                               |          | held by the DC sweep of        | power_mismatch (10.40 mW worst |
+|     |                               |          | section 3.                     | of 10 samples), rows           |
+|     |                               |          |                                | gain_supply, gain_low and      |
+|     |                               |          |                                | gain_high. The sweep is        |
+|     |                               |          |                                | recorded in section 3.         |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
-| R3  | Ripple reaches the gate       | serious  | RF of 40 ohm with CF of 29 pF  | Row psr (44.3 dB worst), with  |
-|     | through Cgd, where the        |          | for VDDF, and the bias on its  | vddf_ripple_db printed beside  |
-|     | neutralisation does not act,  |          | own 49 ohm, 7.3 pF filter      | it (-26.5 dB at tt_1v8_27).    |
-|     | and one filter gave about     |          | VDDB.                          |                                |
-|     | 26 dB after extraction.       |          |                                |                                |
+| R3  | Ripple reaches the gate       | serious  | RF of 40 ohm with CF of 29 pF  | Row psr (43.8 dB worst on the  |
+|     | through Cgd, where the        |          | for VDDF, and the bias on its  | extracted core), with          |
+|     | neutralisation does not act,  |          | own 49 ohm, 7.3 pF filter      | vddf_ripple_db printed beside  |
+|     | and one filter gave about 26  |          | VDDB.                          | it.                            |
+|     | dB after extraction.          |          |                                |                                |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
 | R4  | A part with 8.0 dB at 1.98 V  | serious  | The supply bench prints the    | Rows gain_low and gain_high    |
 |     | and 7.0 dB at 1.62 V passes,  |          | gain at each end, and prints   | with 10 mismatch samples at    |
-|     | and a dead bias reads a       |          | nothing when the supply        | every corner. The planted      |
-|     | difference of 0.              |          | current is under 2.6 mA.       | start-up fault belongs to the  |
-|     |                               |          |                                | part that adds the faults.     |
+|     | and a dead bias reads a       |          | nothing when the supply        | every corner (14.2 dB and 14.5 |
+|     | difference of 0.              |          | current is under 2.6 mA.       | dB worst). The planted fault   |
+|     |                               |          |                                | rb_length_slip slows the bias  |
+|     |                               |          |                                | after EN and fails row         |
+|     |                               |          |                                | startup_late.                  |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
-| R5  | A stuck header, a half-driven | serious  | The ENB inverter sits on VDDB  | Rows off_current (0.51 uA      |
-|     | clamp or a half-discharged    |          | ahead of the header. The       | worst) and pulse_gain (15.4 dB |
+| R5  | A stuck header, a half-driven | serious  | The ENB inverter sits on VDDB  | Rows off_current (0.66 uA      |
+|     | clamp or a half-discharged    |          | ahead of the header. The       | worst) and pulse_gain (14.4 dB |
 |     | multiplier after a short EN   |          | function bench runs EN low,    | worst) at every corner.        |
 |     | low pulse is never simulated. |          | rising, falling and a 50 ns    |                                |
 |     |                               |          | low pulse.                     |                                |
@@ -57,38 +63,50 @@ The table below holds one row for each finding.
 |     |                               |          | test of known answer.          | model_gain row belongs to the  |
 |     |                               |          |                                | model, which is not built yet. |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
-| R7  | The drawn core would have no  | partly   | A locked analog limits file    | signoff run on the core's      |
-|     | DRC or LVS, since kind models | shown    | comes with the drawn core.     | configuration, which belongs   |
-|     | has neither.                  |          |                                | to the layout, not built yet.  |
+| R7  | The drawn core would have no  | partly   | A locked analog limits file    | signoff run                    |
+|     | DRC or LVS, since kind models | shown    | comes with the drawn core.     | signoff/lna_core.toml (kind    |
+|     | has neither.                  |          |                                | analog, locked limits): zero   |
+|     |                               |          |                                | DRC errors, an LVS match and   |
+|     |                               |          |                                | the start-up row on the        |
+|     |                               |          |                                | extraction at every corner.    |
+|     |                               |          |                                | The planted fault              |
+|     |                               |          |                                | replica_gate_via fails its     |
+|     |                               |          |                                | LVS.                           |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
-| R8  | The drain swings about 1.0 V  | minor    | The drain clips near -6 dBm    | The tran bench's levels. The   |
-|     | at ss_1v62_m40, not 1.5 V,    |          | available at ss_1v62_m40, so   | model's fit belongs to the     |
-|     | so a fit level could sit in   |          | the tran bench stops at        | model, not built yet.          |
-|     | clipping.                     |          | -20 dBm.                       |                                |
+| R8  | The drain swings about 1.0 V  | minor    | The drain clips near -6 dBm    | The tran bench fits seven      |
+|     | at ss_1v62_m40, not 1.5 V, so |          | available at ss_1v62_m40. The  | levels up to -12 dBm           |
+|     | a fit level could sit in      |          | tran bench now stops at -12    | available, about 6 dB under    |
+|     | clipping.                     |          | dBm (0.15 dB of compression),  | clipping at ss_1v62_m40, each  |
+|     |                               |          | each level from its own        | from its own operating point   |
+|     |                               |          | operating point (case C1).     | (row iip3_transistors, 4.31    |
+|     |                               |          |                                | dBm worst). The model's fit    |
+|     |                               |          |                                | belongs to the model, not      |
+|     |                               |          |                                | built yet.                     |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
-| R9  | Aluminium's coefficient made  | minor    | Every winding's series         | The crossings record, which is |
-|     | Q 10.8 at -40 C and 6.5 at    |          | resistor has no temperature    | run with the corners' closing, |
-|     | 85 C.                         |          | coefficient, so Q is 8 at      | not yet.                       |
-|     |                               |          | every corner.                  |                                |
+| R9  | Aluminium's coefficient made  | minor    | Every winding's series         | ECHTR crossings, section 2, on |
+|     | Q 10.8 at -40 C and 6.5 at 85 |          | resistor has no temperature    | the extracted core: Q of 10.8  |
+|     | C.                            |          | coefficient, so Q is 8 at      | at -40 C and 6.5 at 85 C meet  |
+|     |                               |          | every corner.                  | every row run there.           |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
 | S1  | A replica drain held near     | serious  | The target hangs 19.4 kohm     | Row startup_mismatch (10       |
-|     | VDDF can't be reached by a    |          | below the switched bias rail,  | samples at ss_1v62_m40, 0 us   |
-|     | mirror under VDDB while M1 is |          | not below VDDF.                | in every sample) and the       |
-|     | off, so the loop holds the    |          |                                | function row. With the target  |
-|     | bias off at ss_1v62_m40.      |          |                                | below VDDF the bias stayed off |
-|     |                               |          |                                | after EN rose (note 7 of ECHTR |
-|     |                               |          |                                | design failures).              |
+|     | VDDF can't be reached by a    |          | below the switched bias rail,  | samples at ss_1v62_m40 on the  |
+|     | mirror under VDDB while M1 is |          | not below VDDF.                | late start-up, 0.35 us worst)  |
+|     | off, so the loop holds the    |          |                                | and the function row. With the |
+|     | bias off at ss_1v62_m40.      |          |                                | target below VDDF the bias     |
+|     |                               |          |                                | stayed off after EN rose (note |
+|     |                               |          |                                | 7 of ECHTR design failures,    |
+|     |                               |          |                                | section 1).                    |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
 | S2  | sp and power pass with the    | serious  | Every bench that runs enabled  | Rows sp_enabled and            |
-|     | amplifier off, since a        |          | prints no figure when the      | power_enabled (3.71 mA worst), |
-|     | passive two-port has mu above |          | supply current is under        | and the guard in every deck.   |
-|     | 1 and draws no power.         |          | 2.6 mA.                        |                                |
+|     | amplifier off, since a        |          | prints no figure when the      | power_enabled (3.57 mA worst), |
+|     | passive two-port has mu above |          | supply current is under 2.6    | and the guard in every deck.   |
+|     | 1 and draws no power.         |          | mA.                            |                                |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
 | S3  | The model's ports, scaling    | serious  | The model's port table sets    | The model bench, not built     |
 |     | and disabled state are not    |          | the input as half the EMF, the | yet. The table stands in ECHTR |
-|     | defined, so the MCU's own     |          | output as the differential     | real-number model interface.   |
-|     | top level could read it 6 dB  |          | voltage and zero output with   |                                |
-|     | low.                          |          | EN low.                        |                                |
+|     | defined, so the MCU's own top |          | output as the differential     | real-number model interface.   |
+|     | level could read it 6 dB low. |          | voltage and zero output with   |                                |
+|     |                               |          | EN low.                        |                                |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
 
 3 Bias sweep
@@ -124,3 +142,95 @@ to -2 dBm available, run by ``signoff sim signoff/echtr.toml tran --corner
 ss_1v62_m40``. The drain's lowest value was 0.41 V at -7 dBm and 0.01 V at
 -4 dBm, and the gain fell 1 dB near -6.5 dBm. The bench's highest level of
 -20 dBm is therefore 14 dB under clipping.
+
+5 First circuit and drawn core
+------------------------------
+
+The first circuit was read once more, and the cases C1 to C6 were found in
+copies of it. The changed plan of the drawn core and the model was reviewed
+as well and gave R10 to R15. The table below holds one row for each.
+
++-----+-------------------------------+----------+--------------------------------+--------------------------------+
+| ID  | Failing case                  | Severity | Fix                            | Covered by                     |
++=====+===============================+==========+================================+================================+
+| C1  | The single-tone fit scattered | serious  | Each level is reset to its     | Row iip3_transistors (4.31 to  |
+|     | by about 0.4 dB, since levels |          | operating point and runs 60 ns | 6.53 dBm on the extracted      |
+|     | 2 to 5 did not start from the |          | at reltol 1e-4, seven levels   | core). On the schematic the    |
+|     | operating point and the       |          | from -40 to -12 dBm. The       | fit gave 5.50, 3.46 and 6.79   |
+|     | trapezoid amplitude read      |          | amplitude is a time-weighted   | dBm at tt, ss and ff before    |
+|     | 0.010 dB high.                |          | least-squares fit, tested      | the change (signoff sim at     |
+|     |                               |          | within 0.0001 dB on a known    | commit 2ab9e4a) and 5.52, 3.94 |
+|     |                               |          | tone.                          | and 6.53 dBm after it (commit  |
+|     |                               |          |                                | e1d1dd1). The two-tone record  |
+|     |                               |          |                                | belongs to the model.          |
++-----+-------------------------------+----------+--------------------------------+--------------------------------+
+| C2  | With EN on the ramping rail   | moderate | A late start-up bench raises   | Rows startup_late at every     |
+|     | the start-up row reads 0 us   |          | EN 2 us after the ramp ends,   | corner (0.34 us worst) and     |
+|     | in every case, so a slow      |          | from the zero-current state.   | startup_mismatch, and the      |
+|     | start can never show.         |          |                                | planted fault rb_length_slip.  |
++-----+-------------------------------+----------+--------------------------------+--------------------------------+
+| C3  | The holding loop's stability  | serious  | A loop bench steps 1 uA into   | Row loop_overshoot (0.012 %    |
+|     | was not shown.                |          | the replica's drain and reads  | worst). The loop-gain record   |
+|     |                               |          | the VBIAS overshoot, bounded   | gave 76.2 to 77.4 degrees at   |
+|     |                               |          | at 16 %, which stands for 45   | 60 to 104 MHz (ECHTR           |
+|     |                               |          | degrees on this loop (derived  | crossings, section 4).         |
+|     |                               |          | beside the row). make loopgain |                                |
+|     |                               |          | keeps the loop-gain run.       |                                |
++-----+-------------------------------+----------+--------------------------------+--------------------------------+
+| C4  | CB of 50 um a side is beyond  | serious  | CB is four 25 um units. LG was | LVS of the core, and rows gain |
+|     | the generator's 30 um, and    |          | retuned to 4.6 nH on the       | and s11 on the extraction      |
+|     | Magic adds about 4.3 % of     |          | extraction. A retune of CT     | (14.4 dB and -16.1 dB worst).  |
+|     | plate coupling to every MIM.  |          | spoilt S11 and was dropped     |                                |
+|     |                               |          | (ECHTR design failures,        |                                |
+|     |                               |          | section 3).                    |                                |
++-----+-------------------------------+----------+--------------------------------+--------------------------------+
+| C5  | No gate resistance anywhere,  | minor    | An estimate from the drawn     | tclsh                          |
+|     | since rgatemod is 0 and the   |          | fingers and the poly sheet and | records/gate_resistance.tcl:   |
+|     | extraction is capacitance     |          | contact resistance, run once   | 1.813 dB rose to 2.288 dB at   |
+|     | only.                         |          | in a copy of the noise bench.  | tt_1v8_27 on the schematic     |
+|     |                               |          | The generator contacts each    | (+0.48 dB), far under the 4.5  |
+|     |                               |          | 0.15 um finger at one end      | dB row.                        |
+|     |                               |          | only, so the estimate is 7.0   |                                |
+|     |                               |          | ohm and not the plan's 1.3     |                                |
+|     |                               |          | ohm.                           |                                |
++-----+-------------------------------+----------+--------------------------------+--------------------------------+
+| C6  | mu's minimum below the band   | minor    | The crossings record states    | ECHTR crossings, section 3: on |
+|     | falls as the windings' Q      |          | the Q for which stability is   | the extracted core mu below    |
+|     | rises.                        |          | shown.                         | the band is 1.147 at Q of 8    |
+|     |                               |          |                                | and 1.068 at 10.8, and falls   |
+|     |                               |          |                                | under 1 at 16. Stability is    |
+|     |                               |          |                                | shown for Q up to 10.8.        |
++-----+-------------------------------+----------+--------------------------------+--------------------------------+
+| R10 | The ramp case cannot fail, so | serious  | The samples moved to the late  | Row startup_mismatch (10       |
+|     | its mismatch samples show     |          | start-up case.                 | samples at ss_1v62_m40, 0.335  |
+|     | nothing.                      |          |                                | to 0.355 us).                  |
++-----+-------------------------------+----------+--------------------------------+--------------------------------+
+| R11 | A plain deck cannot break the | serious  | The row steps a current into   | Row loop_overshoot, and the    |
+|     | holding loop inside the core. |          | the replica's drain, labelled  | loop-gain record.              |
+|     |                               |          | in the top cell, and reads     |                                |
+|     |                               |          | VBIAS, also labelled. A 10 mV  |                                |
+|     |                               |          | supply step read the same at   |                                |
+|     |                               |          | 76 and 45 degrees, so no port  |                                |
+|     |                               |          | step shows this loop.          |                                |
++-----+-------------------------------+----------+--------------------------------+--------------------------------+
+| R12 | Faults inside the drawn core  | serious  | The start-up slip is patched   | [[fault]] rb_length_slip in    |
+|     | would be caught by LVS alone. |          | into both lna_core.spice and   | signoff/echtr.toml. The        |
+|     |                               |          | lna_core.tcl, so LVS still     | model's fault is not built     |
+|     |                               |          | matches and the late start-up  | yet.                           |
+|     |                               |          | row fails. The model's slip    |                                |
+|     |                               |          | belongs to the model.          |                                |
++-----+-------------------------------+----------+--------------------------------+--------------------------------+
+| R13 | Every finger is its own       | serious  | Each transient was timed on    | The function bench took about  |
+|     | device after extraction, so   |          | the extraction. Each tran      | 10 min a corner on the         |
+|     | the transients grow about 7   |          | level runs 60 ns from its      | extraction, and the whole CI   |
+|     | times.                        |          | operating point.               | run stays under 30 minutes on  |
+|     |                               |          |                                | 8 cores (README, section 3).   |
++-----+-------------------------------+----------+--------------------------------+--------------------------------+
+| R14 | The model's cubic folds over  | serious  | A limiter with the fitted a1   | Not built yet. The model and   |
+|     | above half the IIP3           |          | and a3. This belongs to the    | its test at +10 dBm are listed |
+|     | amplitude.                    |          | model.                         | in signoff/pending.            |
++-----+-------------------------------+----------+--------------------------------+--------------------------------+
+| R15 | CB's bottom plate on the gate | minor    | CB's top plate is on G and its | LVS of the core, and rows s11  |
+|     | loads it with about 50 fF.    |          | bottom plate on RFG, in the    | and nf on the extraction       |
+|     |                               |          | schematic and the layout.      | (-16.1 dB and 1.93 dB worst).  |
++-----+-------------------------------+----------+--------------------------------+--------------------------------+

@@ -165,7 +165,10 @@ both on the scripts of the commit that fixed the note.
    (ff_1v98_85, sample 10) against the design's own 50 mV. The spread
    (sigma near 17 mV at 1.98 V) is the drain target's drop, a mirrored
    multiplier current through 19.4 kohm, while the holding loop keeps the
-   replica within 3 mV of the target.
+   replica within 3 mV of the target. On the extracted core, in the run of
+   ``.ci/run`` at commit 5882433, the worst of the 30 samples was 37.2 mV,
+   since the extraction numbers the devices afresh and so draws other
+   samples.
 
 5. **A dead bias is no catch.** A start-up slip that leaves the bias off
    gives no figure, and signoff counts a row with no value as no catch. The

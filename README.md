@@ -65,42 +65,90 @@ them on the extracted netlist.
 ## 3 Results
 
 The table below is `build/signoff/echtr/spec/table.md` as written by
-`signoff run signoff/echtr.toml` at commit de16dae. Every figure comes from
-the schematic with lumped passives and estimated wire loads, at the three
-corners tt_1v8_27, ss_1v62_m40 and ff_1v98_85.
+`signoff run signoff/echtr.toml` in the run of `.ci/run` at commit 5882433, on
+a clean clone. In every row lna_core is simulated from its Magic extraction,
+while the windings, the mixer and the enable buffer stay SPICE. signoff's
+Status column says "on the schematic" for every row of this configuration,
+although the core is extracted (each run's cells.spice reads "lna_core,
+extracted by Magic"), and that wording stands in `signoff/pending` as a tool
+item.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 2.44 GHz, mixer gates over half the source EMF (transistors) | at least 8 | 15.424 | dB | ss_1v62_m40 | 15.424 | 16.658 | met on the schematic |
-| Noise figure at 2.44 GHz from .noise, 50 ohm source (transistors) | at most 4.5 | 2.0109 | dB | ff_1v98_85 | 1.5862 | 2.0109 | met on the schematic |
-| S11, worst from 2.40 to 2.48 GHz (transistors) | at most -8 | -16.704 | dB | ff_1v98_85 | -22.912 | -16.704 | met on the schematic |
-| Supply rejection at 2.44 GHz referred to the input (transistors) | at least 25 | 44.277 | dB | ff_1v98_85 | 44.277 | 47.273 | met on the schematic |
-| Gain change from 1.62 to 1.98 V, with bias mismatch (transistors) | at most 1 | 0.496 | dB | ss_1v62_m40 sample 7 | 0.23611 | 0.496 | met on the schematic |
+| Gain at 2.44 GHz, mixer gates over half the source EMF (transistors) | at least 8 | 14.396 | dB | ss_1v62_m40 | 14.396 | 15.686 | met on the schematic |
+| Noise figure at 2.44 GHz from .noise, 50 ohm source (transistors) | at most 4.5 | 1.9341 | dB | ff_1v98_85 | 1.5726 | 1.9341 | met on the schematic |
+| S11, worst from 2.40 to 2.48 GHz (transistors) | at most -8 | -16.067 | dB | ff_1v98_85 | -26.438 | -16.067 | met on the schematic |
+| Supply rejection at 2.44 GHz referred to the input (transistors) | at least 25 | 43.822 | dB | ff_1v98_85 | 43.822 | 46.607 | met on the schematic |
+| Gain change from 1.62 to 1.98 V, with bias mismatch (transistors) | at most 1 | 0.30918 | dB | ff_1v98_85 sample 5 | 0.2379 | 0.30918 | met on the schematic |
 | IIP3, tones at 2.440 and 2.445 GHz (model) | at least -10 |  | dBm |  |  |  | not measured |
-| Stability factor mu, least from 0.1 to 10 GHz (transistors) | at least 1 | 1.0541 |  | ss_1v62_m40 | 1.0541 | 1.0622 | met on the schematic |
+| Stability factor mu, least from 0.1 to 10 GHz (transistors) | at least 1 | 1.0641 |  | ss_1v62_m40 | 1.0641 | 1.0688 | met on the schematic |
 | Bias settling after a 10 us supply ramp ends (transistors) | at most 2 | 0 | us | tt_1v8_27 | 0 | 0 | met on the schematic |
 | Model gain against transistor gain at 2.44 GHz | at most 1 |  | dB |  |  |  | not measured |
-| Whole circuit in transient, enabled from off, tone at 2.44 GHz (transistors) | at least 8 | 15.389 | dB | ss_1v62_m40 | 15.389 | 16.63 | met on the schematic |
-| Supply power, enabled (transistors) | at most 12 | 9.2075 | mW | tt_1v8_27 | 9.2075 | 9.2075 | met on the schematic |
-| Whole circuit in transient at the typical corner (transistors) | at least 8 | 16.106 | dB | tt_1v8_27 | 16.106 | 16.106 | met on the schematic |
-| Noise figure at 2.44 GHz, stretch | at most 3.5 | 1.8344 | dB | tt_1v8_27 | 1.8344 | 1.8344 | met on the schematic (stretch) |
+| Whole circuit in transient, enabled from off, tone at 2.44 GHz (transistors) | at least 8 | 14.36 | dB | ss_1v62_m40 | 14.36 | 15.657 | met on the schematic |
+| Supply power, enabled (transistors) | at most 12 | 9.2072 | mW | tt_1v8_27 | 9.2072 | 9.2072 | met on the schematic |
+| Whole circuit in transient at the typical corner (transistors) | at least 8 | 15.118 | dB | tt_1v8_27 | 15.118 | 15.118 | met on the schematic |
+| Noise figure at 2.44 GHz, stretch | at most 3.5 | 1.7902 | dB | tt_1v8_27 | 1.7902 | 1.7902 | met on the schematic (stretch) |
 | IIP3 at 2.44 GHz, stretch (model) | at least -5 |  | dBm |  |  |  | not measured (stretch) |
-| Gain at 1.62 V, with bias mismatch (transistors) | at least 8 | 15.197 | dB | ss_1v62_m40 sample 7 | 15.197 | 16.442 | met on the schematic |
-| Gain at 1.98 V, with bias mismatch (transistors) | at least 8 | 15.502 | dB | ss_1v62_m40 sample 4 | 15.502 | 16.743 | met on the schematic |
-| Supply current with EN low (transistors) | at most 5 | 0.51194 | uA | ss_1v62_m40 | 0.44321 | 0.51194 | met on the schematic |
-| Gain after a 50 ns EN low pulse (transistors) | at least 8 | 15.389 | dB | ss_1v62_m40 | 15.389 | 16.63 | met on the schematic |
-| Bias settling after the supply ramp, with mismatch (transistors) | at most 2 | 0 | us | ss_1v62_m40 sample 1 | 0 | 0 | met on the schematic |
-| IIP3 from the single-tone third-order fit (transistors) | at least -10 | 3.4476 | dBm | ss_1v62_m40 | 3.4476 | 6.3796 | met on the schematic |
-| Supply current while the S-parameters run, half the typical or more (transistors) | at least 2.6 | 3.7142 | mA | ss_1v62_m40 | 3.7142 | 6.8098 | met on the schematic |
-| Supply current while the power runs, half the typical or more (transistors) | at least 2.6 | 3.7142 | mA | ss_1v62_m40 | 3.7142 | 6.8098 | met on the schematic |
-| M1's drain less the replica's drain, worst of 1.62 V and 1.98 V (transistors) | at most 50 | 18.331 | mV | ff_1v98_85 | 12.377 | 18.331 | met on the schematic |
+| Gain at 1.62 V, with bias mismatch (transistors) | at least 8 | 14.168 | dB | ss_1v62_m40 sample 2 | 14.168 | 15.501 | met on the schematic |
+| Gain at 1.98 V, with bias mismatch (transistors) | at least 8 | 14.458 | dB | ss_1v62_m40 sample 2 | 14.458 | 15.81 | met on the schematic |
+| Supply current with EN low (transistors) | at most 5 | 0.66068 | uA | ff_1v98_85 | 0.55144 | 0.66068 | met on the schematic |
+| Gain after a 50 ns EN low pulse (transistors) | at least 8 | 14.361 | dB | ss_1v62_m40 | 14.361 | 15.657 | met on the schematic |
+| Bias settling after EN rises 2 us after the supply ramp ends (transistors) | at most 2 | 0.34129 | us | ss_1v62_m40 | 0.18924 | 0.34129 | met on the schematic |
+| Bias settling after a late EN, with mismatch (transistors) | at most 2 | 0.35454 | us | ss_1v62_m40 sample 2 | 0.33452 | 0.35454 | met on the schematic |
+| IIP3 from the single-tone third-order fit (transistors) | at least -10 | 4.307 | dBm | ss_1v62_m40 | 4.307 | 6.5316 | met on the schematic |
+| Supply current while the S-parameters run, half the typical or more (transistors) | at least 2.6 | 3.5713 | mA | ss_1v62_m40 | 3.5713 | 6.9787 | met on the schematic |
+| Supply current while the power runs, half the typical or more (transistors) | at least 2.6 | 3.5713 | mA | ss_1v62_m40 | 3.5713 | 6.9787 | met on the schematic |
+| M1's drain less the replica's drain, worst of 1.62 V and 1.98 V, with mismatch (transistors) | at most 50 | 37.179 | mV | ff_1v98_85 sample 3 | 9.4436 | 37.179 | met on the schematic |
+| Supply power, enabled, with mismatch (transistors) | at most 12 | 10.398 | mW | tt_1v8_27 sample 5 | 8.6293 | 10.398 | met on the schematic |
+| Bias holding loop, VBIAS overshoot after a 1 uA step into the replica's drain (transistors) | at most 16 | 0.011932 | % | ss_1v62_m40 | 0.00095055 | 0.011932 | met on the schematic |
 
-At tt_1v8_27 the function bench, a transient of the whole circuit with a
--30 dBm tone, reads 16.106 dB, and the ac bench reads 16.135 dB, so the two
-gains agree within 0.03 dB. The off current is the mean supply current from
-50 to 100 ns after EN falls, and its bound of 5 uA is the design's own. In the
-same run the function bench took 64 to 87 s a corner, and the whole of
-`.ci/run` took 1 min 32 s on 8 cores.
+The drawn core's own configuration, `signoff run signoff/lna_core.toml` in
+the same run, ended SIGNOFF PASS with zero DRC errors (KLayout's deck and
+Magic's full rules), an LVS match and the table below, on the extraction.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Bias settling after a 10 us supply ramp ends, extracted core (transistors) | at most 2 | 0 | us | tt_1v8_27 | 0 | 0 | met |
+
+Both planted faults were caught in that run. The start-up slip
+(`tests/faults/rb_length_slip.patch`, RB ten times too long in both the
+schematic and the layout) reads 2.20 us on row startup_late at ss_1v62_m40,
+and the layout slip (`tests/faults/replica_gate_via.patch`, a missing via on
+the replica's gate) fails LVS.
+
+The table below sets each row's worst figure on the schematic beside its
+worst figure on the extracted core. The schematic column comes from
+`signoff sim signoff/echtr.toml BENCHES --schematic` at the same commit.
+
+| row | schematic, worst | extracted core, worst |
+|---|---|---|
+| gain | 15.57 (ss_1v62_m40) | 14.4 (ss_1v62_m40) |
+| nf | 1.981 (ff_1v98_85) | 1.934 (ff_1v98_85) |
+| s11 | -15.82 (ff_1v98_85) | -16.07 (ff_1v98_85) |
+| psr | 44.73 (ff_1v98_85) | 43.82 (ff_1v98_85) |
+| gain_supply | 0.48 (ss_1v62_m40 sample 7) | 0.3092 (ff_1v98_85 sample 5) |
+| mu | 1.051 (ss_1v62_m40) | 1.064 (ss_1v62_m40) |
+| startup | 0 (tt_1v8_27) | 0 (tt_1v8_27) |
+| function | 15.54 (ss_1v62_m40) | 14.36 (ss_1v62_m40) |
+| power | 9.207 (tt_1v8_27) | 9.207 (tt_1v8_27) |
+| function_typical | 16.28 (tt_1v8_27) | 15.12 (tt_1v8_27) |
+| nf_stretch | 1.813 (tt_1v8_27) | 1.79 (tt_1v8_27) |
+| gain_low | 15.27 (ss_1v62_m40 sample 2) | 14.17 (ss_1v62_m40 sample 2) |
+| gain_high | 15.57 (ss_1v62_m40 sample 10) | 14.46 (ss_1v62_m40 sample 2) |
+| off_current | 0.5116 (ss_1v62_m40) | 0.6607 (ff_1v98_85) |
+| pulse_gain | 15.54 (ss_1v62_m40) | 14.36 (ss_1v62_m40) |
+| startup_late | 0.3045 (ss_1v62_m40) | 0.3413 (ss_1v62_m40) |
+| startup_mismatch | 0.3246 (ss_1v62_m40 sample 7) | 0.3545 (ss_1v62_m40 sample 2) |
+| iip3_transistors | 3.465 (ss_1v62_m40) | 4.307 (ss_1v62_m40) |
+| sp_enabled | 3.714 (ss_1v62_m40) | 3.571 (ss_1v62_m40) |
+| power_enabled | 3.714 (ss_1v62_m40) | 3.571 (ss_1v62_m40) |
+| replica_drain | 49.68 (ff_1v98_85 sample 10) | 37.18 (ff_1v98_85 sample 3) |
+| power_mismatch | 10.09 (tt_1v8_27 sample 8) | 10.4 (tt_1v8_27 sample 5) |
+| loop_overshoot | 0.009632 (ss_1v62_m40) | 0.01193 (ss_1v62_m40) |
+
+The whole `.ci/run` took 13 min 52 s on 8 cores. The function bench, the
+longest, takes about 10 minutes a corner on the extraction against about
+80 s on the schematic.
 
 ## 4 Use
 
@@ -129,24 +177,28 @@ every check that failed is listed in `signoff/pending`.
 ## 5 Open items
 
 `signoff/pending` holds every row that is not met yet and every part that is
-not built yet. At commit de16dae it lists the following.
+not built yet, and `make check` prints it. It lists the following.
 
 | key | reason |
 |---|---|
-| `echtr:spec:iip3` | no figure yet: the real-number model and its model bench are not built yet (the transistor fit gives 3.4 dBm worst, row iip3_transistors) |
+| `echtr:spec:iip3` | no figure yet: the real-number model and its model bench are not built yet (the transistor fit gives 4.3 dBm worst on the extracted core, row iip3_transistors) |
 | `echtr:spec:model_gain` | no figure yet: the real-number model and its model bench are not built yet |
 | `model` | SystemVerilog real-number model, its model bench and make model, to the ports of ECHTR real-number model interface |
-| `layout` | drawn core from layout/lna_core.tcl, make layout drc lvs pex, and the analog configuration of lna_core with its locked limits |
 | `fault_model_figure` | planted circuit fault that moves a figure of the model |
-| `fault_startup` | planted start-up or enable fault in the circuits |
-| `fault_layout` | planted layout fault aimed at the LVS or DRC of lna_core |
-| `crossings` | the crossings run outside CI (slow and cold, fast and hot at low supply, passives against transistors, aluminium's temperature coefficient) |
 | `datasheet` | datasheet with its plots and the departures from the bipolar original |
+| `netlist_label` | tool: signoff calls every row of `signoff/echtr.toml` "on the schematic", although lna_core is simulated from its extraction |
+
+M1's gate resistance is in neither the kit's model nor the capacitance-only
+extraction, so no row sees it. `tclsh records/gate_resistance.tcl` estimates
+7.0 ohm from the drawn fingers, which raised the noise figure at tt_1v8_27
+from 1.81 dB to 2.29 dB in a copy of the schematic.
 
 ## 6 Documents
 
 ECHTR design review holds the review table, with the test or run that covers
 each finding, and the DC sweep of M1 against its replica. ECHTR design
-failures holds each failure met, with its cause and fix. ECHTR real-number
-model interface fixes the ports and scaling of the model that is still to
-come. All three are under `doc/`.
+failures holds each failure met, with its cause and fix. ECHTR crossings
+records the runs outside CI at the crossings of the ranges, mu against the
+windings' Q and the holding loop's gain. ECHTR real-number model interface
+fixes the ports and scaling of the model that is still to come. All four are
+under `doc/`.
