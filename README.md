@@ -146,9 +146,10 @@ worst figure on the extracted core. The schematic column comes from
 | power_mismatch | 10.09 (tt_1v8_27 sample 8) | 10.4 (tt_1v8_27 sample 5) |
 | loop_overshoot | 0.009632 (ss_1v62_m40) | 0.01193 (ss_1v62_m40) |
 
-The whole `.ci/run` took 13 min 52 s on 8 cores. The function bench, the
-longest, takes about 10 minutes a corner on the extraction against about
-80 s on the schematic.
+The whole `.ci/run` took 13 min 52 s on 8 cores. In that run the function
+bench, the longest, took 600 to 774 s a corner on the extraction and the
+tran bench 394 to 533 s, against 76 to 88 s and 49 to 62 s a corner on the
+schematic when each ran alone.
 
 ## 4 Use
 
