@@ -167,8 +167,8 @@ both on the scripts of the commit that fixed the note.
    multiplier current through 19.4 kohm, while the holding loop keeps the
    replica within 3 mV of the target. On the extracted core, in the run of
    ``.ci/run`` at commit 5882433, the worst of the 30 samples was 37.2 mV,
-   since the extraction numbers the devices afresh and so draws other
-   samples.
+   in sample 3 and not sample 10, so the extracted netlist draws other
+   samples. Why it does was not traced.
 
 5. **A dead bias is no catch.** A start-up slip that leaves the bias off
    gives no figure, and signoff counts a row with no value as no catch. The
