@@ -185,11 +185,11 @@ as well and gave R10 to R15. The table below holds one row for each.
 |     |                               |          | section 3).                    |                                |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
 | C5  | No gate resistance anywhere,  | minor    | An estimate from the drawn     | tclsh                          |
-|     | since rgatemod is 0 and the   |          | fingers and the poly sheet and | records/gate_resistance.tcl:   |
-|     | extraction is capacitance     |          | contact resistance, run once   | 1.813 dB rose to 2.288 dB at   |
-|     | only.                         |          | in a copy of the noise bench.  | tt_1v8_27 on the schematic     |
-|     |                               |          | The generator contacts each    | (+0.48 dB), far under the 4.5  |
-|     |                               |          | 0.15 um finger at one end      | dB row.                        |
+|     | since rgatemod is 0 and the   |          | fingers and the poly sheet and | records/gate_resistance.tcl at |
+|     | extraction is capacitance     |          | contact resistance, run once   | commit d8ed847: 1.813 dB rose  |
+|     | only.                         |          | in a copy of the noise bench.  | to 2.288 dB at tt_1v8_27 on    |
+|     |                               |          | The generator contacts each    | the schematic (+0.48 dB), far  |
+|     |                               |          | 0.15 um finger at one end      | under the 4.5 dB row.          |
 |     |                               |          | only, so the estimate is 7.0   |                                |
 |     |                               |          | ohm and not the plan's 1.3     |                                |
 |     |                               |          | ohm.                           |                                |

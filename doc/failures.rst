@@ -82,7 +82,9 @@ stood at the time. Figures of the circuit as it now stands come from
 Each note below was met while lna_core was drawn and extracted. The layout
 checks are ``signoff run signoff/lna_core.toml --only drc,lvs`` and the
 extracted figures are ``signoff sim signoff/echtr.toml BENCH --corner C``,
-both on the scripts of the commit that fixed the note.
+run on the layout scripts of commits ac6175d to a43783f (notes 1 to 4) and
+of commit 93f7881 (notes 5 and 6, where LG and CT were tried in copies). Note
+7 was run by ``tclsh records/gate_resistance.tcl`` at commit d8ed847.
 
 1. **Subcell ports read from the wrong place.** ``findlabel`` after ``load``
    left the box where it was, so the top cell drew its supply wires to the

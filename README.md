@@ -41,7 +41,8 @@ filter) is drawn by three Magic Tcl scripts under `layout/`, which place the
 kit's device generators and draw every wire. `layout/lna_core.tcl` places
 `bias_cgm.tcl` and `supply_filter.tcl` as subcells. The windings stay lumped
 outside the core and meet it at labelled ports on its edge. The picture below
-shows the drawn core, 199 by 264 um, with the supply filter's MIM array at
+shows the drawn core, 199 by 264 um (52,531 um2 in `signoff run
+signoff/lna_core.toml` at commit 5882433), with the supply filter's MIM array at
 the north, CB at the west, M1 in two rows of 50 fingers in the centre with
 its replica below, CT at the east and the bias at the south. It was made by
 `make picture`, which runs `klayout -zz -r layout/lna_core_picture.py` on
@@ -190,9 +191,10 @@ not built yet, and `make check` prints it. It lists the following.
 | `netlist_label` | tool: signoff calls every row of `signoff/echtr.toml` "on the schematic", although lna_core is simulated from its extraction |
 
 M1's gate resistance is in neither the kit's model nor the capacitance-only
-extraction, so no row sees it. `tclsh records/gate_resistance.tcl` estimates
-7.0 ohm from the drawn fingers, which raised the noise figure at tt_1v8_27
-from 1.81 dB to 2.29 dB in a copy of the schematic.
+extraction, so no row sees it. `tclsh records/gate_resistance.tcl`, run at
+commit d8ed847, estimates 7.0 ohm from the drawn fingers, which raised the
+noise figure at tt_1v8_27 from 1.81 dB to 2.29 dB in a copy of the
+schematic.
 
 ## 6 Documents
 
