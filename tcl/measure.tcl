@@ -627,4 +627,78 @@ proc ::echtr::iip3_dbm {a1 a3} {
     expr {10.0 * log10($power / 1e-3)}
 }
 
+#------------------------------------------------------------------------------
+# Two-tone intercept
+#------------------------------------------------------------------------------
+
+# Amplitude of each listed frequency in evenly sampled data. Every frequency
+# must fit a whole number of cycles into the record, so the bins are
+# orthogonal and no window is needed.
+proc ::echtr::tone_amplitudes {times values freqs} {
+    set count [llength $times]
+    if {$count != [llength $values]} {
+        error "tone_amplitudes: $count times and [llength $values] values"
+    }
+    if {$count < 16} {
+        error "tone_amplitudes: $count samples are too few"
+    }
+    check_ascending $times time
+    set step [expr {([lindex $times end] - [lindex $times 0]) / ($count - 1)}]
+    for {set index 1} {$index < $count} {incr index} {
+        set gap [expr {[lindex $times $index] - [lindex $times $index-1]}]
+        if {abs($gap - $step) > 1e-6 * $step} {
+            error "samples are not evenly spaced: step $gap at sample $index, mean $step"
+        }
+    }
+
+    # The record spans count steps, as it would run on into the next cycle.
+    set span [expr {$count * $step}]
+    set amplitudes {}
+    foreach freq $freqs {
+        set cycles [expr {$freq * $span}]
+        if {!($freq > 0) || abs($cycles - round($cycles)) > 1e-6 * max(1.0, $cycles)} {
+            error "$freq Hz does not fit whole cycles into the record of $span s"
+        }
+        if {$freq >= 0.5 / $step} {
+            error "$freq Hz lies above half the sample rate [expr {0.5 / $step}] Hz"
+        }
+        set omega [expr {2.0 * acos(-1.0) * $freq}]
+        set start [lindex $times 0]
+        set real 0.0
+        set imaginary 0.0
+        foreach time $times value $values {
+            set phase [expr {$omega * ($time - $start)}]
+            set real [expr {$real + $value * cos($phase)}]
+            set imaginary [expr {$imaginary + $value * sin($phase)}]
+        }
+        lappend amplitudes [expr {2.0 * hypot($real, $imaginary) / $count}]
+    }
+    return $amplitudes
+}
+
+# Intercept of two equal tones of the given input amplitude, from the two
+# fundamentals and the third-order products below and above them, as power
+# into 50 ohm. The worse side is returned.
+proc ::echtr::two_tone_iip3_dbm {amplitude fund_low fund_high im3_low im3_high} {
+    variable r_reference
+    if {!($amplitude > 0)} {
+        error "tone amplitude $amplitude must be positive"
+    }
+    set worst {}
+    foreach fund [list $fund_low $fund_high] im3 [list $im3_low $im3_high] {
+        if {!($fund > 0)} {
+            error "fundamental amplitude $fund must be positive"
+        }
+        if {!($im3 > 0)} {
+            error "third-order product $im3 must be positive"
+        }
+        set intercept [expr {$amplitude**2 * $fund / $im3}]
+        set power [expr {10.0 * log10($intercept / (2.0 * $r_reference) / 1e-3)}]
+        if {$worst eq "" || $power < $worst} {
+            set worst $power
+        }
+    }
+    return $worst
+}
+
 package provide echtr_measure 1.0

@@ -626,6 +626,76 @@ test iip3-1.4 {a1 of zero fails} -body {
 } -returnCodes error -match glob -result {a1 is zero*}
 
 #------------------------------------------------------------------------------
+# Two-tone intercept
+#------------------------------------------------------------------------------
+
+# Tones at 9 and 10 Hz over one second stand for 2.440 and 2.445 GHz over
+# 200 ns, since the procedures only see cycles in the record.
+proc two_tones {count amplitude a1 a3} {
+    set times {}
+    set values {}
+    set pi [expr {acos(-1.0)}]
+    for {set index 0} {$index < $count} {incr index} {
+        set time [expr {double($index) / $count}]
+        set x [expr {$amplitude * (sin(2*$pi*9*$time) + sin(2*$pi*10*$time + 0.3))}]
+        lappend times $time
+        lappend values [expr {$a1*$x + $a3*$x**3}]
+    }
+    list $times $values
+}
+
+test tones-1.1 {a cubic gives its fundamentals and products} {
+    lassign [two_tones 256 0.01 10.0 -40.0] times values
+    lassign [::echtr::tone_amplitudes $times $values {9 10 8 11}] fund_low fund_high im3_low im3_high
+    list [near $fund_low [expr {10.0*0.01 - 2.25*40.0*1e-6}] 1e-12] \
+        [near $fund_high $fund_low 1e-12] \
+        [near $im3_low [expr {0.75*40.0*1e-6}] 1e-12] [near $im3_high $im3_low 1e-12]
+} {1 1 1 1}
+
+test tones-1.2 {one tone reads its amplitude, not twice or half of it} {
+    set times {}
+    for {set index 0} {$index < 64} {incr index} {
+        lappend times [expr {$index / 64.0}]
+    }
+    set values [lmap time $times {expr {0.37 * cos(2*acos(-1.0)*5*$time)}}]
+    near [lindex [::echtr::tone_amplitudes $times $values {5}] 0] 0.37 1e-12
+} 1
+
+test tones-1.3 {a frequency off the record's cycles fails} -body {
+    lassign [two_tones 256 0.01 10.0 -40.0] times values
+    ::echtr::tone_amplitudes $times $values {9.5}
+} -returnCodes error -match glob -result {*whole cycles*}
+
+test tones-1.4 {uneven samples fail} -body {
+    lassign [two_tones 256 0.01 10.0 -40.0] times values
+    lset times 100 [expr {[lindex $times 100] + 1e-4}]
+    ::echtr::tone_amplitudes $times $values {9}
+} -returnCodes error -match glob -result {*not evenly spaced*}
+
+test tones-1.5 {a frequency above half the sample rate fails} -body {
+    lassign [two_tones 64 0.01 10.0 -40.0] times values
+    ::echtr::tone_amplitudes $times $values {40}
+} -returnCodes error -match glob -result {*above half the sample rate*}
+
+test iip3-2.1 {two tones of a cubic give back the cubic's intercept} {
+    set amplitude 0.001
+    lassign [two_tones 256 $amplitude 10.0 -40.0] times values
+    set iip3 [::echtr::two_tone_iip3_dbm $amplitude \
+        {*}[::echtr::tone_amplitudes $times $values {9 10 8 11}]]
+    near $iip3 [::echtr::iip3_dbm 10.0 -40.0] 0.001
+} 1
+
+test iip3-2.2 {the worse side is taken in either order} {
+    set low [::echtr::two_tone_iip3_dbm 0.01 1.0 1.0 1e-3 4e-3]
+    set high [::echtr::two_tone_iip3_dbm 0.01 1.0 1.0 4e-3 1e-3]
+    list [near $low [expr {10*log10(1e-4 * 250.0 / 100.0 / 1e-3)}] 1e-9] [near $high $low 1e-12]
+} {1 1}
+
+test iip3-2.3 {a missing third-order product fails} -body {
+    ::echtr::two_tone_iip3_dbm 0.01 1.0 1.0 0.0 1e-3
+} -returnCodes error -match glob -result {*must be positive*}
+
+#------------------------------------------------------------------------------
 
 file delete -force $scratch
 cleanupTests
