@@ -612,6 +612,86 @@ proc ::echtr::cubic_fit {xs ys} {
     dict create a1 $a1 a3 $a3 error_pct $error_pct
 }
 
+# Single-tone levels of a tran run from its files tran_<EMF>.dat, each a
+# dict of emf, input and output amplitudes and gain, sorted by EMF. The
+# fundamental is read over the last whole periods of each file.
+proc ::echtr::single_tone_levels {folder freq periods} {
+    if {$periods < 1 || $periods != int($periods)} {
+        error "--periods must be a whole number of at least 1, got $periods"
+    }
+
+    # levels from the file names
+    set found {}
+    foreach path [glob -nocomplain -directory $folder tran_*.dat] {
+        set emf_text [string range [file rootname [file tail $path]] 5 end]
+        set emf [parse_number $emf_text "EMF in [file tail $path]"]
+        if {!($emf > 0)} {
+            error "EMF $emf_text in [file tail $path] must be positive"
+        }
+        lappend found [list $emf $path]
+    }
+    set found [lsort -real -index 0 $found]
+    if {[llength $found] < 3} {
+        error "the third-order fit needs at least 3 levels, found [llength $found] tran_<EMF>.dat"
+    }
+    if {[llength [lsort -unique -real [lmap level $found {lindex $level 0}]]] != [llength $found]} {
+        error "two files hold the same EMF: [lmap level $found {file tail [lindex $level 1]}]"
+    }
+
+    # fundamental at each level
+    set levels {}
+    foreach level $found {
+        lassign $level emf path
+        set table [read_table $path]
+        set times [column $table time]
+        set vd [column $table vd]
+        set end [lindex $times end]
+        set start [expr {$end - $periods / $freq}]
+        set output [amplitude $times $vd $freq $start $end]
+        lappend levels [dict create emf $emf input [source_amplitude $emf] \
+            output $output gain_db [gain_db $output $emf]]
+    }
+    return $levels
+}
+
+# Third-order fit of single-tone levels. Levels whose gain lies more than
+# max_drop_db under the lowest level's are left out, so a stage that
+# compresses hard is still fitted on the levels where a cubic holds.
+proc ::echtr::third_order_fit {levels max_error_pct {max_drop_db 1.0}} {
+    if {[llength $levels] == 0} {
+        error "no single-tone level to fit"
+    }
+    set lowest [lindex $levels 0]
+    foreach level $levels {
+        if {[dict get $level input] < [dict get $lowest input]} {
+            set lowest $level
+        }
+    }
+    set floor_db [expr {[dict get $lowest gain_db] - $max_drop_db}]
+
+    set inputs {}
+    set outputs {}
+    foreach level $levels {
+        if {[dict get $level gain_db] >= $floor_db} {
+            lappend inputs [dict get $level input]
+            lappend outputs [dict get $level output]
+        }
+    }
+    if {[llength $inputs] < 3} {
+        error [format "only %d of %d levels lie within %.3g dB of the lowest level's gain, and the fit needs 3" \
+            [llength $inputs] [llength $levels] $max_drop_db]
+    }
+
+    set fit [cubic_fit $inputs $outputs]
+    set error_pct [dict get $fit error_pct]
+    if {$error_pct > $max_error_pct} {
+        error [format "cubic fit misses the data by %.3g %% (above %.3g %%), a1 %.6g, a3 %.6g" \
+            $error_pct $max_error_pct [dict get $fit a1] [dict get $fit a3]]
+    }
+    dict set fit levels_fitted [llength $inputs]
+    return $fit
+}
+
 # Input amplitude where the cubic's third-order term meets the linear one,
 # as power into 50 ohm.
 proc ::echtr::iip3_dbm {a1 a3} {

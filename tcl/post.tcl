@@ -124,53 +124,11 @@ proc ::echtr::post::tran {settings} {
     set freq [number $settings freq]
     set periods [number $settings periods]
     set max_error [number $settings max-fit-error]
-    if {$periods < 1 || $periods != int($periods)} {
-        error "--periods must be a whole number of at least 1, got $periods"
-    }
 
-    # levels from the file names
-    set levels {}
-    foreach path [glob -nocomplain -directory [run_dir] tran_*.dat] {
-        set emf_text [string range [file rootname [file tail $path]] 5 end]
-        set emf [::echtr::parse_number $emf_text "EMF in [file tail $path]"]
-        if {!($emf > 0)} {
-            error "EMF $emf_text in [file tail $path] must be positive"
-        }
-        lappend levels [list $emf $path]
-    }
-    set levels [lsort -real -index 0 $levels]
-    if {[llength $levels] < 3} {
-        error "the third-order fit needs at least 3 levels, found [llength $levels] tran_<EMF>.dat"
-    }
-    if {[llength [lsort -unique -real [lmap level $levels {lindex $level 0}]]] != [llength $levels]} {
-        error "two files hold the same EMF: [lmap level $levels {file tail [lindex $level 1]}]"
-    }
-
-    # fundamental at each level
-    set inputs {}
-    set outputs {}
-    set gains {}
-    foreach level $levels {
-        lassign $level emf path
-        set table [::echtr::read_table $path]
-        set times [::echtr::column $table time]
-        set vd [::echtr::column $table vd]
-        set end [lindex $times end]
-        set start [expr {$end - $periods / $freq}]
-        set out [::echtr::amplitude $times $vd $freq $start $end]
-        lappend inputs [::echtr::source_amplitude $emf]
-        lappend outputs $out
-        lappend gains [::echtr::gain_db $out $emf]
-    }
-
-    set fit [::echtr::cubic_fit $inputs $outputs]
+    set levels [::echtr::single_tone_levels [run_dir] $freq $periods]
+    set fit [::echtr::third_order_fit $levels $max_error]
     set a1 [dict get $fit a1]
     set a3 [dict get $fit a3]
-    set error_pct [dict get $fit error_pct]
-    if {$error_pct > $max_error} {
-        error [format "cubic fit misses the data by %.3g %% (above %.3g %%), a1 %.6g, a3 %.6g" \
-            $error_pct $max_error $a1 $a3]
-    }
     if {$a1 * $a3 > 0} {
         puts stderr "post.tcl: a3 has the sign of a1, so the stage expands"
     }
@@ -178,10 +136,11 @@ proc ::echtr::post::tran {settings} {
     figure a1            $a1
     figure a3            $a3
     figure iip3_dbm      [::echtr::iip3_dbm $a1 $a3]
-    figure fit_error_pct $error_pct
+    figure fit_error_pct [dict get $fit error_pct]
+    figure levels_fitted [dict get $fit levels_fitted]
     set index 0
-    foreach gain $gains {
-        figure gain_db_[incr index] $gain
+    foreach level $levels {
+        figure gain_db_[incr index] [dict get $level gain_db]
     }
 }
 

@@ -609,6 +609,50 @@ test fit-1.5 {three files of two levels fail} -body {
     ::echtr::cubic_fit {0.01 0.02 0.02} {0.1 0.2 0.2}
 } -returnCodes error -match glob -result {*at least 3 distinct*}
 
+# Levels of a1 = 5 and a3 = -300 as the tran bench reads them. At an input
+# of 0.049 V the gain lies 0.992 dB under the lowest level's, and at 0.0495 V
+# 1.013 dB under it.
+proc fit_levels {inputs} {
+    lmap input $inputs output [cubic $inputs 5.0 -300.0] {
+        dict create emf [expr {2.0 * $input}] input $input output $output \
+            gain_db [expr {20.0 * log10($output / $input)}]
+    }
+}
+
+test fit-2.1 {a level 0.99 dB under the lowest level's gain is fitted} {
+    set fit [::echtr::third_order_fit [fit_levels {0.002 0.01 0.02 0.03 0.049}] 5.0]
+    list [dict get $fit levels_fitted] [near [dict get $fit a3] -300.0 1e-6]
+} {5 1}
+
+test fit-2.2 {a level 1.01 dB under it is left out, in either order} {
+    set forward [::echtr::third_order_fit [fit_levels {0.002 0.01 0.02 0.03 0.0495}] 5.0]
+    set backward [::echtr::third_order_fit [fit_levels {0.0495 0.03 0.02 0.01 0.002}] 5.0]
+    list [dict get $forward levels_fitted] [dict get $backward levels_fitted] \
+        [near [dict get $backward a1] 5.0 1e-9] [near [dict get $backward a3] -300.0 1e-6]
+} {4 4 1 1}
+
+test fit-2.3 {a clipped level would spoil the fit and is left out} {
+    set levels [fit_levels {0.002 0.01 0.02 0.03}]
+    lappend levels [dict create emf 0.4 input 0.2 output 0.3 gain_db [expr {20.0 * log10(1.5)}]]
+    set fit [::echtr::third_order_fit $levels 5.0]
+    set whole [::echtr::cubic_fit {0.002 0.01 0.02 0.03 0.2} [lmap level $levels {dict get $level output}]]
+    list [dict get $fit levels_fitted] [near [dict get $fit a3] -300.0 1e-6] \
+        [expr {abs([dict get $whole a3] + 300.0) > 30.0}]
+} {4 1 1}
+
+test fit-2.4 {fewer than 3 levels within 1 dB fail} -body {
+    ::echtr::third_order_fit [fit_levels {0.002 0.01 0.06 0.08 0.1}] 5.0
+} -returnCodes error -match glob -result {only 2 of 5 levels*}
+
+test fit-2.5 {a fit error above the bound fails} -body {
+    set levels [fit_levels {0.002 0.01 0.02 0.03}]
+    set level [lindex $levels 2]
+    dict set level output 0.11
+    dict set level gain_db [expr {20.0 * log10(0.11 / 0.02)}]
+    lset levels 2 $level
+    ::echtr::third_order_fit $levels 1.0
+} -returnCodes error -match glob -result {cubic fit misses the data*}
+
 test iip3-1.1 {a1 of 10 and a3 of -40 give 5.23 dBm} {
     near [::echtr::iip3_dbm 10.0 -40.0] 5.228787452803375 1e-9
 } 1

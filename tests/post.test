@@ -261,8 +261,9 @@ test tran-1.1 {compressing cubic, levels sorted by EMF} -body {
         [near [dict get $figures gain_db_1] 13.9794 0.01] \
         [near [dict get $figures gain_db_3] 13.9696 0.01] \
         [near [dict get $figures gain_db_6] 12.9428 0.01] \
-        [dict exists $figures gain_db_7]
-} -result {0 1 1 1 1 1 1 1 0}
+        [dict exists $figures gain_db_7] \
+        [dict get $figures levels_fitted]
+} -result {0 1 1 1 1 1 1 1 0 5}
 
 test tran-1.2 {expanding cubic still prints its intercept} -body {
     set folder [new_run tran_expand]
@@ -272,6 +273,24 @@ test tran-1.2 {expanding cubic still prints its intercept} -body {
     lassign [run_post [list SIGNOFF_DIR $folder] tran] code figures
     list $code [near [dict get $figures a3] 300.0 1.0] [near [dict get $figures iip3_dbm] -6.5321 0.01]
 } -result {0 1 1}
+
+# The two highest levels are clipped to 0.3 V, 4.4 dB and 10.5 dB under
+# the small-signal gain, and are left out of the fit.
+test tran-1.3 {clipped levels are left out of the fit} -body {
+    set folder [new_run tran_clipped]
+    foreach emf {0.004 0.01 0.02 0.04 0.06} {
+        write_tran $folder $emf 5.0 -300.0
+    }
+    write_tran $folder 0.2 3.0 0.0
+    write_tran $folder 0.4 1.5 0.0
+    lassign [run_post [list SIGNOFF_DIR $folder] tran] code figures
+    list $code \
+        [dict get $figures levels_fitted] \
+        [near [dict get $figures a1] 5.0 5e-3] \
+        [near [dict get $figures a3] -300.0 1.0] \
+        [near [dict get $figures iip3_dbm] -6.5321 0.01] \
+        [near [dict get $figures gain_db_7] 3.5218 0.01]
+} -result {0 5 1 1 1 1}
 
 test tran-2.1 {two levels fail} -body {
     set folder [new_run tran_two]
@@ -300,13 +319,27 @@ test tran-2.3 {run shorter than the periods asked for fails} -body {
     list $code [string match {*outside the data*} $error_text]
 } -result {1 1}
 
+# The gain alternates between 5 and 10, so no level lies under the lowest
+# level's gain and every one is fitted.
 test tran-2.4 {levels that are no cubic fail on the fit error} -body {
-    set folder [new_run tran_limited]
-    foreach emf {0.004 0.01 0.02 0.04 0.1} {
-        write_tran $folder $emf [expr {0.1 / $emf}] 0.0
+    set folder [new_run tran_wavy]
+    foreach emf {0.004 0.01 0.02 0.04 0.1} gain {5.0 10.0 5.0 10.0 5.0} {
+        write_tran $folder $emf $gain 0.0
     }
     lassign [run_post [list SIGNOFF_DIR $folder] tran] code figures error_text
     list $code [dict size $figures] [string match {*cubic fit misses the data*} $error_text]
+} -result {1 0 1}
+
+test tran-2.6 {two levels left after the compressed ones fail} -body {
+    set folder [new_run tran_compressed]
+    foreach emf {0.004 0.01} {
+        write_tran $folder $emf 5.0 -300.0
+    }
+    foreach emf {0.1 0.2 0.4} {
+        write_tran $folder $emf [expr {0.15 / $emf}] 0.0
+    }
+    lassign [run_post [list SIGNOFF_DIR $folder] tran] code figures error_text
+    list $code [dict size $figures] [string match {*only 2 of 5 levels*} $error_text]
 } -result {1 0 1}
 
 test tran-2.5 {missing vd column fails} -body {
