@@ -70,10 +70,41 @@ check: test layout
 	@echo "== signoff/pending"; cat signoff/pending
 
 #------------------------------------------------------------------------------
+# Real-number model
+#------------------------------------------------------------------------------
+
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+# The model bench fits every corner from the extracted core and writes its
+# parameters into build/model, which are then copied over the committed
+# ones. Stale parameters are cleared first, so a corner that fails leaves
+# none behind.
+model: build/layout/lna_core.gds
+	rm -rf build/model
+	$(SIGNOFF) sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) -j 3
+	@set -e; for corner in $(CORNERS); do \
+	  built=build/model/$$corner/echtr_corner.svh; \
+	  test -s $$built || { echo "make model: the bench wrote no $$built" >&2; exit 1; }; \
+	  mkdir -p model/corners/$$corner; \
+	  cp $$built model/corners/$$corner/echtr_corner.svh; \
+	done
+	@set -e; for corner in $(CORNERS); do \
+	  echo "== model at $$corner"; \
+	  verilator --lint-only -Wall -Imodel/corners/$$corner model/echtr.sv; \
+	  iverilog -g2012 -Imodel/corners/$$corner -o build/model/$$corner/echtr_tb.vvp \
+	    model/echtr.sv model/echtr_tb.sv; \
+	done
+
+build/layout/lna_core.gds:
+	$(MAKE) layout
+
+#------------------------------------------------------------------------------
 # Parts not built yet
 #------------------------------------------------------------------------------
 
-model datasheet:
+datasheet:
 	@echo "make $@: this part of ECHTR is not built yet (see signoff/pending)" >&2; exit 1
 
 #------------------------------------------------------------------------------
