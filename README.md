@@ -103,6 +103,10 @@ item.
 | Supply power, enabled, with mismatch (transistors) | at most 12 | 10.398 | mW | tt_1v8_27 sample 5 | 8.6293 | 10.398 | met on the schematic |
 | Bias holding loop, VBIAS overshoot after a 1 uA step into the replica's drain (transistors) | at most 16 | 0.011932 | % | ss_1v62_m40 | 0.00095055 | 0.011932 | met on the schematic |
 
+The model's rows (IIP3, its stretch row and the model's gain) had no bench
+in that run. ECHTR real-number model, section 2, gives their figures from
+the model bench on the extracted core.
+
 The drawn core's own configuration, `signoff run signoff/lna_core.toml` in
 the same run, ended SIGNOFF PASS with zero DRC errors (KLayout's deck and
 Magic's full rules), an LVS match and the table below, on the extraction.
@@ -165,13 +169,14 @@ The commands below cover normal use. Each bench target takes CORNER
 | `make drc`, `make lvs` | build the layout, then run that check of `signoff/lna_core.toml` |
 | `make pex` | builds and extracts the core, then runs ac, sp and noise on the extraction |
 | `make check` | runs the Tcl tests, builds the layout, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make model` | runs the model bench at the three corners, renews `model/corners/`, then lints and compiles the model |
 | `make crossings`, `make loopgain` | the records outside CI (ECHTR crossings, and the holding loop's gain) |
 
-`make model` and `make datasheet` belong to parts that are not built yet and
-exit with an error. `.ci/run` installs what is missing and runs `make check`.
+`make datasheet` belongs to a part that is not built yet and exits with an
+error. `.ci/run` installs what is missing and runs `make check`.
 
 The project needs these tools on the machine: ngspice, Magic, Netgen,
-KLayout, tclsh with tcltest, GNU make, the sky130A kit under `$PDK_ROOT`, and
+KLayout, Icarus Verilog, Verilator, tclsh with tcltest, GNU make, the sky130A kit under `$PDK_ROOT`, and
 `signoff`, the project's sign-off command. The last line of `signoff run` is
 its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every check that failed is listed in `signoff/pending`.
@@ -183,9 +188,6 @@ not built yet, and `make check` prints it. It lists the following.
 
 | key | reason |
 |---|---|
-| `echtr:spec:iip3` | no figure yet: the real-number model and its model bench are not built yet (the transistor fit gives 4.3 dBm worst on the extracted core, row iip3_transistors) |
-| `echtr:spec:model_gain` | no figure yet: the real-number model and its model bench are not built yet |
-| `model` | SystemVerilog real-number model, its model bench and make model, to the ports of ECHTR real-number model interface |
 | `fault_model_figure` | planted circuit fault that moves a figure of the model |
 | `datasheet` | datasheet with its plots and the departures from the bipolar original |
 | `netlist_label` | tool: signoff calls every row of `signoff/echtr.toml` "on the schematic", although lna_core is simulated from its extraction |
@@ -202,6 +204,6 @@ ECHTR design review holds the review table, with the test or run that covers
 each finding, and the DC sweep of M1 against its replica. ECHTR design
 failures holds each failure met, with its cause and fix. ECHTR crossings
 records the runs outside CI at the crossings of the ranges, mu against the
-windings' Q and the holding loop's gain. ECHTR real-number model interface
-fixes the ports and scaling of the model that is still to come. All four are
+windings' Q and the holding loop's gain. ECHTR real-number model
+describes the model, its use at each corner and its model bench. All four are
 under `doc/`.
