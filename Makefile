@@ -8,7 +8,7 @@ CONFIG  := signoff/echtr.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 
-.PHONY: sp noise tran psr test check corner layout drc lvs pex picture model datasheet
+.PHONY: sp noise tran psr test check corner layout drc lvs pex picture model model-fit datasheet
 
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -64,7 +64,10 @@ pex: layout corner
 test:
 	tclsh tests/all.tcl
 
+# signoff's rebuilt check runs beside the benches, not after them, so the
+# model's parameters are fitted into build/model before signoff run.
 check: test layout
+	$(MAKE) model-fit
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config; done
 	@echo "== signoff/pending"; cat signoff/pending
@@ -78,17 +81,20 @@ empty :=
 space := $(empty) $(empty)
 
 # The model bench fits every corner from the extracted core and writes its
-# parameters into build/model, which are then copied over the committed
-# ones. Stale parameters are cleared first, so a corner that fails leaves
-# none behind.
-model: build/layout/lna_core.gds
+# parameters into build/model. Stale parameters are cleared first, so a
+# corner that fails leaves none behind.
+model-fit: build/layout/lna_core.gds
 	rm -rf build/model
 	$(SIGNOFF) sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) -j 3
-	@set -e; for corner in $(CORNERS); do \
+	@for corner in $(CORNERS); do \
 	  built=build/model/$$corner/echtr_corner.svh; \
-	  test -s $$built || { echo "make model: the bench wrote no $$built" >&2; exit 1; }; \
+	  test -s $$built || { echo "make model-fit: the bench wrote no $$built" >&2; exit 1; }; \
+	done
+
+model: model-fit
+	@set -e; for corner in $(CORNERS); do \
 	  mkdir -p model/corners/$$corner; \
-	  cp $$built model/corners/$$corner/echtr_corner.svh; \
+	  cp build/model/$$corner/echtr_corner.svh model/corners/$$corner/echtr_corner.svh; \
 	done
 	@set -e; for corner in $(CORNERS); do \
 	  echo "== model at $$corner"; \

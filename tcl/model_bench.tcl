@@ -21,7 +21,7 @@ namespace eval ::echtr::model {
     variable record_samples  20000
     variable built_folder    build/model
 
-    # Lines of an ngspice log that void its results
+    # lines of a log that void the run
     variable spice_errors {
         {^\s*(Error|ERROR|Fatal|FATAL)\M(?!\s*=)}
         {^\s*error:}
@@ -66,10 +66,14 @@ proc ::echtr::model::write_corner {path corner a1 a3} {
         [format {localparam string %-6s = "%s";} CORNER $corner] \
         [format {localparam real   %-6s = %s;} A1 $a1_text] \
         [format {localparam real   %-6s = %s;} A3 $a3_text]]
+    # The file is renamed into place, since signoff's rebuilt check may read
+    # it while a bench is writing it.
     file mkdir [file dirname $path]
-    set channel [open $path w]
+    set partial $path.[pid]
+    set channel [open $partial w]
     puts $channel [join $lines \n]
     close $channel
+    file rename -force $partial $path
     lmap text $rounded {expr {double($text)}}
 }
 
@@ -129,16 +133,19 @@ proc ::echtr::model::write_deck {path title bench} {
     close $channel
 }
 
+# Runs a deck in its folder, where its data files are written.
 proc ::echtr::model::run_spice {folder deck} {
     variable spice_errors
     set log [file rootname $deck].log
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on PATH"
+    tool ngspice
+    set start [pwd]
+    cd $folder
+    try {
+        set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    } finally {
+        cd $start
     }
-    set status [catch {
-        exec -ignorestderr ngspice -b [file tail $deck] > [file tail $log] 2>@1
-    } message]
-    set text [read_text $log]
+    set text [read_text [file join $folder $log]]
     if {$status} {
         error "ngspice failed on [file tail $deck] ($message), see $log"
     }
@@ -294,9 +301,10 @@ proc ::echtr::model::bench {settings} {
         error "SIGNOFF_CORNER \"$corner\" is not a corner name"
     }
 
-    # Results of an earlier run must never stand in for this one's.
+    # Results of an earlier run must never stand in for this one's. The
+    # built parameter file is only ever replaced whole, because signoff's
+    # rebuilt check reads it beside the running benches.
     set built [file join $built_folder $corner $parameter_file]
-    file delete $built
     foreach path [glob -nocomplain -directory $folder tran_*.dat two_tone.dat levels.csv $parameter_file] {
         file delete $path
     }
@@ -305,15 +313,9 @@ proc ::echtr::model::bench {settings} {
     write_deck [file join $folder model_ac.sp] \
         "ECHTR model bench: gain at 2.44 GHz, real load" ac.sp
     write_deck [file join $folder model_tran.sp] \
-        "ECHTR model bench: single tone at seven levels" tran.sp
-    set start [pwd]
-    cd $folder
-    try {
-        set ac_log [run_spice $folder model_ac.sp]
-        run_spice $folder model_tran.sp
-    } finally {
-        cd $start
-    }
+        "ECHTR model bench: single-tone levels for the third-order fit" tran.sp
+    set ac_log [run_spice $folder model_ac.sp]
+    run_spice $folder model_tran.sp
     set gain_ac [printed $ac_log gain_db model_ac.sp]
     foreach name [expected_levels tran.sp] {
         if {![file isfile [file join $folder $name]]} {

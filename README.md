@@ -168,8 +168,8 @@ The commands below cover normal use. Each bench target takes CORNER
 | `make layout` | builds the drawn core from `layout/lna_core.tcl` into `build/layout/lna_core.gds` |
 | `make drc`, `make lvs` | build the layout, then run that check of `signoff/lna_core.toml` |
 | `make pex` | builds and extracts the core, then runs ac, sp and noise on the extraction |
-| `make check` | runs the Tcl tests, builds the layout, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
-| `make model` | runs the model bench at the three corners, renews `model/corners/`, then lints and compiles the model |
+| `make check` | runs the Tcl tests, builds the layout, fits the model at the three corners (`make model-fit`), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make model` | fits the model at the three corners, renews `model/corners/`, then lints and compiles the model |
 | `make crossings`, `make loopgain` | the records outside CI (ECHTR crossings, and the holding loop's gain) |
 
 `make datasheet` belongs to a part that is not built yet and exits with an
