@@ -13,6 +13,8 @@ VENA ENDRV 0 {vdd}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 let idd = -i(vsup)
 if idd < idd_guard
@@ -30,6 +32,11 @@ else
   let gain_db = 20*log10(gain_lin)
   let s11_db = 20*log10(s11_lin)
   print gain_db s11_db
+
+  * swept curves for the datasheet
+  let gain_sweep_db = db(gain)
+  let s11_sweep_db = db(refl)
+  wrdata ac.dat gain_sweep_db s11_sweep_db
 end
 .endc
 
