@@ -73,8 +73,19 @@ check: test layout
 # Parts not built yet
 #------------------------------------------------------------------------------
 
-model datasheet:
+model:
 	@echo "make $@: this part of ECHTR is not built yet (see signoff/pending)" >&2; exit 1
+
+#------------------------------------------------------------------------------
+# Datasheet
+#------------------------------------------------------------------------------
+
+# Reads the last signoff run of both configurations and records/im3.csv.
+# make datasheet runs outside .ci/run, so it installs its own tools.
+datasheet:
+	@command -v gnuplot >/dev/null 2>&1 && echo 'package require json' | tclsh >/dev/null 2>&1 || { \
+	  apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox tcllib; }
+	tclsh tcl/datasheet.tcl
 
 #------------------------------------------------------------------------------
 # Records outside CI

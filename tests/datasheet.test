@@ -1,0 +1,415 @@
+#------------------------------------------------------------------------------
+# datasheet.test    Tests of the datasheet's readers and sums
+#------------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here  [file dirname [file normalize [info script]]]
+set root  [file dirname $here]
+set cases [file join $here cases]
+source [file join $root tcl datasheet.tcl]
+
+#------------------------------------------------------------------------------
+# Support procedures
+#------------------------------------------------------------------------------
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+    echtr_datasheet_[pid]]
+file mkdir $scratch
+
+proc near {got want tolerance} {
+    if {![string is double -strict $got]} {
+        return "got \"$got\", want $want"
+    }
+    if {abs($got - $want) <= $tolerance} {
+        return 1
+    }
+    return "got $got, want $want within $tolerance"
+}
+
+proc write_text {name text} {
+    set path [file join $::scratch $name]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+set build [file join $cases datasheet_build]
+set gain_spec {name gain figure ac.gain_db min 8 unit dB}
+set noise_spec {name nf figure noise.nf_db max 4.5 unit dB}
+set corners {tt_1v8_27 ss_1v62_m40 ff_1v98_85}
+
+#------------------------------------------------------------------------------
+# Configuration
+#------------------------------------------------------------------------------
+
+test config-1.1 {corners and rows, with the included file's first} -body {
+    set config [::echtr::datasheet::read_config [file join $cases datasheet_config.toml] $root]
+    list [lmap entry [dict get $config corner] {dict get $entry name}] \
+        [lmap entry [dict get $config spec] {dict get $entry name}]
+} -result {{tt_1v8_27 ss_1v62_m40} {gain gain_supply}}
+
+test config-1.2 {strings, numbers, booleans, arrays and inline tables} -body {
+    set config [::echtr::datasheet::read_config [file join $cases datasheet_config.toml] $root]
+    set gain [lindex [dict get $config spec] 0]
+    set supply [lindex [dict get $config spec] 1]
+    set slow [lindex [dict get $config corner] 1]
+    list [dict get $gain figure] [dict get $gain about] [dict get $gain min] \
+        [dict get $supply corners] [dict get $supply stretch] [dict get $slow temp] \
+        [dict get $slow params]
+} -result {ac.gain_db {Gain at 2.44 GHz "quoted"} 8.0 {tt_1v8_27 ss_1v62_m40} 0 -40.0 {winding_q 10.8 label {a, b}}}
+
+test config-1.3 {the project's own configuration gives three corners and every row} -body {
+    set config [::echtr::datasheet::read_config [file join $root signoff echtr.toml] $root]
+    list [lmap entry [dict get $config corner] {dict get $entry name}] \
+        [expr {[llength [dict get $config spec]] >= 26}]
+} -result {{tt_1v8_27 ss_1v62_m40 ff_1v98_85} 1}
+
+test config-2.1 {missing file fails} -body {
+    ::echtr::datasheet::read_config [file join $scratch absent.toml] $root
+} -returnCodes error -match glob -result {cannot read*absent.toml}
+
+test config-2.2 {garbled line fails} -body {
+    ::echtr::datasheet::read_config [write_text garbled.toml "\[\[spec\]\]\nname = \"gain\nmin = 8\n"] $root
+} -returnCodes error -match glob -result {*garbled.toml:2: cannot read the value*}
+
+test config-2.3 {key given twice in one entry fails} -body {
+    ::echtr::datasheet::read_config [write_text twice.toml "\[\[spec\]\]\nmin = 8\nmin = 9\n"] $root
+} -returnCodes error -match glob -result {*min is given twice*}
+
+test config-2.4 {unbalanced array fails} -body {
+    ::echtr::datasheet::read_config [write_text array.toml "\[\[spec\]\]\ncorners = \[\"a\", \[\"b\"\]\n"] $root
+} -returnCodes error -match glob -result {*unbalanced*}
+
+test config-2.5 {file that includes itself fails} -body {
+    set path [write_text self.toml "include = \"[file join $scratch self.toml]\"\n"]
+    ::echtr::datasheet::read_config $path /
+} -returnCodes error -match glob -result {*includes itself}
+
+#------------------------------------------------------------------------------
+# Values and rows
+#------------------------------------------------------------------------------
+
+test values-1.1 {rows, corners and samples are read} -body {
+    set values [::echtr::datasheet::read_values [file join $cases datasheet_values.csv]]
+    list [llength $values] [dict get [lindex $values 1] where] [dict get [lindex $values 1] value] \
+        [dict get [lindex $values 4] where]
+} -result {6 ss_1v62_m40 14.396 {tt_1v8_27 sample 2}}
+
+test values-2.1 {missing file fails} -body {
+    ::echtr::datasheet::read_values [file join $scratch absent.csv]
+} -returnCodes error -match glob -result {cannot read*}
+
+test values-2.2 {wrong header fails} -body {
+    ::echtr::datasheet::read_values [write_text header.csv "row,value,unit\ngain,15,dB\n"]
+} -returnCodes error -match glob -result {*header must be "row,where,value,unit,netlist"*}
+
+test values-2.3 {blank value fails} -body {
+    ::echtr::datasheet::read_values [write_text blank.csv "row,where,value,unit,netlist\ngain,tt_1v8_27,,dB,schematic\n"]
+} -returnCodes error -match glob -result {*blank.csv:2: "" is not a number}
+
+test values-2.4 {header alone fails} -body {
+    ::echtr::datasheet::read_values [write_text bare.csv "row,where,value,unit,netlist\n"]
+} -returnCodes error -match glob -result {*no data rows}
+
+test values-2.5 {short line fails} -body {
+    ::echtr::datasheet::read_values [write_text short.csv "row,where,value,unit,netlist\ngain,tt_1v8_27,15\n"]
+} -returnCodes error -match glob -result {*3 fields where the header has 5}
+
+test values-2.6 {garbled corner fails} -body {
+    ::echtr::datasheet::read_values [write_text corner.csv "row,where,value,unit,netlist\ngain,tt 1v8,15,dB,schematic\n"]
+} -returnCodes error -match glob -result {*names no corner}
+
+test summary-1.1 {least value is the worst under a lower bound, in both orders} -body {
+    set first [::echtr::datasheet::summarize $gain_spec {{tt_1v8_27 15.1} {ss_1v62_m40 14.4} {ff_1v98_85 15.7}} $corners tt_1v8_27]
+    set second [::echtr::datasheet::summarize $gain_spec {{ff_1v98_85 15.7} {ss_1v62_m40 14.4} {tt_1v8_27 15.1}} $corners tt_1v8_27]
+    list [dict get $first worst] [dict get $second worst] [dict get $first typical] [dict get $first met]
+} -result {{ss_1v62_m40 14.4} {ss_1v62_m40 14.4} {tt_1v8_27 15.1} 1}
+
+test summary-1.2 {greatest value is the worst under an upper bound, in both orders} -body {
+    set first [::echtr::datasheet::summarize $noise_spec {{tt_1v8_27 1.79} {ff_1v98_85 1.93} {ss_1v62_m40 1.57}} $corners tt_1v8_27]
+    set second [::echtr::datasheet::summarize $noise_spec {{ss_1v62_m40 1.57} {ff_1v98_85 1.93} {tt_1v8_27 1.79}} $corners tt_1v8_27]
+    list [dict get $first worst] [dict get $second worst]
+} -result {{ff_1v98_85 1.93} {ff_1v98_85 1.93}}
+
+test summary-1.3 {typical of mismatch samples is their worst} -body {
+    set spec {name gain_supply figure supply.gain_delta_db max 1 corners {tt_1v8_27}}
+    set summary [::echtr::datasheet::summarize $spec \
+        {{{tt_1v8_27 sample 1} 0.25} {{tt_1v8_27 sample 2} 0.31} {{tt_1v8_27 sample 3} 0.28}} $corners tt_1v8_27]
+    list [dict get $summary typical] [dict get $summary samples]
+} -result {{{tt_1v8_27 sample 2} 0.31} 1}
+
+test summary-1.4 {a value beyond the limit is a miss} -body {
+    dict get [::echtr::datasheet::summarize $gain_spec {{tt_1v8_27 15.1} {ss_1v62_m40 7.9} {ff_1v98_85 15.7}} $corners tt_1v8_27] met
+} -result 0
+
+test summary-1.5 {a row run at other corners alone has no typical figure} -body {
+    set spec {name startup_mismatch figure startup_late.settle_us max 2 corners {ss_1v62_m40}}
+    dict get [::echtr::datasheet::summarize $spec {{{ss_1v62_m40 sample 1} 0.33}} $corners tt_1v8_27] typical
+} -result {}
+
+test summary-2.1 {row without a figure fails} -body {
+    ::echtr::datasheet::summarize $gain_spec {} $corners tt_1v8_27
+} -returnCodes error -result {row gain has no figure in values.csv}
+
+test summary-2.2 {row without a figure at one corner fails} -body {
+    ::echtr::datasheet::summarize $gain_spec {{tt_1v8_27 15.1} {ss_1v62_m40 14.4}} $corners tt_1v8_27
+} -returnCodes error -result {row gain has no figure at ff_1v98_85}
+
+test limit-1.1 {limits in words} {
+    list [::echtr::datasheet::limit_text $gain_spec] [::echtr::datasheet::limit_text {name band min 1 max 2}]
+} {{at least 8} {at least 1 and at most 2}}
+
+test limit-1.2 {row without a limit fails} -body {
+    ::echtr::datasheet::limit_text {name free}
+} -returnCodes error -result {row free has no limit}
+
+test number-1.1 {four significant figures, no negative zero} {
+    lmap value {14.396 0.011932 27.0 -0.0 -16.067} {::echtr::datasheet::number $value}
+} {14.4 0.01193 27 0 -16.07}
+
+#------------------------------------------------------------------------------
+# Run folders
+#------------------------------------------------------------------------------
+
+test folder-1.1 {folder of a corner and of a sample} {
+    list [::echtr::datasheet::run_folder build echtr ac tt_1v8_27] \
+        [::echtr::datasheet::run_folder build echtr supply {ff_1v98_85 sample 5}]
+} {build/echtr/spec/ac/tt_1v8_27 build/echtr/spec/supply/ff_1v98_85_sample_5}
+
+test netlist-1.1 {extracted and schematic cores are told apart} {
+    list [::echtr::datasheet::netlist_kind [file join $build echtr spec ac tt_1v8_27]] \
+        [::echtr::datasheet::netlist_kind [file join $build echtr spec ac ss_1v62_m40]]
+} {extracted schematic}
+
+test netlist-2.1 {missing cells.spice fails} -body {
+    ::echtr::datasheet::netlist_kind [file join $build echtr spec ac absent]
+} -returnCodes error -match glob -result {cannot read*cells.spice}
+
+test netlist-2.2 {cells.spice not written by signoff fails} -body {
+    ::echtr::datasheet::netlist_kind [file dirname [write_text odd/cells.spice "* lna_core, extracted by Magic\n"]]
+} -returnCodes error -match glob -result {*does not begin as signoff writes it}
+
+#------------------------------------------------------------------------------
+# Model bench and two-tone record
+#------------------------------------------------------------------------------
+
+test printed-1.1 {figures printed as name = number} -body {
+    set printed [::echtr::datasheet::read_printed \
+        [file join $build echtr spec model tt_1v8_27 command.log] {a1 a3 iip3_dbm}]
+    list [dict get $printed a1] [dict get $printed a3] [dict get $printed iip3_dbm]
+} -result {5.7 -40.0 2.7}
+
+test printed-2.1 {missing figure fails} -body {
+    ::echtr::datasheet::read_printed [file join $build echtr spec model tt_1v8_27 command.log] {a1 a5}
+} -returnCodes error -match glob -result {*no line "a5 = ..."}
+
+test printed-2.2 {garbled figure fails} -body {
+    ::echtr::datasheet::read_printed [write_text command.log "a1 = 5.7\na3 = -4O\n"] {a1 a3}
+} -returnCodes error -match glob -result {*command.log:2: "-4O" is not a number}
+
+test printed-2.3 {figure printed twice with two values fails} -body {
+    ::echtr::datasheet::read_printed [write_text twice.log "a1 = 5.7\na1 = 5.8\n"] {a1}
+} -returnCodes error -match glob -result {*a1 is printed twice with different values}
+
+test amplitude-1.1 {0 dBm into 50 ohm is 0.3162 V, -30 dBm 10 mV} {
+    list [near [::echtr::datasheet::pin_amplitude 0] 0.316228 1e-6] \
+        [near [::echtr::datasheet::pin_amplitude -30] 0.01 1e-9]
+} {1 1}
+
+test levels-1.1 {levels come back in ascending power} -body {
+    set levels [::echtr::datasheet::read_levels [file join $build echtr spec model tt_1v8_27 levels.csv]]
+    list [lmap level $levels {lindex $level 0}] [lindex $levels end 2]
+} -result {{-40.0 -32.0 -24.0 -18.0 -12.0} 0.4377315}
+
+test levels-1.2 {the levels' fit gives back a1, a3 and the printed intercept} -body {
+    set levels [::echtr::datasheet::read_levels [file join $build echtr spec model tt_1v8_27 levels.csv]]
+    set fit [::echtr::cubic_fit [lmap level $levels {lindex $level 1}] [lmap level $levels {lindex $level 2}]]
+    list [near [dict get $fit a1] 5.7 1e-4] [near [dict get $fit a3] -40.0 0.05] \
+        [near [::echtr::iip3_dbm [dict get $fit a1] [dict get $fit a3]] 2.7875 0.005]
+} -result {1 1 1}
+
+test levels-2.1 {amplitude that is not the level's power fails} -body {
+    ::echtr::datasheet::read_levels [write_text levels.csv \
+        "pin_dbm,vin_v,vout_v\n-40,3.16e-03,1.8e-02\n-30,2.0e-02,5.7e-02\n-20,3.16e-02,1.8e-01\n"]
+} -returnCodes error -match glob -result {*levels.csv:3: amplitude 0.02 V is not that of -30 dBm*}
+
+test levels-2.2 {two levels are too few} -body {
+    ::echtr::datasheet::read_levels [write_text levels.csv \
+        "pin_dbm,vin_v,vout_v\n-40,3.162278e-03,1.8e-02\n-30,1.0e-02,5.7e-02\n"]
+} -returnCodes error -match glob -result {*at least 3 distinct powers}
+
+test levels-2.3 {missing file fails} -body {
+    ::echtr::datasheet::read_levels [file join $scratch absent.csv]
+} -returnCodes error -match glob -result {cannot read*}
+
+test record-1.1 {record by corner, in ascending power, and its mean intercept} -body {
+    set record [::echtr::datasheet::read_record [file join $cases datasheet_im3.csv]]
+    list [dict keys $record] \
+        [lmap level [dict get $record tt_1v8_27] {dict get $level pin_dbm}] \
+        [near [::echtr::datasheet::record_iip3 [dict get $record tt_1v8_27]] 2.6625 1e-9]
+} -result {{tt_1v8_27 ss_1v62_m40 ff_1v98_85} {-30.0 -24.0} 1}
+
+test record-1.2 {each level's intercept follows from its own points} -body {
+    set record [::echtr::datasheet::read_record [file join $cases datasheet_im3.csv]]
+    lmap level [dict get $record ff_1v98_85] {
+        set implied [expr {[dict get $level pin_dbm] + 10.0 * log10([dict get $level fund_v] / [dict get $level im3_v])}]
+        near $implied [dict get $level iip3_dbm] 0.001
+    }
+} -result {1 1}
+
+test record-2.1 {a corner with one level fails} -body {
+    ::echtr::datasheet::read_record [write_text one.csv \
+        "corner,pin_dbm,tone_v,fund_v,im3_v,iip3_dbm\ntt_1v8_27,-30,1.0e-02,5.69e-02,3.07e-05,2.67\n"]
+} -returnCodes error -match glob -result {*tt_1v8_27 has 1 level, where the record needs two}
+
+test record-2.2 {IM3 above the fundamental fails} -body {
+    ::echtr::datasheet::read_record [write_text swapped.csv \
+        "corner,pin_dbm,tone_v,fund_v,im3_v,iip3_dbm\ntt_1v8_27,-30,1.0e-02,3.07e-05,5.69e-02,2.67\n"]
+} -returnCodes error -match glob -result {*IM3 product is not below the fundamental}
+
+test record-2.3 {wrong header fails} -body {
+    ::echtr::datasheet::read_record [write_text header.csv "corner,pin_dbm,fund_v,im3_v\n"]
+} -returnCodes error -match glob -result {*header must be*}
+
+test record-2.4 {missing record fails} -body {
+    ::echtr::datasheet::read_record [file join $scratch im3.csv]
+} -returnCodes error -match glob -result {cannot read*}
+
+test compare-1.1 {differences against the record, within 1 dB} -body {
+    set comparison [::echtr::datasheet::compare_iip3 2.70 2.7875 2.6625]
+    list [near [dict get $comparison model_difference] 0.0375 1e-9] \
+        [near [dict get $comparison fit_difference] 0.125 1e-9] [dict get $comparison miss]
+} -result {1 1 0}
+
+test compare-1.2 {more than 1 dB either way is a miss, for the model or the fit} {
+    list [dict get [::echtr::datasheet::compare_iip3 3.7 2.7 2.6] miss] \
+        [dict get [::echtr::datasheet::compare_iip3 2.6 1.5 2.6] miss] \
+        [dict get [::echtr::datasheet::compare_iip3 1.5 2.6 2.6] miss] \
+        [dict get [::echtr::datasheet::compare_iip3 3.5 3.5 2.6] miss]
+} {1 1 1 0}
+
+test model-1.1 {model bench figures and levels at a corner} -body {
+    set rows {{name iip3 pairs {{tt_1v8_27 2.70}}}}
+    set model [::echtr::datasheet::model_results $build {tt_1v8_27} $rows]
+    list [dict get $model tt_1v8_27 iip3_fit_dbm] [llength [dict get $model tt_1v8_27 levels]]
+} -result {2.7875 5}
+
+test model-2.1 {corner without a model run fails} -body {
+    ::echtr::datasheet::model_results $build {ff_1v98_85} {{name iip3 pairs {{ff_1v98_85 2.70}}}}
+} -returnCodes error -match glob -result {no model bench run at ff_1v98_85*}
+
+test model-2.2 {printed fit intercept that a1 and a3 do not give fails} -body {
+    ::echtr::datasheet::model_results $build {ss_1v62_m40} {{name iip3 pairs {{ss_1v62_m40 2.70}}}}
+} -returnCodes error -match glob -result {*give an intercept of 2.788 dBm, not the iip3_fit_dbm of 4.500}
+
+test model-2.3 {row iip3 that differs from the printed figure fails} -body {
+    ::echtr::datasheet::model_results $build {tt_1v8_27} {{name iip3 pairs {{tt_1v8_27 3.1}}}}
+} -returnCodes error -match glob -result {*iip3_dbm of 2.7 is not the 3.1 of row iip3}
+
+test iip3-1.1 {table row and misses at each corner} -body {
+    set record [::echtr::datasheet::read_record [file join $cases datasheet_im3.csv]]
+    set model [dict create \
+        tt_1v8_27 {iip3_dbm 2.70 iip3_fit_dbm 2.7875} \
+        ss_1v62_m40 {iip3_dbm 4.10 iip3_fit_dbm 4.00} \
+        ff_1v98_85 {iip3_dbm 2.60 iip3_fit_dbm 1.40}]
+    lassign [::echtr::datasheet::iip3_table $model $record $corners] table misses
+    list [lindex [split $table \n] 2] $misses
+} -result {{| tt_1v8_27 | 2.70 | 2.79 | 2.66 | +0.04 | +0.12 | within 1 dB |} ff_1v98_85}
+
+#------------------------------------------------------------------------------
+# Curves
+#------------------------------------------------------------------------------
+
+test envelope-1.1 {peak magnitude in each bin} {
+    ::echtr::datasheet::envelope {0.0 0.5 1.0 1.5 2.0 2.5} {0.1 -0.4 0.2 0.3 -0.1 0.0} 1.0
+} {{0.5 0.4} {1.5 0.3}}
+
+test envelope-2.1 {descending times fail} -body {
+    ::echtr::datasheet::envelope {0.0 2.0 1.0} {0.1 0.2 0.3} 1.0
+} -returnCodes error -match glob -result {*not in ascending order*}
+
+test curve-1.1 {noise figure of a source's own noise at 290 K is 0 dB} -body {
+    set density [expr {sqrt(4.0 * 1.380649e-23 * 290.0 * 50.0)}]
+    set path [write_text noise.dat " frequency inoise_spectrum\n 2.44e9 $density\n"]
+    set curve [::echtr::datasheet::nf_curve [::echtr::read_table $path] [expr {290.0 - 273.15}]]
+    list [lindex $curve 0 0] [near [lindex $curve 0 1] 0.0 1e-9]
+} -result {2.44 1}
+
+test curve-1.2 {mu of a matched 6 dB attenuator is 1 over the square of S21} -body {
+    set path [write_text sp.dat " frequency S_1_1 S_1_1 S_2_1 S_2_1 S_1_2 S_1_2 S_2_2 S_2_2\n 1e9 0 0 0.5 0 0.5 0 0 0\n"]
+    set curve [::echtr::datasheet::mu_curve [::echtr::read_table $path]]
+    list [lindex $curve 0 0] [near [lindex $curve 0 1] 4.0 1e-9]
+} -result {1.0 1}
+
+#------------------------------------------------------------------------------
+# Markdown and pictures
+#------------------------------------------------------------------------------
+
+test table-1.1 {table with a heading rule and escaped bars} {
+    ::echtr::datasheet::markdown_table {a b} {{1 x|y}}
+} "| a | b |\n|---|---|\n| 1 | x\\|y |"
+
+test table-2.1 {blank cell fails} -body {
+    ::echtr::datasheet::markdown_table {a b} {{1 { }}}
+} -returnCodes error -match glob -result {blank cell*}
+
+test table-2.2 {short row fails} -body {
+    ::echtr::datasheet::markdown_table {a b} {{1}}
+} -returnCodes error -match glob -result {table row of 1 cells under 2 headings*}
+
+test template-1.1 {every placeholder is filled} {
+    ::echtr::datasheet::fill_template "at @@COMMIT@@, @@VERDICT@@ and @@COMMIT@@" {COMMIT abc1234 VERDICT PASS}
+} "at abc1234, PASS and abc1234"
+
+test template-2.1 {placeholder without a value fails} -body {
+    ::echtr::datasheet::fill_template "at @@COMMIT@@" {}
+} -returnCodes error -result {the template asks for @@COMMIT@@, which was not made}
+
+test template-2.2 {value without a placeholder fails} -body {
+    ::echtr::datasheet::fill_template "plain" {COMMIT abc1234}
+} -returnCodes error -result {@@COMMIT@@ was made, but the template has no place for it}
+
+test template-2.3 {blank value fails} -body {
+    ::echtr::datasheet::fill_template "at @@COMMIT@@" {COMMIT {}}
+} -returnCodes error -result {@@COMMIT@@ is blank}
+
+test png-1.1 {size of a PNG from its header} -body {
+    set path [file join $scratch tiny.png]
+    set channel [open $path wb]
+    puts -nonewline $channel "\x89PNG\r\n\x1a\n[binary format I 13]IHDR[binary format II 640 400]"
+    close $channel
+    ::echtr::datasheet::check_png $path
+} -result {640 400}
+
+test png-2.1 {missing picture fails} -body {
+    ::echtr::datasheet::check_png [file join $scratch absent.png]
+} -returnCodes error -match glob -result {no picture at*}
+
+test png-2.2 {text in place of a picture fails} -body {
+    ::echtr::datasheet::check_png [write_text fake.png "not a picture at all, but text"]
+} -returnCodes error -match glob -result {*is not a PNG file}
+
+#------------------------------------------------------------------------------
+# Entry point
+#------------------------------------------------------------------------------
+
+test main-1.1 {a build without a sign-off run fails and names the report} -body {
+    set status [catch {exec [info nameofexecutable] [file join $root tcl datasheet.tcl] \
+        --build [file join $scratch empty] --out [file join $scratch datasheet.md] \
+        --plots [file join $scratch plots] --scratch [file join $scratch work] 2>@1} output]
+    list $status [string match "datasheet: cannot read *empty/echtr/report.json*" $output] \
+        [file exists [file join $scratch datasheet.md]]
+} -result {1 1 0}
+
+test main-1.2 {unknown option fails} -body {
+    catch {exec [info nameofexecutable] [file join $root tcl datasheet.tcl] --colour red 2>@1} output
+    set output
+} -match glob -result {datasheet: unknown option --colour*}
+
+file delete -force $scratch
+cleanupTests
