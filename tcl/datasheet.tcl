@@ -613,6 +613,7 @@ proc ::echtr::datasheet::gnuplot {script_path script output} {
     check_png $output
 }
 
+# The footer is a list of lines.
 proc ::echtr::datasheet::plot_header {output title footer {height 400}} {
     string cat \
         "set terminal pngcairo size 640,$height font 'DejaVu Sans,9' noenhanced\n" \
@@ -620,8 +621,8 @@ proc ::echtr::datasheet::plot_header {output title footer {height 400}} {
         "set encoding utf8\n" \
         "set grid lc rgb '#d0d0d0'\n" \
         "set title '$title'\n" \
-        "set label 100 '$footer' at screen 0.01, screen 0.015 font 'DejaVu Sans,7' tc rgb '#505050'\n" \
-        "set bmargin 5\n"
+        "set label 100 \"[join $footer {\n}]\" at screen 0.01, screen [expr {0.015 + 0.022 * ([llength $footer] - 1)}] font 'DejaVu Sans,7' tc rgb '#505050'\n" \
+        "set bmargin [expr {4 + [llength $footer]}]\n"
 }
 
 #------------------------------------------------------------------------------
@@ -847,12 +848,12 @@ proc ::echtr::datasheet::plot_gain_s11 {build corners scratch output footer netl
     set script [plot_header $output "Gain and S11 against frequency, $netlist core" $footer]
     append script \
         "set xlabel 'Frequency (GHz)'\n" \
-        "set ylabel 'Gain, v(MIXP)-v(MIXN) over half the EMF (dB)'\n" \
+        "set ylabel 'Gain (dB)'\n" \
         "set y2label 'S11 (dB)'\n" \
         "set ytics nomirror\n" \
         "set y2tics\n" \
-        "set key outside right center box opaque\n" \
-        "set object 1 rect from 2.40, graph 0 to 2.48, graph 1 fc rgb '#eeeeee' fs solid behind noborder\n" \
+        "set key bottom left box opaque font ',8' maxrows 3\n" \
+        "set object 1 rect from 2.40, graph 0 to 2.48, graph 1 behind fillcolor rgb '#eeeeee' fillstyle solid 1.0 noborder\n" \
         "plot [join $plots {, }]\n"
     gnuplot [file join $scratch gain_s11.gp] $script $output
 }
@@ -872,7 +873,9 @@ proc ::echtr::datasheet::plot_nf {config build corners scratch output footer net
     append script \
         "set xlabel 'Frequency (GHz)'\n" \
         "set ylabel 'NF (dB)'\n" \
-        "set key top right box opaque\n" \
+        "set autoscale xfix\n" \
+        "set key top center horizontal box opaque\n" \
+        "set offsets 0, 0, graph 0.15, graph 0.05\n" \
         "plot [join $plots {, }]\n"
     gnuplot [file join $scratch nf.gp] $script $output
 }
@@ -893,6 +896,7 @@ proc ::echtr::datasheet::plot_mu {build corners scratch output footer netlist} {
         "set ylabel 'mu'\n" \
         "set logscale x\n" \
         "set xrange \[0.1:10\]\n" \
+        "set yrange \[0.9:*\]\n" \
         "set key top left box opaque\n" \
         "plot [join $plots {, }], 1 with lines lc rgb '#000000' dt 3 title 'limit'\n"
     gnuplot [file join $scratch mu.gp] $script $output
@@ -1113,7 +1117,7 @@ proc ::echtr::datasheet::make {options} {
     # plots, made in the scratch folder and copied once all are made
     file delete -force $scratch
     file mkdir $scratch
-    set footer "Made by $command from signoff run signoff/echtr.toml on the files of commit $commit"
+    set footer [list "Made by $command from signoff run signoff/echtr.toml on the files of commit $commit"]
     set plots {
         gain_s11 datasheet_gain_s11.png
         nf       datasheet_nf.png
@@ -1129,7 +1133,7 @@ proc ::echtr::datasheet::make {options} {
     plot_mu $build $corners $scratch [dict get $pngs mu] $footer $netlist
     plot_startup $build $corners $scratch [dict get $pngs startup] $footer $netlist
     plot_iip3 [dict get $model $typical] [dict get $record $typical] $scratch [dict get $pngs iip3] \
-        "$footer, and make im3 (records/im3.csv at commit $record_commit)" $typical
+        [linsert $footer end "and from make im3 (records/im3.csv at commit $record_commit)"] $typical
     set layout [file join $root doc lna_core_layout.png]
     check_png $layout
 

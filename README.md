@@ -166,13 +166,18 @@ The commands below cover normal use. Each bench target takes CORNER
 | `make pex` | builds and extracts the core, then runs ac, sp and noise on the extraction |
 | `make check` | runs the Tcl tests, builds the layout, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 | `make crossings`, `make loopgain` | the records outside CI (ECHTR crossings, and the holding loop's gain) |
+| `make datasheet` | writes `doc/datasheet.md` and its plots under `doc/` from the last `signoff run` of both configurations and `records/im3.csv` |
 
-`make model` and `make datasheet` belong to parts that are not built yet and
-exit with an error. `.ci/run` installs what is missing and runs `make check`.
+`make datasheet` stops with a message, and writes nothing, when a run, a data
+file or a plot it needs is missing or garbled, or when a tracked input of the
+run differs from the files of HEAD. Until the model bench and the two-tone
+record exist it stops for want of them. `make model` belongs to a part that
+is not built yet and exits with an error. `.ci/run` installs what is missing
+and runs `make check`.
 
 The project needs these tools on the machine: ngspice, Magic, Netgen,
-KLayout, tclsh with tcltest, GNU make, the sky130A kit under `$PDK_ROOT`, and
-`signoff`, the project's sign-off command. The last line of `signoff run` is
+KLayout, tclsh with tcltest and tcllib, gnuplot, GNU make, the sky130A kit
+under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` is
 its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every check that failed is listed in `signoff/pending`.
 
