@@ -1020,14 +1020,37 @@ proc ::echtr::datasheet::corners_table {config} {
     markdown_table {Corner Process Supply Temperature {Resistors and capacitors}} $cells
 }
 
-proc ::echtr::datasheet::open_checks {report} {
+# Items of a report that did not pass, one sentence each.
+proc ::echtr::datasheet::open_items {report config} {
     set lines {}
     dict for {check result} [dict get $report checks] {
-        set status [dict get $result status]
-        if {$status in {pass n/a}} {
+        if {[dict get $result status] in {pass n/a}} {
             continue
         }
-        lappend lines $check $status
+        foreach item [dict get $result items] {
+            set status [dict get $item status]
+            if {$status eq "pass"} {
+                continue
+            }
+            set line "- Item [dict get $item name] of check $check in `signoff run $config`"
+            set words {fail failed error {could not run}}
+            if {[dict exists $item pending]} {
+                append line " is open"
+            } elseif {[dict exists $words $status]} {
+                append line " [dict get $words $status]"
+            } else {
+                append line " is $status"
+            }
+            set text [string trim [dict get $item text]]
+            if {$text ne ""} {
+                append line " ($text)"
+            }
+            append line .
+            if {[dict exists $item pending]} {
+                append line " It stands in signoff/pending: [dict get $item pending]."
+            }
+            lappend lines $line
+        }
     }
     return $lines
 }
@@ -1160,9 +1183,7 @@ proc ::echtr::datasheet::make {options} {
 
     set open {}
     foreach name {echtr lna_core} {
-        foreach {check status} [open_checks [dict get $runs $name]] {
-            lappend open "- Check $check of `signoff run signoff/$name.toml` is $status."
-        }
+        lappend open {*}[open_items [dict get $runs $name] signoff/$name.toml]
     }
     foreach corner $misses {
         lappend open "- The model's or the fit's IIP3 lies more than 1 dB from the two-tone record at $corner."

@@ -395,6 +395,41 @@ test png-2.2 {text in place of a picture fails} -body {
 } -returnCodes error -match glob -result {*is not a PNG file}
 
 #------------------------------------------------------------------------------
+# Reports
+#------------------------------------------------------------------------------
+
+set report_text {{
+ "version": "1", "name": "echtr", "verdict": "OPEN", "not_run": [],
+ "figures": {},
+ "checks": {
+  "lock": {"status": "pass", "items": [{"name": "copy", "status": "pass", "text": ""}]},
+  "spec": {"status": "open", "items": [
+   {"name": "gain", "status": "pass", "text": "14.4 dB"},
+   {"name": "iip3", "status": "fail", "text": "no figure", "pending": "no model yet"},
+   {"name": "mu", "status": "fail", "text": "0.98 at ss_1v62_m40"}]}
+ },
+ "inputs": {"benches/ac.sp": "00"}
+}}
+
+test report-1.1 {verdict and inputs are read} -body {
+    set report [::echtr::datasheet::read_report [write_text report.json $report_text]]
+    list [dict get $report verdict] [dict get $report inputs]
+} -result {OPEN {benches/ac.sp 00}}
+
+test report-1.2 {items that did not pass, open or failed} -body {
+    set report [::echtr::datasheet::read_report [write_text report.json $report_text]]
+    ::echtr::datasheet::open_items $report signoff/echtr.toml
+} -result {{- Item iip3 of check spec in `signoff run signoff/echtr.toml` is open (no figure). It stands in signoff/pending: no model yet.} {- Item mu of check spec in `signoff run signoff/echtr.toml` failed (0.98 at ss_1v62_m40).}}
+
+test report-2.1 {garbled JSON fails} -body {
+    ::echtr::datasheet::read_report [write_text report.json "\{\"verdict\": "]
+} -returnCodes error -match glob -result {*report.json is not JSON*}
+
+test report-2.2 {report without a verdict fails} -body {
+    ::echtr::datasheet::read_report [write_text report.json {{"name": "echtr", "checks": {}, "inputs": {}}}]
+} -returnCodes error -match glob -result {*report.json holds no verdict}
+
+#------------------------------------------------------------------------------
 # Entry point
 #------------------------------------------------------------------------------
 
