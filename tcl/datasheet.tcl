@@ -944,7 +944,8 @@ proc ::echtr::datasheet::plot_startup {build corners scratch output footer netli
     append script \
         "unset title\n" \
         "set multiplot layout 3,1 title 'Start-up and enable, $netlist core'\n" \
-        "set key top left box opaque\n" \
+        "set key top center horizontal box opaque\n" \
+        "set offsets 0, 0, graph 0.3, 0\n" \
         "set xlabel 'Time (us), supply ramp 0 to 10 us, EN rises at 12 us'\n" \
         "set ylabel 'Supply current (mA)'\n" \
         "set xrange \[11.5:14\]\n" \
@@ -952,7 +953,6 @@ proc ::echtr::datasheet::plot_startup {build corners scratch output footer netli
         "set xrange \[0:1.2\]\n" \
         "set xlabel 'Time (us), EN high at 0.05 us, low 0.55 to 0.60 us, low from 1.10 us'\n" \
         "set ylabel 'Output amplitude (mV)'\n" \
-        "set key bottom center box opaque\n" \
         "plot [join $envelope_plots {, }]\n" \
         "set ylabel 'Supply current (mA)'\n" \
         "plot [join $current_plots {, }]\n" \
