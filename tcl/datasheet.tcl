@@ -281,16 +281,22 @@ proc ::echtr::datasheet::run_folder {build config bench where} {
     file join $build $config spec $bench [regsub -all {[^\w.+-]} $where _]
 }
 
+# Extracted cells come first in cells.spice, each under a title line, and
+# the kit's buffer may come ahead of the core.
 proc ::echtr::datasheet::netlist_kind {folder} {
     set path [file join $folder cells.spice]
-    set head [lrange [split [read_text $path] \n] 0 4]
-    if {![string match "\\* The cells of bench *" [lindex $head 0]]} {
+    set lines [split [read_text $path] \n]
+    if {![string match "\\* The cells of bench *" [lindex $lines 0]]} {
         error "$path does not begin as signoff writes it"
     }
-    if {[lsearch -regexp $head {^\* lna_core, extracted by Magic}] >= 0} {
-        return extracted
+    set index [lsearch -regexp $lines {^\* lna_core, extracted by Magic}]
+    if {$index < 0} {
+        return schematic
     }
-    return schematic
+    if {![regexp -nocase {^\.subckt\s+lna_core\s} [lindex $lines $index+1]]} {
+        error "$path:[expr {$index + 2}]: the extracted lna_core has no .subckt line under its title"
+    }
+    return extracted
 }
 
 proc ::echtr::datasheet::limit_text {spec} {
@@ -555,7 +561,7 @@ proc ::echtr::datasheet::markdown_table {header rows} {
 # Fills every @@NAME@@ of the template. A placeholder without a value and a
 # value without a placeholder both fail.
 proc ::echtr::datasheet::fill_template {text values} {
-    set wanted [lsort -unique [regexp -all -inline {@@[A-Za-z_]+@@} $text]]
+    set wanted [lsort -unique [regexp -all -inline {@@[A-Za-z0-9_]+@@} $text]]
     set given [lsort [lmap name [dict keys $values] {format @@%s@@ $name}]]
     foreach name $wanted {
         if {$name ni $given} {
@@ -638,27 +644,28 @@ proc ::echtr::datasheet::git {args} {
 }
 
 # The run's inputs that git tracks must equal the files of HEAD, so that the
-# commit named for the run is the one that was simulated.
+# commit named for the run is the one that was simulated. Built inputs such
+# as the GDS are compared only where they are present.
 proc ::echtr::datasheet::check_inputs {report_path inputs} {
     variable root
     set tracked [split [git ls-files] \n]
     set changed {}
     dict for {path digest} $inputs {
-        if {$path ni $tracked} {
+        set file [file normalize [file join $root $path]]
+        set name [string range $file [string length $root/] end]
+        if {$name in $tracked} {
+            if {![file isfile $file] || [git status --porcelain -- $name] ne ""} {
+                lappend changed $name
+                continue
+            }
+        } elseif {![file isfile $file]} {
             continue
         }
-        set file [file join $root $path]
-        if {![file isfile $file]} {
-            lappend changed $path
-            continue
-        }
-        set now [lindex [exec sha256sum $file] 0]
-        if {$now ne $digest} {
-            lappend changed $path
-        } elseif {[git status --porcelain -- $path] ne ""} {
-            lappend changed $path
+        if {[lindex [exec sha256sum $file] 0] ne $digest} {
+            lappend changed $name
         }
     }
+    set changed [lsort -unique $changed]
     if {[llength $changed] > 0} {
         error "the run of $report_path is not of the files of HEAD: [join $changed {, }] changed since; run it again"
     }
@@ -828,7 +835,10 @@ proc ::echtr::datasheet::corner_style {index} {
     format "lc rgb '%s' lw 1.5" [lindex $colours [expr {$index % [llength $colours]}]]
 }
 
+# Each plot returns its curves' figure at every corner, for a check
+# against the row.
 proc ::echtr::datasheet::plot_gain_s11 {build corners scratch output footer netlist} {
+    set figures {}
     set plots {}
     set index 0
     foreach corner $corners {
@@ -840,6 +850,8 @@ proc ::echtr::datasheet::plot_gain_s11 {build corners scratch output footer netl
         }
         set data [file join $scratch ac_$corner.dat]
         write_curve $data $rows
+        dict set figures $corner [::echtr::interpolate \
+            [::echtr::column $table frequency] [::echtr::column $table gain_sweep_db] 2.44e9]
         set style [corner_style $index]
         lappend plots "'$data' using 1:2 with lines $style dt 1 title 'gain, $corner'"
         lappend plots "'$data' using 1:3 axes x1y2 with lines $style dt 2 title 'S11, $corner'"
@@ -856,16 +868,21 @@ proc ::echtr::datasheet::plot_gain_s11 {build corners scratch output footer netl
         "set object 1 rect from 2.40, graph 0 to 2.48, graph 1 behind fillcolor rgb '#eeeeee' fillstyle solid 1.0 noborder\n" \
         "plot [join $plots {, }]\n"
     gnuplot [file join $scratch gain_s11.gp] $script $output
+    return $figures
 }
 
 proc ::echtr::datasheet::plot_nf {config build corners scratch output footer netlist} {
+    set figures {}
     set plots {}
     set index 0
     foreach corner $corners {
         set temp_c [dict get [corner $config $corner] temp]
         set table [::echtr::read_table [file join [run_folder $build echtr noise $corner] noise.dat]]
         set data [file join $scratch nf_$corner.dat]
-        write_curve $data [nf_curve $table $temp_c]
+        set curve [nf_curve $table $temp_c]
+        write_curve $data $curve
+        dict set figures $corner [::echtr::interpolate \
+            [lmap point $curve {lindex $point 0}] [lmap point $curve {lindex $point 1}] 2.44]
         lappend plots "'$data' using 1:2 with linespoints [corner_style $index] pt 7 ps 0.5 title '$corner'"
         incr index
     }
@@ -878,15 +895,19 @@ proc ::echtr::datasheet::plot_nf {config build corners scratch output footer net
         "set offsets 0, 0, graph 0.15, graph 0.05\n" \
         "plot [join $plots {, }]\n"
     gnuplot [file join $scratch nf.gp] $script $output
+    return $figures
 }
 
 proc ::echtr::datasheet::plot_mu {build corners scratch output footer netlist} {
+    set figures {}
     set plots {}
     set index 0
     foreach corner $corners {
         set table [::echtr::read_table [file join [run_folder $build echtr sp $corner] sp.dat]]
         set data [file join $scratch mu_$corner.dat]
-        write_curve $data [mu_curve $table]
+        set curve [mu_curve $table]
+        write_curve $data $curve
+        dict set figures $corner [tcl::mathfunc::min {*}[lmap point $curve {lindex $point 1}]]
         lappend plots "'$data' using 1:2 with lines [corner_style $index] title '$corner'"
         incr index
     }
@@ -900,6 +921,7 @@ proc ::echtr::datasheet::plot_mu {build corners scratch output footer netlist} {
         "set key top left box opaque\n" \
         "plot [join $plots {, }], 1 with lines lc rgb '#000000' dt 3 title 'limit'\n"
     gnuplot [file join $scratch mu.gp] $script $output
+    return $figures
 }
 
 # Three panels: the late start-up's supply current, and the function bench's
@@ -1003,6 +1025,31 @@ proc ::echtr::datasheet::plot_iip3 {figures levels scratch output footer corner}
     gnuplot [file join $scratch iip3.gp] $script $output
 }
 
+# A plotted curve must give its row's own figure, or the data files and
+# values.csv are not of one run.
+proc ::echtr::datasheet::check_plotted {name plotted rows tolerance} {
+    set pairs ""
+    foreach row $rows {
+        if {[dict get $row name] eq $name} {
+            set pairs [dict get $row pairs]
+        }
+    }
+    if {$pairs eq ""} {
+        error "there is no row $name to check the plot against"
+    }
+    dict for {corner value} $plotted {
+        set index [lsearch -exact -index 0 $pairs $corner]
+        if {$index < 0} {
+            error "row $name has no figure at $corner to check the plot against"
+        }
+        set judged [lindex $pairs $index 1]
+        if {abs($value - $judged) > $tolerance} {
+            error [format "the plotted %s at %s is %.6g, not the %.6g of row %s, so the data files and values.csv are not of one run" \
+                $name $corner $value $judged $name]
+        }
+    }
+}
+
 #------------------------------------------------------------------------------
 # Text of the datasheet
 #------------------------------------------------------------------------------
@@ -1053,6 +1100,18 @@ proc ::echtr::datasheet::open_items {report config} {
         }
     }
     return $lines
+}
+
+proc ::echtr::datasheet::core_area {report} {
+    set figures [dict get $report figures]
+    if {![dict exists $figures lna_core.area_um2]} {
+        error "the lna_core report holds no lna_core.area_um2"
+    }
+    set area [::echtr::parse_number [dict get $figures lna_core.area_um2] lna_core.area_um2]
+    if {!($area > 0)} {
+        error "lna_core.area_um2 of $area is not an area"
+    }
+    return $area
 }
 
 proc ::echtr::datasheet::figure_text {number file caption} {
@@ -1151,9 +1210,12 @@ proc ::echtr::datasheet::make {options} {
     dict for {plot file} $plots {
         dict set pngs $plot [file join $scratch $file]
     }
-    plot_gain_s11 $build $corners $scratch [dict get $pngs gain_s11] $footer $netlist
-    plot_nf $echtr_config $build $corners $scratch [dict get $pngs nf] $footer $netlist
-    plot_mu $build $corners $scratch [dict get $pngs mu] $footer $netlist
+    check_plotted gain \
+        [plot_gain_s11 $build $corners $scratch [dict get $pngs gain_s11] $footer $netlist] $echtr_rows 0.01
+    check_plotted nf \
+        [plot_nf $echtr_config $build $corners $scratch [dict get $pngs nf] $footer $netlist] $echtr_rows 0.01
+    check_plotted mu \
+        [plot_mu $build $corners $scratch [dict get $pngs mu] $footer $netlist] $echtr_rows 1e-4
     plot_startup $build $corners $scratch [dict get $pngs startup] $footer $netlist
     plot_iip3 [dict get $model $typical] [dict get $record $typical] $scratch [dict get $pngs iip3] \
         [linsert $footer end "and from make im3 (records/im3.csv at commit $record_commit)"] $typical
@@ -1167,7 +1229,7 @@ proc ::echtr::datasheet::make {options} {
         RECORD_COMMIT   $record_commit \
         ECHTR_VERDICT   "SIGNOFF [dict get $verdicts echtr]" \
         CORE_VERDICT    "SIGNOFF [dict get $verdicts lna_core]" \
-        NETLIST         $netlist \
+        CORE_AREA       [format %.0f [core_area [dict get $runs lna_core]]] \
         CORNERS         [corners_table $echtr_config] \
         CHARACTERISTICS [characteristics_table $echtr_rows R1] \
         CORE_ROWS       [characteristics_table $core_rows R2] \
@@ -1177,8 +1239,12 @@ proc ::echtr::datasheet::make {options} {
     if {[llength $misses] == 0} {
         dict set values IIP3_MISSES "No difference exceeds 1 dB at any corner."
     } else {
+        set places [join $misses " and "]
+        if {[llength $misses] > 2} {
+            set places "[join [lrange $misses 0 end-1] {, }] and [lindex $misses end]"
+        }
         dict set values IIP3_MISSES \
-            "The difference exceeds 1 dB at [join $misses {, }], which is listed as a miss in section 11."
+            "The difference exceeds 1 dB at $places, which section 11 lists as a miss."
     }
 
     set open {}

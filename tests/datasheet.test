@@ -186,9 +186,18 @@ test netlist-1.1 {extracted and schematic cores are told apart} {
         [::echtr::datasheet::netlist_kind [file join $build echtr spec ac ss_1v62_m40]]
 } {extracted schematic}
 
+test netlist-1.2 {core extracted behind the kit's buffer} {
+    ::echtr::datasheet::netlist_kind [file join $build lna_core spec startup tt_1v8_27]
+} extracted
+
 test netlist-2.1 {missing cells.spice fails} -body {
     ::echtr::datasheet::netlist_kind [file join $build echtr spec ac absent]
 } -returnCodes error -match glob -result {cannot read*cells.spice}
+
+test netlist-2.3 {extracted title without its subcircuit fails} -body {
+    ::echtr::datasheet::netlist_kind [file dirname [write_text cut/cells.spice \
+        "* The cells of bench ac\n* lna_core, extracted by Magic\n"]]
+} -returnCodes error -match glob -result {*cells.spice:3: the extracted lna_core has no .subckt line*}
 
 test netlist-2.2 {cells.spice not written by signoff fails} -body {
     ::echtr::datasheet::netlist_kind [file dirname [write_text odd/cells.spice "* lna_core, extracted by Magic\n"]]
@@ -345,6 +354,20 @@ test curve-1.2 {mu of a matched 6 dB attenuator is 1 over the square of S21} -bo
     set curve [::echtr::datasheet::mu_curve [::echtr::read_table $path]]
     list [lindex $curve 0 0] [near [lindex $curve 0 1] 4.0 1e-9]
 } -result {1.0 1}
+
+test plotted-1.1 {curve that gives its row's figure passes} -body {
+    ::echtr::datasheet::check_plotted gain {tt_1v8_27 15.146 ss_1v62_m40 14.397} \
+        {{name gain pairs {{tt_1v8_27 15.147} {ss_1v62_m40 14.396}}}} 0.01
+} -result {}
+
+test plotted-2.1 {curve of another run fails} -body {
+    ::echtr::datasheet::check_plotted gain {tt_1v8_27 15.146 ss_1v62_m40 14.5} \
+        {{name gain pairs {{tt_1v8_27 15.147} {ss_1v62_m40 14.396}}}} 0.01
+} -returnCodes error -match glob -result {the plotted gain at ss_1v62_m40 is 14.5, not the 14.396 of row gain*}
+
+test plotted-2.2 {corner without a row figure fails} -body {
+    ::echtr::datasheet::check_plotted gain {ff_1v98_85 15.7} {{name gain pairs {{tt_1v8_27 15.147}}}} 0.01
+} -returnCodes error -result {row gain has no figure at ff_1v98_85 to check the plot against}
 
 #------------------------------------------------------------------------------
 # Markdown and pictures
