@@ -336,7 +336,7 @@ proc ::echtr::datasheet::margin {spec value} {
 proc ::echtr::datasheet::summarize {spec values corners typical} {
     set name [dict get $spec name]
     if {[llength $values] == 0} {
-        error "row $name has no figure in values.csv"
+        error "row $name has no figure in values.csv, so bench [lindex [split [dict get $spec figure] .] 0] gave none"
     }
     set wanted [expr {[dict exists $spec corners] ? [dict get $spec corners] : $corners}]
     foreach corner $wanted {

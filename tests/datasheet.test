@@ -154,7 +154,7 @@ test summary-1.5 {a row run at other corners alone has no typical figure} -body 
 
 test summary-2.1 {row without a figure fails} -body {
     ::echtr::datasheet::summarize $gain_spec {} $corners tt_1v8_27
-} -returnCodes error -result {row gain has no figure in values.csv}
+} -returnCodes error -result {row gain has no figure in values.csv, so bench ac gave none}
 
 test summary-2.2 {row without a figure at one corner fails} -body {
     ::echtr::datasheet::summarize $gain_spec {{tt_1v8_27 15.1} {ss_1v62_m40 14.4}} $corners tt_1v8_27
@@ -451,6 +451,22 @@ test report-2.1 {garbled JSON fails} -body {
 test report-2.2 {report without a verdict fails} -body {
     ::echtr::datasheet::read_report [write_text report.json {{"name": "echtr", "checks": {}, "inputs": {}}}]
 } -returnCodes error -match glob -result {*report.json holds no verdict}
+
+set tracked_case tests/cases/datasheet_im3.csv
+set tracked_digest [lindex [exec sha256sum [file join $root $tracked_case]] 0]
+
+test inputs-1.1 {inputs equal to the committed files pass, and absent built files are skipped} -body {
+    ::echtr::datasheet::check_inputs report.json \
+        [dict create $tracked_case $tracked_digest build/absent/lna_core.gds 00]
+} -result {}
+
+test inputs-1.2 {a path through another folder is the same file} -body {
+    ::echtr::datasheet::check_inputs report.json [dict create tests/../$tracked_case $tracked_digest]
+} -result {}
+
+test inputs-2.1 {input changed since the run fails} -body {
+    ::echtr::datasheet::check_inputs report.json [dict create $tracked_case 00]
+} -returnCodes error -match glob -result {*not of the files of HEAD: tests/cases/datasheet_im3.csv changed since*}
 
 #------------------------------------------------------------------------------
 # Entry point
