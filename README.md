@@ -171,13 +171,17 @@ The commands below cover normal use. Each bench target takes CORNER
 | `make check` | runs the Tcl tests, builds the layout, fits the model at the three corners (`make model-fit`), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 | `make model` | fits the model at the three corners, renews `model/corners/`, then lints and compiles the model |
 | `make crossings`, `make loopgain` | the records outside CI (ECHTR crossings, and the holding loop's gain) |
+| `make datasheet` | writes `doc/datasheet.md` and its plots under `doc/` from the last `signoff run` of both configurations and `records/im3.csv` |
 
-`make datasheet` belongs to a part that is not built yet and exits with an
-error. `.ci/run` installs what is missing and runs `make check`.
+`make datasheet` stops with a message, and writes nothing, when a run, a data
+file or a plot it needs is missing or garbled, or when a tracked input of the
+run differs from the files of HEAD. Until the model bench and the two-tone
+record exist it stops for want of them. `.ci/run` installs what is missing
+and runs `make check`.
 
 The project needs these tools on the machine: ngspice, Magic, Netgen,
-KLayout, Icarus Verilog, Verilator, tclsh with tcltest, GNU make, the sky130A kit under `$PDK_ROOT`, and
-`signoff`, the project's sign-off command. The last line of `signoff run` is
+KLayout, Icarus Verilog, Verilator, tclsh with tcltest and tcllib, gnuplot, GNU make, the sky130A kit
+under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` is
 its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every check that failed is listed in `signoff/pending`.
 
