@@ -85,7 +85,7 @@ space := $(empty) $(empty)
 # corner that fails leaves none behind.
 model-fit: build/layout/lna_core.gds
 	rm -rf build/model
-	$(SIGNOFF) sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) -j 3
+	$(SIGNOFF) sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) -j 3 -D level_jobs=3
 	@for corner in $(CORNERS); do \
 	  built=build/model/$$corner/echtr_corner.svh; \
 	  test -s $$built || { echo "make model-fit: the bench wrote no $$built" >&2; exit 1; }; \

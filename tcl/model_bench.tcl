@@ -12,6 +12,7 @@ namespace eval ::echtr::model {
         periods        40
         max-fit-error  5
         tone-dbm       -30
+        level-jobs     1
     }
 
     variable parameter_file  echtr_corner.svh
@@ -114,8 +115,14 @@ proc ::echtr::model::spice_body {path {deck 0}} {
 # One deck of the whole circuit around the body of a bench deck. The cells
 # come from signoff's netlist, so lna_core is its extraction when there is
 # one.
-proc ::echtr::model::write_deck {path title bench} {
+proc ::echtr::model::write_deck {path title bench {emfs {}}} {
     variable root
+    set body [spice_body [file join $root benches $bench] 1]
+    if {[llength $emfs]} {
+        if {[regsub -line {^(\s*foreach\s+emf\s+).+$} $body "\\1[join $emfs]" body] != 1} {
+            error "benches/$bench has no foreach emf loop"
+        }
+    }
     set parts [list \
         $title \
         ".include \"$::env(SIGNOFF_HEADER)\"" \
@@ -125,7 +132,7 @@ proc ::echtr::model::write_deck {path title bench} {
         "" \
         [spice_body [file join $root benches environment.spice]] \
         "" \
-        [spice_body [file join $root benches $bench] 1] \
+        $body \
         "" \
         ".end"]
     set channel [open $path w]
@@ -133,18 +140,25 @@ proc ::echtr::model::write_deck {path title bench} {
     close $channel
 }
 
-# Runs a deck in its folder, where its data files are written.
-proc ::echtr::model::run_spice {folder deck} {
-    variable spice_errors
+# Starts ngspice on a deck in its folder, where its data files are
+# written, and returns the pipe that closes when it ends.
+proc ::echtr::model::start_spice {folder deck} {
     set log [file rootname $deck].log
     tool ngspice
     set start [pwd]
     cd $folder
     try {
-        set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+        set pipe [open |[list ngspice -b $deck >& $log] w]
     } finally {
         cd $start
     }
+    return $pipe
+}
+
+proc ::echtr::model::finish_spice {folder deck pipe} {
+    variable spice_errors
+    set log [file rootname $deck].log
+    set status [catch {close $pipe} message]
     set text [read_text [file join $folder $log]]
     if {$status} {
         error "ngspice failed on [file tail $deck] ($message), see $log"
@@ -159,6 +173,25 @@ proc ::echtr::model::run_spice {folder deck} {
     return $text
 }
 
+# Runs decks side by side and returns their logs in order. Every deck is
+# waited for before any error is raised, so none is left running.
+proc ::echtr::model::run_spice {folder decks} {
+    set pipes [lmap deck $decks {start_spice $folder $deck}]
+    set logs {}
+    set failures {}
+    foreach deck $decks pipe $pipes {
+        if {[catch {finish_spice $folder $deck $pipe} result]} {
+            lappend failures $result
+        } else {
+            lappend logs $result
+        }
+    }
+    if {[llength $failures]} {
+        error [join $failures "; "]
+    }
+    return $logs
+}
+
 proc ::echtr::model::printed {text name where} {
     set values [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)" $text]
     if {[llength $values] != 2} {
@@ -167,14 +200,33 @@ proc ::echtr::model::printed {text name where} {
     ::echtr::parse_number [lindex $values 1] "$name in $where"
 }
 
-# Names the levels that the tran deck's foreach loop must leave behind.
-proc ::echtr::model::expected_levels {bench} {
+# EMFs of the tran deck's foreach loop, one data file each.
+proc ::echtr::model::level_emfs {bench} {
     variable root
     set text [read_text [file join $root benches $bench]]
     if {![regexp -line {^\s*foreach\s+emf\s+(.+)$} $text -> emfs]} {
         error "benches/$bench has no foreach emf loop"
     }
-    lmap emf [regexp -all -inline {\S+} $emfs] {format tran_%s.dat $emf}
+    regexp -all -inline {\S+} $emfs
+}
+
+proc ::echtr::model::expected_levels {bench} {
+    lmap emf [level_emfs $bench] {format tran_%s.dat $emf}
+}
+
+# Deals the levels out to the decks in turn, so the long high levels spread.
+proc ::echtr::model::level_groups {emfs jobs} {
+    if {$jobs < 1 || $jobs != int($jobs)} {
+        error "--level-jobs must be a whole number of at least 1, got $jobs"
+    }
+    set jobs [expr {min(int($jobs), [llength $emfs])}]
+    set groups [lrepeat $jobs {}]
+    set index 0
+    foreach emf $emfs {
+        lset groups [expr {$index % $jobs}] [concat [lindex $groups [expr {$index % $jobs}]] $emf]
+        incr index
+    }
+    return $groups
 }
 
 #------------------------------------------------------------------------------
@@ -312,14 +364,30 @@ proc ::echtr::model::bench {settings} {
     # transistor runs
     write_deck [file join $folder model_ac.sp] \
         "ECHTR model bench: gain at 2.44 GHz, real load" ac.sp
-    write_deck [file join $folder model_tran.sp] \
-        "ECHTR model bench: single-tone levels for the third-order fit" tran.sp
-    set ac_log [run_spice $folder model_ac.sp]
-    run_spice $folder model_tran.sp
+    set decks [list model_ac.sp]
+
+    # Each level starts from its own operating point, so the levels can be
+    # split between decks and give the same figures.
+    set groups [level_groups [level_emfs tran.sp] [dict get $settings level-jobs]]
+    if {[llength $groups] == 1} {
+        set names [list model_tran.sp]
+    } else {
+        set names {}
+        for {set index 1} {$index <= [llength $groups]} {incr index} {
+            lappend names model_tran_$index.sp
+        }
+    }
+    foreach name $names group $groups {
+        write_deck [file join $folder $name] \
+            "ECHTR model bench: single-tone levels for the third-order fit" tran.sp \
+            [expr {[llength $groups] == 1 ? {} : $group}]
+        lappend decks $name
+    }
+    set ac_log [lindex [run_spice $folder $decks] 0]
     set gain_ac [printed $ac_log gain_db model_ac.sp]
     foreach name [expected_levels tran.sp] {
         if {![file isfile [file join $folder $name]]} {
-            error "model_tran.sp left no $name"
+            error "the tran decks left no $name"
         }
     }
 
