@@ -83,8 +83,9 @@ model datasheet:
 RECORD_JOBS ?= 2
 CROSSINGS   := ss_1v98_m40,ff_1v62_85,ss_1v62_m40_rclow,ff_1v98_85_rchigh,ss_1v62_m40_q10p8,ff_1v98_85_q6p5
 Q_SWEEP     := ss_1v62_m40_q6p5,ss_1v62_m40,ss_1v62_m40_q10p8,ss_1v62_m40_q16,ss_1v62_m40_q20
+IM3_CORNERS := tt_1v8_27,ss_1v62_m40,ff_1v98_85
 
-.PHONY: crossings loopgain
+.PHONY: crossings loopgain im3
 
 # The crossings fail the target on any missed row, after both runs. The Q
 # sweep goes past aluminium's range on purpose, to find where mu falls
@@ -101,3 +102,13 @@ crossings:
 
 loopgain:
 	tclsh tcl/loopgain.tcl -j $(RECORD_JOBS)
+
+# A corner without a figure fails the target once both tables are written.
+# A record more than 1 dB from the single-tone fit is printed as a miss.
+im3:
+	@status=0; start=$$(date +%s); \
+	$(SIGNOFF) sim records/im3.toml im3 tran \
+	  --corner $(IM3_CORNERS) --samples 0 -j $(RECORD_JOBS) --out build/im3 || status=1; \
+	tclsh tcl/im3_record.tcl build/im3 records/im3.csv records/im3_fit.csv $(CORNERS) || status=1; \
+	echo "im3: $$(( $$(date +%s) - start )) s on $(RECORD_JOBS) jobs"; \
+	exit $$status

@@ -12,6 +12,7 @@ namespace eval ::echtr::post {
         sp       {band none}
         noise    {freq 2.44e9 rsrc 50}
         tran     {freq 2.44e9 periods 40 max-fit-error 5}
+        im3      {tones {} beats 1}
         startup  {ramp-end 10e-6 enable-at 0 tolerance 0.02 min-current-ma 2.6}
         function {freq 2.44e9 emf 0.02 on {} off {} pulse {} min-current-ma 2.6}
         loop     {step-at {} min-step-mv {} tolerance 0.02 min-current-ma 2.6}
@@ -183,6 +184,89 @@ proc ::echtr::post::tran {settings} {
     foreach gain $gains {
         figure gain_db_[incr index] $gain
     }
+}
+
+# Two equal tones at each level, one file a level. The record is the last
+# whole beat periods of an even grid, and the intercept is the worse side's.
+proc ::echtr::post::im3 {settings} {
+    variable ::echtr::r_reference
+    set text [dict get $settings tones]
+    set tones [split $text ,]
+    if {[llength $tones] != 2} {
+        error "--tones must be F1,F2, got \"$text\""
+    }
+    lassign [lmap tone $tones {::echtr::parse_number [string trim $tone] --tones}] low high
+    if {!($low > 0 && $high > $low)} {
+        error "--tones must be two rising frequencies, got \"$text\""
+    }
+    set beats [number $settings beats]
+    if {$beats < 1 || $beats != int($beats)} {
+        error "--beats must be a whole number of at least 1, got $beats"
+    }
+    set beat [expr {1.0 / ($high - $low)}]
+    set freqs [list $low $high [expr {2*$low - $high}] [expr {2*$high - $low}]]
+
+    # levels from the file names
+    set levels {}
+    foreach path [glob -nocomplain -directory [run_dir] im3_*.dat] {
+        set emf_text [string range [file rootname [file tail $path]] 4 end]
+        set emf [::echtr::parse_number $emf_text "EMF in [file tail $path]"]
+        if {!($emf > 0)} {
+            error "EMF $emf_text in [file tail $path] must be positive"
+        }
+        lappend levels [list $emf $path]
+    }
+    set levels [lsort -real -index 0 $levels]
+    if {[llength $levels] < 2} {
+        error "the record needs at least 2 levels, found [llength $levels] im3_<EMF>.dat"
+    }
+    if {[llength [lsort -unique -real [lmap level $levels {lindex $level 0}]]] != [llength $levels]} {
+        error "two files hold the same EMF: [lmap level $levels {file tail [lindex $level 1]}]"
+    }
+
+    # tones and products at each level
+    set index 0
+    set worst {}
+    set products {}
+    foreach level $levels {
+        lassign $level emf path
+        set table [::echtr::read_table $path]
+        set times [::echtr::column $table time]
+        set vd [::echtr::column $table vd]
+        set count [llength $times]
+        if {$count < 2} {
+            error "[file tail $path] holds $count samples"
+        }
+        set step [expr {([lindex $times end] - [lindex $times 0]) / ($count - 1)}]
+        set wanted [expr {int(round($beats * $beat / $step))}]
+        if {$wanted > $count} {
+            error [format "%s spans %.4g s, under the %d beat periods of %.4g s asked for" \
+                [file tail $path] [expr {$step * ($count - 1)}] [expr {int($beats)}] $beat]
+        }
+        set first [expr {$count - $wanted}]
+        lassign [::echtr::tone_amplitudes [lrange $times $first end] [lrange $vd $first end] $freqs] \
+            fund_low fund_high im3_low im3_high
+
+        set tone [::echtr::source_amplitude $emf]
+        set iip3 [::echtr::two_tone_iip3_dbm $tone $fund_low $fund_high $im3_low $im3_high]
+        set im3 [expr {max($im3_low, $im3_high)}]
+        incr index
+        figure pin_dbm_$index  [expr {10.0 * log10($tone**2 / (2.0 * $r_reference) / 1e-3)}]
+        figure tone_v_$index   $tone
+        figure fund_v_$index   [expr {0.5 * ($fund_low + $fund_high)}]
+        figure im3_v_$index    $im3
+        figure iip3_dbm_$index $iip3
+        if {$worst eq "" || $iip3 < $worst} {
+            set worst $iip3
+        }
+        lappend products [list $tone $im3]
+    }
+
+    # a third-order product rises 3 dB for every dB of the tones
+    lassign [lindex $products 0] tone_first im3_first
+    lassign [lindex $products end] tone_last im3_last
+    figure im3_slope [expr {log10($im3_last / $im3_first) / log10($tone_last / $tone_first)}]
+    figure iip3_dbm  $worst
 }
 
 # Settling counts from the later of the ramp's end and EN's rise. A bias

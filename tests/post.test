@@ -10,6 +10,8 @@ set here  [file dirname [file normalize [info script]]]
 set post  [file join $here .. tcl post.tcl]
 set cases [file join $here cases]
 
+source [file join $here .. tcl measure.tcl]
+
 #------------------------------------------------------------------------------
 # Support procedures
 #------------------------------------------------------------------------------
@@ -576,6 +578,147 @@ test loopgain-2.1 {real loop column fails} -body {
     write_table [file join $folder loopgain.dat] {frequency loop} {{1e3 1000} {1e4 999}}
     lassign [run_post [list SIGNOFF_DIR $folder] loopgain] code figures error_text
     list $code [string match {*not one complex vector*} $error_text]
+} -result {1 1}
+
+#------------------------------------------------------------------------------
+# im3
+#------------------------------------------------------------------------------
+
+# Two tones of half the EMF each through y = a1 s + a3 s^3 over a DC offset,
+# on an even 50 ps grid from 0 to the given number of beat periods. Each
+# product in extra is a frequency and an amplitude added on top.
+proc write_im3 {folder emf_text a1 a3 {extra {}} {beats 1.5}} {
+    set x [expr {$emf_text / 2.0}]
+    set two_pi [expr {2.0 * acos(-1.0)}]
+    set step 50e-12
+    set count [expr {int(round($beats * 200e-9 / $step))}]
+    set rows {}
+    for {set index 0} {$index < $count} {incr index} {
+        set time [expr {$index * $step}]
+        set s [expr {$x * (cos($two_pi * 2.440e9 * $time) + cos($two_pi * 2.445e9 * $time + 0.3))}]
+        set y [expr {0.2 + $a1 * $s + $a3 * $s**3}]
+        foreach {freq amplitude} $extra {
+            set y [expr {$y + $amplitude * sin($two_pi * $freq * $time + 1.1)}]
+        }
+        lappend rows [list $time $y]
+    }
+    write_table [file join $folder im3_$emf_text.dat] {time vd} $rows
+}
+
+# Intercept of the cubic's two-tone products at tone amplitude x
+proc cubic_intercept_dbm {x a1 a3} {
+    set fund [expr {$a1 * $x + 2.25 * $a3 * $x**3}]
+    set im3 [expr {0.75 * abs($a3) * $x**3}]
+    expr {10.0 * log10($x**2 * $fund / $im3 / 100.0 / 1e-3)}
+}
+
+set im3_options {--tones 2.440e9,2.445e9 --beats 1}
+
+test im3-1.1 {compressing cubic, levels sorted by EMF, worst level taken} -body {
+    set folder [new_run im3_cubic]
+    foreach emf {0.02 4e-3} {
+        write_im3 $folder $emf 5.0 -300.0
+    }
+    lassign [run_post [list SIGNOFF_DIR $folder] im3 {*}$im3_options] code figures
+    list $code \
+        [near [dict get $figures pin_dbm_1] -43.9794 1e-4] \
+        [near [dict get $figures tone_v_1] 0.002 1e-12] \
+        [near [dict get $figures fund_v_1] [expr {5.0 * 0.002 - 2.25 * 300.0 * 0.002**3}] 1e-8] \
+        [near [dict get $figures im3_v_1] [expr {0.75 * 300.0 * 0.002**3}] 1e-9] \
+        [near [dict get $figures iip3_dbm_1] [cubic_intercept_dbm 0.002 5.0 -300.0] 1e-3] \
+        [near [dict get $figures pin_dbm_2] -30.0 1e-4] \
+        [near [dict get $figures tone_v_2] 0.01 1e-12] \
+        [near [dict get $figures fund_v_2] 0.049325 1e-8] \
+        [near [dict get $figures im3_v_2] 225e-6 1e-9] \
+        [near [dict get $figures iip3_dbm] [cubic_intercept_dbm 0.01 5.0 -300.0] 1e-3] \
+        [near [dict get $figures im3_slope] 3.0 1e-3] \
+        [dict exists $figures pin_dbm_3]
+} -result {0 1 1 1 1 1 1 1 1 1 1 1 0}
+
+test im3-1.2 {larger product below the tones sets the intercept} -body {
+    set folder [new_run im3_low]
+    foreach emf {0.01 0.02} {
+        write_im3 $folder $emf 5.0 0.0 [list 2.435e9 [expr {2e-4 * $emf / 0.02}] 2.450e9 [expr {1e-4 * $emf / 0.02}]]
+    }
+    lassign [run_post [list SIGNOFF_DIR $folder] im3 {*}$im3_options] code figures
+    list $code [near [dict get $figures im3_v_2] 2e-4 1e-9] \
+        [near [dict get $figures iip3_dbm_2] [expr {10.0 * log10(0.01**2 * 0.05 / 2e-4 / 0.1)}] 1e-3]
+} -result {0 1 1}
+
+test im3-1.3 {larger product above the tones sets the intercept} -body {
+    set folder [new_run im3_high]
+    foreach emf {0.01 0.02} {
+        write_im3 $folder $emf 5.0 0.0 [list 2.435e9 [expr {1e-4 * $emf / 0.02}] 2.450e9 [expr {2e-4 * $emf / 0.02}]]
+    }
+    lassign [run_post [list SIGNOFF_DIR $folder] im3 {*}$im3_options] code figures
+    list $code [near [dict get $figures im3_v_2] 2e-4 1e-9] \
+        [near [dict get $figures iip3_dbm_2] [expr {10.0 * log10(0.01**2 * 0.05 / 2e-4 / 0.1)}] 1e-3]
+} -result {0 1 1}
+
+test im3-2.1 {one level fails} -body {
+    set folder [new_run im3_one]
+    write_im3 $folder 0.02 5.0 -300.0
+    lassign [run_post [list SIGNOFF_DIR $folder] im3 {*}$im3_options] code figures error_text
+    list $code [dict size $figures] [string match {*at least 2 levels*} $error_text]
+} -result {1 0 1}
+
+test im3-2.2 {no data files fail} -body {
+    set folder [new_run im3_none]
+    lassign [run_post [list SIGNOFF_DIR $folder] im3 {*}$im3_options] code figures error_text
+    list $code [dict size $figures] [string match {*found 0 im3_<EMF>.dat*} $error_text]
+} -result {1 0 1}
+
+test im3-2.3 {record shorter than a beat period fails} -body {
+    set folder [new_run im3_short]
+    foreach emf {0.004 0.02} {
+        write_im3 $folder $emf 5.0 -300.0 {} 0.8
+    }
+    lassign [run_post [list SIGNOFF_DIR $folder] im3 {*}$im3_options] code figures error_text
+    list $code [dict size $figures] [string match {*under the 1 beat periods*} $error_text]
+} -result {1 0 1}
+
+test im3-2.4 {uneven grid fails} -body {
+    set folder [new_run im3_uneven]
+    foreach emf {0.004 0.02} {
+        write_im3 $folder $emf 5.0 -300.0
+    }
+    set path [file join $folder im3_0.02.dat]
+    set table [::echtr::read_table $path]
+    set rows [lindex $table 1]
+    lset rows end-100 0 [expr {[lindex $rows end-100 0] + 10e-12}]
+    write_table $path {time vd} $rows
+    lassign [run_post [list SIGNOFF_DIR $folder] im3 {*}$im3_options] code figures error_text
+    list $code [dict size $figures] [string match {*not evenly spaced*} $error_text]
+} -result {1 0 1}
+
+test im3-2.5 {garbled line fails} -body {
+    set folder [new_run im3_garbled]
+    foreach emf {0.004 0.02} {
+        write_im3 $folder $emf 5.0 -300.0
+    }
+    set channel [open [file join $folder im3_0.02.dat] a]
+    puts $channel " 3.0e-07  nan"
+    close $channel
+    lassign [run_post [list SIGNOFF_DIR $folder] im3 {*}$im3_options] code figures error_text
+    list $code [dict size $figures] [string match {*im3_0.02.dat:*not a number*} $error_text]
+} -result {1 0 1}
+
+test im3-2.6 {missing vd column fails} -body {
+    set folder [new_run im3_column]
+    foreach emf {0.004 0.02} {
+        write_table [file join $folder im3_$emf.dat] {time v(mixp)} {{0 0} {1e-9 0}}
+    }
+    lassign [run_post [list SIGNOFF_DIR $folder] im3 {*}$im3_options] code figures error_text
+    list $code [string match {*column vd missing*} $error_text]
+} -result {1 1}
+
+test im3-2.7 {tones must be given} -body {
+    set folder [new_run im3_tones]
+    foreach emf {0.004 0.02} {
+        write_im3 $folder $emf 5.0 -300.0
+    }
+    lassign [run_post [list SIGNOFF_DIR $folder] im3] code figures error_text
+    list $code [string match {*--tones is required*} $error_text]
 } -result {1 1}
 
 #------------------------------------------------------------------------------

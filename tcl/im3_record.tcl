@@ -1,0 +1,163 @@
+#------------------------------------------------------------------------------
+# im3_record.tcl    Two-tone record from the im3 and tran runs
+#------------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval ::echtr::record {
+    variable level_header {corner pin_dbm tone_v fund_v im3_v iip3_dbm}
+    variable fit_header   {corner two_tone_dbm single_tone_dbm fit_error_pct difference_db}
+    variable level_names  {pin_dbm tone_v fund_v im3_v iip3_dbm}
+    variable bound_db     1.0
+}
+
+#------------------------------------------------------------------------------
+# Figures of one run
+#------------------------------------------------------------------------------
+
+# Lines of the form "name = value" are figures, and every one must hold a
+# number. Other lines are the post step's own messages and are skipped.
+proc ::echtr::record::figures {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set figures [dict create]
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        if {[regexp {^\s*(\S+)\s+=\s*(.*?)\s*$} $line -> name value]} {
+            dict set figures $name [::echtr::parse_number $value $path:$line_number]
+        }
+    }
+    return $figures
+}
+
+proc ::echtr::record::require {figures names path} {
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "$path holds no figure $name"
+        }
+    }
+}
+
+# Rows of the levels in their order, and the worst intercept.
+proc ::echtr::record::levels {path} {
+    variable level_names
+    set figures [figures $path]
+    set rows {}
+    for {set index 1} {[dict exists $figures pin_dbm_$index]} {incr index} {
+        set names [lmap name $level_names {format %s_%d $name $index}]
+        require $figures $names $path
+        lappend rows [lmap name $names {dict get $figures $name}]
+    }
+    if {[llength $rows] < 2} {
+        error "$path holds [llength $rows] levels, where the record needs at least 2"
+    }
+    require $figures iip3_dbm $path
+    list $rows [dict get $figures iip3_dbm]
+}
+
+proc ::echtr::record::single_tone {path} {
+    set figures [figures $path]
+    require $figures {iip3_dbm fit_error_pct} $path
+    list [dict get $figures iip3_dbm] [dict get $figures fit_error_pct]
+}
+
+#------------------------------------------------------------------------------
+# Record
+#------------------------------------------------------------------------------
+
+proc ::echtr::record::field {pattern value} {
+    if {$value eq ""} {
+        return ""
+    }
+    format $pattern $value
+}
+
+# Writes both tables and returns 1 when any corner lacks a figure. A corner
+# without figures keeps one row of empty fields, so the record shows the miss.
+proc ::echtr::record::write {run_folder level_path fit_path corners} {
+    variable level_header
+    variable fit_header
+    variable bound_db
+    set failed 0
+    set level_lines [list [join $level_header ,]]
+    set fit_lines [list [join $fit_header ,]]
+
+    foreach corner $corners {
+        set two_tone ""
+        set single ""
+        set fit_error ""
+        set difference ""
+
+        set path [file join $run_folder spec im3 $corner post.log]
+        if {[catch {levels $path} result]} {
+            puts stderr "im3 $corner: $result"
+            lappend level_lines "$corner,,,,,"
+            set failed 1
+        } else {
+            lassign $result rows two_tone
+            foreach row $rows {
+                lassign $row pin_dbm tone fund im3 iip3
+                lappend level_lines [format "%s,%.2f,%.6g,%.6g,%.6g,%.3f" \
+                    $corner $pin_dbm $tone $fund $im3 $iip3]
+            }
+        }
+
+        set path [file join $run_folder spec tran $corner post.log]
+        if {[catch {single_tone $path} result]} {
+            puts stderr "tran $corner: $result"
+            set failed 1
+        } else {
+            lassign $result single fit_error
+        }
+
+        if {$two_tone ne "" && $single ne ""} {
+            set difference [expr {$two_tone - $single}]
+            if {abs($difference) > $bound_db} {
+                puts stderr [format "im3 %s: miss, the record lies %.2f dB from the single-tone fit (bound %.1f dB)" \
+                    $corner $difference $bound_db]
+            }
+        }
+        set fields [list $corner [field %.3f $two_tone] [field %.3f $single] \
+            [field %.4g $fit_error] [field %.3f $difference]]
+        lappend fit_lines [join $fields ,]
+    }
+
+    foreach path [list $level_path $fit_path] lines [list $level_lines $fit_lines] {
+        set channel [open $path w]
+        puts $channel [join $lines \n]
+        close $channel
+    }
+    puts [join $fit_lines \n]
+    return $failed
+}
+
+#------------------------------------------------------------------------------
+# Entry point
+#------------------------------------------------------------------------------
+
+proc ::echtr::record::main {arguments} {
+    if {[llength $arguments] < 4} {
+        puts stderr "usage: tclsh tcl/im3_record.tcl RUN_FOLDER RECORD.csv FIT.csv CORNER ?CORNER ...?"
+        return 2
+    }
+    lassign $arguments run_folder level_path fit_path
+    if {![file isdirectory $run_folder]} {
+        puts stderr "im3_record.tcl: $run_folder is not a folder"
+        return 1
+    }
+    if {[catch {write $run_folder $level_path $fit_path [lrange $arguments 3 end]} failed]} {
+        puts stderr "im3_record.tcl: $failed"
+        return 1
+    }
+    return $failed
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    exit [::echtr::record::main $argv]
+}
