@@ -151,10 +151,78 @@ degrees. A 10 mV step of the supply, the port step that was tried first,
 gave the same peak in M1's current (29 uA at tt_1v8_27) at 76 and 45
 degrees, so no step at a port shows this loop.
 
-5 Not run
+5 Two-tone intermodulation
+--------------------------
+
+``make im3`` runs the whole circuit with two equal tones at 2.440 and
+2.445 GHz from the 50 ohm source, on the extracted core at the three sign-off
+corners. Each tone is -25 dBm and then -20 dBm available, so the combined
+peak stays 2 dB under the single-tone bench's highest level. Each level
+starts from its own operating point at reltol 1e-4 and runs 200 ns, which
+is four time constants of the rectified bias at ss_1v62_m40, before its
+record of one 200 ns beat period on an even 5 ps grid. Both tones and both
+third-order products (2.435 and 2.450 GHz) fall on whole cycles of the
+record, so they are read without a window. The input amplitude of a tone is
+half its EMF, and the intercept is taken on the side with the larger
+product. The deck is ``records/im3.sp``, which ``records/im3.toml`` adds to
+the benches of ``signoff/echtr.toml``. The same target runs the tran bench
+at each corner, and ``tcl/im3_record.tcl`` writes both results to
+``records/im3.csv`` and ``records/im3_fit.csv``.
+
+The table below gives the record of ``make im3`` at commit 55e8e10, which
+took 2264 s on two jobs (the tran bench 364 to 479 s a corner, the
+two-tone deck 768 to 998 s a corner). Output amplitudes are of v(MIXP) -
+v(MIXN).
+
+===========  =============  ==========  ===========  ===========  ==========  =========
+Corner       Available per  Input per   Mean         Larger       Intercept   Product
+             tone           tone        fundamental  product                  slope
+===========  =============  ==========  ===========  ===========  ==========  =========
+tt_1v8_27    -25 dBm        17.785 mV   101.1 mV     98.7 uV      5.11 dBm    2.97
+tt_1v8_27    -20 dBm        31.625 mV   178.8 mV     544.2 uV     5.17 dBm
+ss_1v62_m40  -25 dBm        17.785 mV   92.6 mV      168.3 uV     2.40 dBm    2.76
+ss_1v62_m40  -20 dBm        31.625 mV   163.2 mV     825.2 uV     2.96 dBm
+ff_1v98_85   -25 dBm        17.785 mV   107.6 mV     79.4 uV      6.33 dBm    2.98
+ff_1v98_85   -20 dBm        31.625 mV   190.5 mV     440.7 uV     6.36 dBm
+===========  =============  ==========  ===========  ===========  ==========  =========
+
+The product slope is the rise of the larger product in dB over the rise of
+the tones from -25 to -20 dBm, which is 3 for a pure third-order term. The
+products below and above the tones differ by 2 to 4 %.
+
+The next table sets each corner's intercept, the lower of its two levels,
+beside the single-tone fit of the tran bench in the same run.
+
+===========  =========  ===========  =========  ==========
+Corner       Two-tone   Single-tone  Fit error  Difference
+                        fit
+===========  =========  ===========  =========  ==========
+tt_1v8_27    5.11 dBm   5.65 dBm     0.009 %    -0.54 dB
+ss_1v62_m40  2.40 dBm   4.31 dBm     0.051 %    -1.91 dB
+ff_1v98_85   6.33 dBm   6.53 dBm     0.001 %    -0.20 dB
+===========  =========  ===========  =========  ==========
+
+The record agrees with the fit within 1 dB at tt_1v8_27 and ff_1v98_85. At
+ss_1v62_m40 it lies 1.91 dB under the fit, which is a listed miss. The
+cause is a fifth-order term of the opposite sign to the third-order one,
+which grows at the fit's two highest levels (-16 and -12 dBm). The cubic fit
+absorbs it as a smaller a3, and its error rises to 0.051 % against at most
+0.009 % at the other corners. Fitted on the same run's five levels up to
+-20 dBm, the single-tone intercept at ss_1v62_m40 is 3.05 dBm, within
+0.1 dB of the record at -20 dBm. The record's lower slope (2.76) and its
+lower intercept at -25 dBm come from the same opposing term. At tt_1v8_27
+the five-level fit gives 5.33 dBm, and at ff_1v98_85 6.42 dBm. Longer
+settling was ruled out on the schematic at ss_1v62_m40, where 600 ns of
+settling and two beat periods moved the intercept by under 0.01 dB. The
+model takes a1 and a3 from the single-tone fit, so its intercept at
+ss_1v62_m40 can read about 1.9 dB higher than the transistors' two tones.
+That is still more than 12 dB over the specification's limit of -10 dBm.
+
+6 Not run
 ---------
 
-The crossings hold no mismatch samples. The function, tran, supply, power,
-bias and loop benches were not run at the crossings. The holding loop's
+The crossings and the two-tone record hold no mismatch samples. The
+function, tran, supply, power, bias and loop benches were not run at the
+crossings, and the two-tone record was not run there either. The holding loop's
 record of section 4 ran on a copy of the schematic, since the loop can't be
 broken inside the extracted core.

@@ -166,6 +166,7 @@ The commands below cover normal use. Each bench target takes CORNER
 | `make pex` | builds and extracts the core, then runs ac, sp and noise on the extraction |
 | `make check` | runs the Tcl tests, builds the layout, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 | `make crossings`, `make loopgain` | the records outside CI (ECHTR crossings, and the holding loop's gain) |
+| `make im3` | the two-tone record on the transistors at the three corners, written to `records/im3.csv` beside the single-tone fit in `records/im3_fit.csv` (`RECORD_JOBS`, default 2) |
 
 `make model` and `make datasheet` belong to parts that are not built yet and
 exit with an error. `.ci/run` installs what is missing and runs `make check`.
@@ -202,6 +203,6 @@ ECHTR design review holds the review table, with the test or run that covers
 each finding, and the DC sweep of M1 against its replica. ECHTR design
 failures holds each failure met, with its cause and fix. ECHTR crossings
 records the runs outside CI at the crossings of the ranges, mu against the
-windings' Q and the holding loop's gain. ECHTR real-number model interface
+windings' Q, the holding loop's gain and the two-tone intermodulation. ECHTR real-number model interface
 fixes the ports and scaling of the model that is still to come. All four are
 under `doc/`.
