@@ -162,7 +162,13 @@ as well and gave R10 to R15. The table below holds one row for each.
 |     |                               |          | within 0.0001 dB on a known    | commit 2ab9e4a) and 5.52, 3.94 |
 |     |                               |          | tone.                          | and 6.53 dBm after it (commit  |
 |     |                               |          |                                | e1d1dd1). The two-tone record  |
-|     |                               |          |                                | belongs to the model.          |
+|     |                               |          |                                | (ECHTR crossings, section 5)   |
+|     |                               |          |                                | lies 0.20 and 0.54 dB under    |
+|     |                               |          |                                | the fit at ff and tt, and      |
+|     |                               |          |                                | 1.91 dB under it at ss, where  |
+|     |                               |          |                                | a fifth-order term at the top  |
+|     |                               |          |                                | levels moves the fit (a listed |
+|     |                               |          |                                | miss).                         |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
 | C2  | With EN on the ramping rail   | moderate | A late start-up bench raises   | Rows startup_late at every     |
 |     | the start-up row reads 0 us   |          | EN 2 us after the ramp ends,   | corner (0.34 us worst) and     |
