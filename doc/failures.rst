@@ -179,3 +179,58 @@ of commit 93f7881 (notes 5 and 6, where LG and CT were tried in copies). Note
    the late settling only from 0.17 to 0.49 us on the schematic, so the
    planted start-up slip slows the gate's bias instead.
 
+
+5 Model fault
+-------------
+
+The planted slip for the model must lie in an undrawn block and take the
+model's IIP3 under the specification's -10 dBm with a clean fit, because the
+model's gain is compared with a .ac run of the same netlist. The model's
+two-tone intercept equals the single-tone fit's, so each candidate was
+judged by the tran bench. No slip was found that does this, and the fault
+stays open. Every figure below comes from ``signoff sim signoff/echtr.toml
+tran --corner C`` on a patched copy of the circuits of commit 7c750a9
+(``--schematic`` where the note says so), with the cubic fit taken on the
+levels whose gain lies within 1 dB of the lowest level's. The clean circuit
+reads 5.09 dBm at tt_1v8_27 on the schematic.
+
+1. **Winding values barely move IIP3.** On the schematic at tt_1v8_27, 38
+   value slips were tried: inductances, couplings and series resistors of
+   ind_gate, xfmr_fb and balun ten times too large or too small, six winding
+   capacitors ten times too large, five entered in pF or nF in place of fF,
+   LP and LG with swapped digits, LS in uH and a winding Q of 80. All but one
+   left the intercept between 1.85 dBm (LA and LB at 30 nH, 28.7 dB of gain)
+   and 24.3 dBm (LG at 46 nH). On the extracted core at ff_1v98_85, LS at
+   0.1 nH, LD at 0.2 nH and KDS at 0.07 read 4.61, 8.23 and 7.69 dBm. M1 is
+   nearly linear at its bias, and its gate-source swing is close to the pin
+   voltage (80 mV at 76 mV on the pin, -12 dBm at tt_1v8_27). In plain
+   ngspice decks with M1's gate bias shifted by 40 mV either way, the
+   intercept moved only to 4.77 and 7.35 dBm.
+
+2. **A capacitive source is not enough.** The one exception is CS1 entered
+   as 7.5 pF in place of 7.5 fF. With LS it makes M1's source capacitive at
+   2.44 GHz, and so regenerative. On the schematic it read -4.86 dBm at
+   tt_1v8_27 and -3.86 dBm at ss_1v62_m40, and it oscillated at ff_1v98_85.
+   On the extracted core it read 0.04, -1.06 and -4.58 dBm at ss_1v62_m40,
+   tt_1v8_27 and ff_1v98_85, with 15.5 to 22.2 dB of gain, so it misses the
+   -10 dBm that the fault needs at every corner.
+
+3. **A reversed dot oscillates on the schematic.** With S1 and S2 swapped at XT1 the stage
+   oscillated from the operating point on the schematic at tt_1v8_27. On the
+   extracted core at the same corner it did not, and read 8.98 dBm with
+   8.3 dB of gain. A negative coupling between the balun's secondary halves
+   makes the windings' inductance matrix indefinite, and the transient stops
+   on a time step too small.
+
+4. **Wiring slips break the circuit first.** Each port of XT1, XT2 and XLG
+   in circuits/echtr.spice was moved to each other net of the top level,
+   except that the windings' capacitor reference was moved only to SRC, DRN
+   and RFG, which made 124 copies, all run on the schematic at tt_1v8_27.
+   69 gave no figure, four of them because they ran on for minutes and were
+   stopped, and the rest because the bias was dead or the output floated.
+   The seven that read under
+   0 dBm shorted a rail through a winding, with the gain under 2 dB and the
+   supply current drawn through the short, so they stand for a broken
+   circuit and not a catch. The lowest of the rest read 1.02 dBm with
+   19.4 dB of gain, with the balun's S2 on SRC, which leaves the mixer's
+   negative gate floating.

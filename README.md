@@ -187,7 +187,7 @@ not built yet, and `make check` prints it. It lists the following.
 | `echtr:spec:iip3` | no figure yet: the real-number model and its model bench are not built yet (the transistor fit gives 4.3 dBm worst on the extracted core, row iip3_transistors) |
 | `echtr:spec:model_gain` | no figure yet: the real-number model and its model bench are not built yet |
 | `model` | SystemVerilog real-number model, its model bench and make model, to the ports of ECHTR real-number model interface |
-| `fault_model_figure` | planted circuit fault that moves a figure of the model |
+| `fault_model_figure` | planted circuit fault that moves a figure of the model: no slip in the lumped windings or their wiring was found that takes IIP3 under -10 dBm with a clean fit and no oscillation (ECHTR design failures, section 5) |
 | `datasheet` | datasheet with its plots and the departures from the bipolar original |
 | `netlist_label` | tool: signoff calls every row of `signoff/echtr.toml` "on the schematic", although lna_core is simulated from its extraction |
 
@@ -201,8 +201,9 @@ schematic.
 
 ECHTR design review holds the review table, with the test or run that covers
 each finding, and the DC sweep of M1 against its replica. ECHTR design
-failures holds each failure met, with its cause and fix. ECHTR crossings
-records the runs outside CI at the crossings of the ranges, mu against the
-windings' Q, the holding loop's gain and the two-tone intermodulation. ECHTR real-number model interface
-fixes the ports and scaling of the model that is still to come. All four are
-under `doc/`.
+failures holds each failure met, with its cause and fix, and the search for
+the model's planted slip. ECHTR crossings records the runs outside CI at the
+crossings of the ranges, mu against the windings' Q, the holding loop's gain
+and the two-tone intermodulation. ECHTR real-number model interface fixes the
+ports and scaling of the model that is still to come. All four are under
+`doc/`.
