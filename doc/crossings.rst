@@ -204,8 +204,9 @@ ff_1v98_85   6.33 dBm   6.53 dBm     0.001 %    -0.20 dB
 
 The record agrees with the fit within 1 dB at tt_1v8_27 and ff_1v98_85. At
 ss_1v62_m40 it lies 1.91 dB under the fit, which is a listed miss. The
-cause is a fifth-order term of the opposite sign to the third-order one,
-which grows at the fit's two highest levels (-16 and -12 dBm). The cubic fit
+cause is a term of fifth or higher order with the opposite sign to the
+third-order one, which grows at the fit's two highest levels (-16 and
+-12 dBm). The cubic fit
 absorbs it as a smaller a3, and its error rises to 0.051 % against at most
 0.009 % at the other corners. Fitted on the same run's five levels up to
 -20 dBm, the single-tone intercept at ss_1v62_m40 is 3.05 dBm, within
