@@ -171,6 +171,7 @@ The commands below cover normal use. Each bench target takes CORNER
 | `make check` | runs the Tcl tests, builds the layout, fits the model at the three corners (`make model-fit`), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 | `make model` | fits the model at the three corners, renews `model/corners/`, then lints and compiles the model |
 | `make crossings`, `make loopgain` | the records outside CI (ECHTR crossings, and the holding loop's gain) |
+| `make im3` | the two-tone record on the transistors at the three corners, written to `records/im3.csv` beside the single-tone fit in `records/im3_fit.csv` (`RECORD_JOBS`, default 2) |
 | `make datasheet` | writes `doc/datasheet.md` and its plots under `doc/` from the last `signoff run` of both configurations and `records/im3.csv` |
 
 `make datasheet` stops with a message, and writes nothing, when a run, a data
@@ -192,7 +193,7 @@ not built yet, and `make check` prints it. It lists the following.
 
 | key | reason |
 |---|---|
-| `fault_model_figure` | planted circuit fault that moves a figure of the model |
+| `fault_model_figure` | planted circuit fault that moves a figure of the model: no slip in the lumped windings or their wiring was found that takes IIP3 under -10 dBm with a clean fit and no oscillation (ECHTR design failures, section 5) |
 | `datasheet` | datasheet with its plots and the departures from the bipolar original |
 | `netlist_label` | tool: signoff calls every row of `signoff/echtr.toml` "on the schematic", although lna_core is simulated from its extraction |
 
@@ -206,8 +207,9 @@ schematic.
 
 ECHTR design review holds the review table, with the test or run that covers
 each finding, and the DC sweep of M1 against its replica. ECHTR design
-failures holds each failure met, with its cause and fix. ECHTR crossings
-records the runs outside CI at the crossings of the ranges, mu against the
-windings' Q and the holding loop's gain. ECHTR real-number model
-describes the model, its use at each corner and its model bench. All four are
-under `doc/`.
+failures holds each failure met, with its cause and fix, and the search for
+the model's planted slip. ECHTR crossings records the runs outside CI at the
+crossings of the ranges, mu against the windings' Q, the holding loop's gain
+and the two-tone intermodulation. ECHTR real-number model describes the
+model, its use at each corner and its model bench. All four are under
+`doc/`.
