@@ -654,9 +654,52 @@ proc ::echtr::single_tone_levels {folder freq periods} {
     return $levels
 }
 
-# Third-order fit of single-tone levels. Levels whose gain lies more than
-# max_drop_db under the lowest level's are left out, so a stage that
-# compresses hard is still fitted on the levels where a cubic holds.
+# Fits y = a1 x + (3/4) a3 x^3 + (5/8) a5 x^5, the fundamental of a
+# fifth-order stage. The fifth-order term takes up the compression of the
+# top levels, which a bare cubic folds into a3 and so reads the intercept
+# high (1.9 dB at ss_1v62_m40 against the two-tone record).
+proc ::echtr::quintic_fit {xs ys} {
+    if {[llength $xs] != [llength $ys]} {
+        error "quintic_fit: [llength $xs] levels and [llength $ys] outputs"
+    }
+    set distinct [lsort -unique -real [lmap x $xs {expr {abs($x)}}]]
+    if {[llength $distinct] < 4 || [lindex $distinct 0] == 0} {
+        error "quintic_fit needs at least 4 distinct non-zero levels, got [llength $xs]"
+    }
+    set scale [lindex $distinct end]
+
+    set normal [lrepeat 3 [lrepeat 3 0.0]]
+    set right [lrepeat 3 0.0]
+    set syy 0.0
+    foreach x $xs y $ys {
+        set u [expr {$x / $scale}]
+        set basis [list $u [expr {$u**3}] [expr {$u**5}]]
+        for {set row 0} {$row < 3} {incr row} {
+            lset right $row [expr {[lindex $right $row] + [lindex $basis $row] * $y}]
+            for {set column 0} {$column < 3} {incr column} {
+                lset normal $row $column [expr {[lindex $normal $row $column] \
+                    + [lindex $basis $row] * [lindex $basis $column]}]
+            }
+        }
+        set syy [expr {$syy + $y*$y}]
+    }
+    lassign [solve_linear $normal $right] b1 b3 b5
+    set a1 [expr {$b1 / $scale}]
+    set a3 [expr {4.0 / 3.0 * $b3 / $scale**3}]
+    set a5 [expr {8.0 / 5.0 * $b5 / $scale**5}]
+
+    set residual 0.0
+    foreach x $xs y $ys {
+        set residual [expr {$residual + ($y - $a1*$x - 0.75*$a3*$x**3 - 0.625*$a5*$x**5)**2}]
+    }
+    set error_pct [expr {$syy > 0 ? 100.0 * sqrt($residual / $syy) : 0.0}]
+    dict create a1 $a1 a3 $a3 a5 $a5 error_pct $error_pct
+}
+
+# Third-order fit of single-tone levels, with a fifth-order term beside it.
+# Levels whose gain lies more than max_drop_db under the lowest level's are
+# left out, so a stage that compresses hard is still fitted on the levels
+# where the series holds.
 proc ::echtr::third_order_fit {levels max_error_pct {max_drop_db 1.0}} {
     if {[llength $levels] == 0} {
         error "no single-tone level to fit"
@@ -677,15 +720,15 @@ proc ::echtr::third_order_fit {levels max_error_pct {max_drop_db 1.0}} {
             lappend outputs [dict get $level output]
         }
     }
-    if {[llength $inputs] < 3} {
-        error [format "only %d of %d levels lie within %.3g dB of the lowest level's gain, and the fit needs 3" \
+    if {[llength $inputs] < 4} {
+        error [format "only %d of %d levels lie within %.3g dB of the lowest level's gain, and the fit needs 4" \
             [llength $inputs] [llength $levels] $max_drop_db]
     }
 
-    set fit [cubic_fit $inputs $outputs]
+    set fit [quintic_fit $inputs $outputs]
     set error_pct [dict get $fit error_pct]
     if {$error_pct > $max_error_pct} {
-        error [format "cubic fit misses the data by %.3g %% (above %.3g %%), a1 %.6g, a3 %.6g" \
+        error [format "fifth-order fit misses the data by %.3g %% (above %.3g %%), a1 %.6g, a3 %.6g" \
             $error_pct $max_error_pct [dict get $fit a1] [dict get $fit a3]]
     }
     dict set fit levels_fitted [llength $inputs]

@@ -640,18 +640,50 @@ test fit-2.3 {a clipped level would spoil the fit and is left out} {
         [expr {abs([dict get $whole a3] + 300.0) > 30.0}]
 } {4 1 1}
 
-test fit-2.4 {fewer than 3 levels within 1 dB fail} -body {
+test fit-2.4 {fewer than 4 levels within 1 dB fail} -body {
     ::echtr::third_order_fit [fit_levels {0.002 0.01 0.06 0.08 0.1}] 5.0
 } -returnCodes error -match glob -result {only 2 of 5 levels*}
 
 test fit-2.5 {a fit error above the bound fails} -body {
-    set levels [fit_levels {0.002 0.01 0.02 0.03}]
+    set levels [fit_levels {0.002 0.005 0.01 0.02 0.03}]
     set level [lindex $levels 2]
     dict set level output 0.11
     dict set level gain_db [expr {20.0 * log10(0.11 / 0.02)}]
     lset levels 2 $level
     ::echtr::third_order_fit $levels 1.0
-} -returnCodes error -match glob -result {cubic fit misses the data*}
+} -returnCodes error -match glob -result {fifth-order fit misses the data*}
+
+proc quintic {xs a1 a3 a5} {
+    lmap x $xs {expr {$a1*$x + 0.75*$a3*$x**3 + 0.625*$a5*$x**5}}
+}
+
+test fit-3.1 {exact fifth-order levels return their coefficients} {
+    set levels {0.005 0.009 0.016 0.028 0.05 0.079}
+    set fit [::echtr::quintic_fit $levels [quintic $levels 5.2 -25.0 1600.0]]
+    list [near [dict get $fit a1] 5.2 1e-9] [near [dict get $fit a3] -25.0 1e-6] \
+        [near [dict get $fit a5] 1600.0 1e-3] [near [dict get $fit error_pct] 0.0 1e-9]
+} {1 1 1 1}
+
+test fit-3.2 {level order does not matter} {
+    set levels {0.079 0.005 0.028 0.016 0.05 0.009}
+    set fit [::echtr::quintic_fit $levels [quintic $levels 5.2 -25.0 1600.0]]
+    list [near [dict get $fit a1] 5.2 1e-9] [near [dict get $fit a3] -25.0 1e-6]
+} {1 1}
+
+test fit-3.3 {a fifth-order term that a cubic reads as a smaller a3} {
+    set levels {0.005 0.009 0.016 0.028 0.05 0.079}
+    set outputs [quintic $levels 5.2 -25.0 1600.0]
+    set cubic [::echtr::cubic_fit $levels $outputs]
+    set fifth [::echtr::third_order_fit [lmap input $levels output $outputs {
+        dict create emf [expr {2.0 * $input}] input $input output $output \
+            gain_db [expr {20.0 * log10($output / $input)}]
+    }] 5.0]
+    list [expr {abs([dict get $cubic a3]) < 20.0}] [near [dict get $fifth a3] -25.0 1e-6]
+} {1 1}
+
+test fit-3.4 {three levels fail} -body {
+    ::echtr::quintic_fit {0.01 0.02 0.03} {0.1 0.2 0.3}
+} -returnCodes error -match glob -result {*at least 4 distinct*}
 
 test iip3-1.1 {a1 of 10 and a3 of -40 give 5.23 dBm} {
     near [::echtr::iip3_dbm 10.0 -40.0] 5.228787452803375 1e-9

@@ -269,7 +269,7 @@ test tran-1.1 {compressing cubic, levels sorted by EMF} -body {
 
 test tran-1.2 {expanding cubic still prints its intercept} -body {
     set folder [new_run tran_expand]
-    foreach emf {0.004 0.02 0.1} {
+    foreach emf {0.004 0.02 0.05 0.1} {
         write_tran $folder $emf 5.0 300.0
     }
     lassign [run_post [list SIGNOFF_DIR $folder] tran] code figures
@@ -323,13 +323,13 @@ test tran-2.3 {run shorter than the periods asked for fails} -body {
 
 # The gain alternates between 5 and 10, so no level lies under the lowest
 # level's gain and every one is fitted.
-test tran-2.4 {levels that are no cubic fail on the fit error} -body {
+test tran-2.4 {levels that follow no series fail on the fit error} -body {
     set folder [new_run tran_wavy]
     foreach emf {0.004 0.01 0.02 0.04 0.1} gain {5.0 10.0 5.0 10.0 5.0} {
         write_tran $folder $emf $gain 0.0
     }
     lassign [run_post [list SIGNOFF_DIR $folder] tran] code figures error_text
-    list $code [dict size $figures] [string match {*cubic fit misses the data*} $error_text]
+    list $code [dict size $figures] [string match {*fifth-order fit misses the data*} $error_text]
 } -result {1 0 1}
 
 test tran-2.6 {two levels left after the compressed ones fail} -body {
