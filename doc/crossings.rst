@@ -191,33 +191,31 @@ the tones from -25 to -20 dBm, which is 3 for a pure third-order term. The
 products below and above the tones differ by 2 to 4 %.
 
 The next table sets each corner's intercept, the lower of its two levels,
-beside the single-tone fit of the tran bench in the same run.
+beside the single-tone fit of the tran bench in the same run. The fit there
+is the fifth-order fit of the model bench, applied by ``tcl/post.tcl tran``
+at commit 54faf44 to the level files of the run at 55e8e10, after which
+``tcl/im3_record.tcl`` wrote ``records/im3_fit.csv`` again.
 
-===========  =========  ===========  =========  ==========
-Corner       Two-tone   Single-tone  Fit error  Difference
+===========  =========  ===========  ==========  ==========
+Corner       Two-tone   Single-tone  Fit error   Difference
                         fit
-===========  =========  ===========  =========  ==========
-tt_1v8_27    5.11 dBm   5.65 dBm     0.009 %    -0.54 dB
-ss_1v62_m40  2.40 dBm   4.31 dBm     0.051 %    -1.91 dB
-ff_1v98_85   6.33 dBm   6.53 dBm     0.001 %    -0.20 dB
-===========  =========  ===========  =========  ==========
+===========  =========  ===========  ==========  ==========
+tt_1v8_27    5.11 dBm   5.23 dBm     0.0004 %    -0.12 dB
+ss_1v62_m40  2.40 dBm   2.86 dBm     0.0002 %    -0.46 dB
+ff_1v98_85   6.33 dBm   6.49 dBm     0.0007 %    -0.16 dB
+===========  =========  ===========  ==========  ==========
 
-The record agrees with the fit within 1 dB at tt_1v8_27 and ff_1v98_85. At
-ss_1v62_m40 it lies 1.91 dB under the fit, which is a listed miss. The
-cause is a term of fifth or higher order with the opposite sign to the
-third-order one, which grows at the fit's two highest levels (-16 and
--12 dBm). The cubic fit
-absorbs it as a smaller a3, and its error rises to 0.051 % against at most
-0.009 % at the other corners. Fitted on the same run's five levels up to
--20 dBm, the single-tone intercept at ss_1v62_m40 is 3.05 dBm, within
-0.1 dB of the record at -20 dBm. The record's lower slope (2.76) and its
-lower intercept at -25 dBm come from the same opposing term. At tt_1v8_27
-the five-level fit gives 5.33 dBm, and at ff_1v98_85 6.42 dBm. Longer
+The record agrees with the fit within 0.5 dB at every corner. The same run
+fitted by a bare cubic, as the tran bench did first, gave 5.65, 4.31 and
+6.53 dBm, so the record lay 1.91 dB under it at ss_1v62_m40. There a term of
+fifth or higher order with the opposite sign to the third-order one grows at
+the fit's two highest levels (-16 and -12 dBm), and the cubic absorbed it as
+a smaller a3, with a fit error of 0.051 % against at most 0.009 % at the
+other corners. The fifth-order term takes it up, and the fit error falls to
+0.0002 to 0.0007 %. The record's lower slope at ss_1v62_m40 (2.76) and its
+lower intercept at -25 dBm come from the same opposing term. Longer
 settling was ruled out on the schematic at ss_1v62_m40, where 600 ns of
-settling and two beat periods moved the intercept by under 0.01 dB. The
-model takes a1 and a3 from the single-tone fit, so its intercept at
-ss_1v62_m40 can read about 1.9 dB higher than the transistors' two tones.
-That is still more than 12 dB over the specification's limit of -10 dBm.
+settling and two beat periods moved the intercept by under 0.01 dB.
 
 6 Not run
 ---------
