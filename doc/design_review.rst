@@ -59,9 +59,12 @@ The table below holds one row for each finding.
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
 | R6  | An EMF taken as EMF/2 reads   | serious  | The model bench will compare   | The tcltest case of the gain   |
 |     | IIP3 6 dB high and leaves the |          | the model with its own .ac     | convention (20 dB for 0.1 V    |
-|     | model's gain error at 0.      |          | run. The gain convention has a | over 20 mV of EMF). The        |
-|     |                               |          | test of known answer.          | model_gain row belongs to the  |
-|     |                               |          |                                | model, which is not built yet. |
+|     | model's gain error at 0.      |          | run. The gain convention has a | over 20 mV of EMF), and row    |
+|     |                               |          | test of known answer.          | model_gain, which sets the     |
+|     |                               |          |                                | model's two-tone gain against  |
+|     |                               |          |                                | the model bench's own .ac run  |
+|     |                               |          |                                | (0.027 to 0.029 dB, make model |
+|     |                               |          |                                | on commit 316a79e).            |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
 | R7  | The drawn core would have no  | partly   | A locked analog limits file    | signoff run                    |
 |     | DRC or LVS, since kind models | shown    | comes with the drawn core.     | signoff/lna_core.toml (kind    |
@@ -73,15 +76,17 @@ The table below holds one row for each finding.
 |     |                               |          |                                | replica_gate_via fails its     |
 |     |                               |          |                                | LVS.                           |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
-| R8  | The drain swings about 1.0 V  | minor    | The drain clips near -6 dBm    | The tran bench fits seven      |
-|     | at ss_1v62_m40, not 1.5 V, so |          | available at ss_1v62_m40. The  | levels up to -12 dBm           |
+| R8  | The drain swings about 1.0 V  | minor    | The drain clips near -6 dBm    | The tran and model benches fit |
+|     | at ss_1v62_m40, not 1.5 V, so |          | available at ss_1v62_m40. The  | seven levels up to -12 dBm     |
 |     | a fit level could sit in      |          | tran bench now stops at -12    | available, about 6 dB under    |
 |     | clipping.                     |          | dBm (0.15 dB of compression),  | clipping at ss_1v62_m40, each  |
-|     |                               |          | each level from its own        | from its own operating point   |
-|     |                               |          | operating point (case C1).     | (row iip3_transistors, 4.31    |
-|     |                               |          |                                | dBm worst). The model's fit    |
-|     |                               |          |                                | belongs to the model, not      |
-|     |                               |          |                                | built yet.                     |
+|     |                               |          | each level from its own        | from its own operating point,  |
+|     |                               |          | operating point (case C1).     | and leave out any level more   |
+|     |                               |          |                                | than 1 dB under the lowest     |
+|     |                               |          |                                | level's gain. Rows             |
+|     |                               |          |                                | iip3_transistors and iip3      |
+|     |                               |          |                                | (2.86 and 2.87 dBm worst, make |
+|     |                               |          |                                | model on commit 316a79e).      |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
 | R9  | Aluminium's coefficient made  | minor    | Every winding's series         | ECHTR crossings, section 2, on |
 |     | Q 10.8 at -40 C and 6.5 at 85 |          | resistor has no temperature    | the extracted core: Q of 10.8  |
@@ -102,11 +107,13 @@ The table below holds one row for each finding.
 |     | passive two-port has mu above |          | supply current is under 2.6    | and the guard in every deck.   |
 |     | 1 and draws no power.         |          | mA.                            |                                |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
-| S3  | The model's ports, scaling    | serious  | The model's port table sets    | The model bench, not built     |
-|     | and disabled state are not    |          | the input as half the EMF, the | yet. The table stands in ECHTR |
-|     | defined, so the MCU's own top |          | output as the differential     | real-number model interface.   |
-|     | level could read it 6 dB low. |          | voltage and zero output with   |                                |
-|     |                               |          | EN low.                        |                                |
+| S3  | The model's ports, scaling    | serious  | The model's port table sets    | The model (model/echtr.sv)     |
+|     | and disabled state are not    |          | the input as half the EMF, the | follows ECHTR real-number      |
+|     | defined, so the MCU's own top |          | output as the differential     | model, and tests/model.test    |
+|     | level could read it 6 dB low. |          | voltage and zero output with   | holds a zero output with en    |
+|     |                               |          | EN low.                        | low and the intercept of a     |
+|     |                               |          |                                | known a1 and a3. Rows iip3 and |
+|     |                               |          |                                | model_gain.                    |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
 
 3 Bias sweep
@@ -153,22 +160,20 @@ as well and gave R10 to R15. The table below holds one row for each.
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
 | ID  | Failing case                  | Severity | Fix                            | Covered by                     |
 +=====+===============================+==========+================================+================================+
-| C1  | The single-tone fit scattered | serious  | Each level is reset to its     | Row iip3_transistors (4.31 to  |
-|     | by about 0.4 dB, since levels |          | operating point and runs 60 ns | 6.53 dBm on the extracted      |
-|     | 2 to 5 did not start from the |          | at reltol 1e-4, seven levels   | core). On the schematic the    |
-|     | operating point and the       |          | from -40 to -12 dBm. The       | fit gave 5.50, 3.46 and 6.79   |
-|     | trapezoid amplitude read      |          | amplitude is a time-weighted   | dBm at tt, ss and ff before    |
-|     | 0.010 dB high.                |          | least-squares fit, tested      | the change (signoff sim at     |
-|     |                               |          | within 0.0001 dB on a known    | commit 2ab9e4a) and 5.52, 3.94 |
-|     |                               |          | tone.                          | and 6.53 dBm after it (commit  |
-|     |                               |          |                                | e1d1dd1). The two-tone record  |
+| C1  | The single-tone fit scattered | serious  | Each level is reset to its     | Rows iip3_transistors and      |
+|     | by about 0.4 dB, since levels |          | operating point and runs 60 ns | iip3. On the schematic the fit |
+|     | 2 to 5 did not start from the |          | at reltol 1e-4, seven levels   | gave 5.50, 3.46 and 6.79 dBm   |
+|     | operating point and the       |          | from -40 to -12 dBm. The       | at tt, ss and ff before the    |
+|     | trapezoid amplitude read      |          | amplitude is a time-weighted   | change (signoff sim at commit  |
+|     | 0.010 dB high.                |          | least-squares fit, tested      | 2ab9e4a) and 5.52, 3.94 and    |
+|     |                               |          | within 0.0001 dB on a known    | 6.53 dBm after it (commit      |
+|     |                               |          | tone.                          | e1d1dd1). The two-tone record  |
 |     |                               |          |                                | (ECHTR crossings, section 5)   |
-|     |                               |          |                                | lies 0.20 and 0.54 dB under    |
-|     |                               |          |                                | the fit at ff and tt, and      |
-|     |                               |          |                                | 1.91 dB under it at ss, where  |
-|     |                               |          |                                | a fifth-order term at the top  |
-|     |                               |          |                                | levels moves the fit (a listed |
-|     |                               |          |                                | miss).                         |
+|     |                               |          |                                | lay 1.91 dB under the cubic    |
+|     |                               |          |                                | fit at ss, and lies within 0.5 |
+|     |                               |          |                                | dB of the fifth-order fit at   |
+|     |                               |          |                                | every corner (ECHTR design     |
+|     |                               |          |                                | failures, section 4).          |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
 | C2  | With EN on the ramping rail   | moderate | A late start-up bench raises   | Rows startup_late at every     |
 |     | the start-up row reads 0 us   |          | EN 2 us after the ramp ends,   | corner (0.34 us worst) and     |
@@ -220,11 +225,13 @@ as well and gave R10 to R15. The table below holds one row for each.
 |     |                               |          | step shows this loop.          |                                |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
 | R12 | Faults inside the drawn core  | serious  | The start-up slip is patched   | [[fault]] rb_length_slip in    |
-|     | would be caught by LVS alone. |          | into both lna_core.spice and   | signoff/echtr.toml. The        |
-|     |                               |          | lna_core.tcl, so LVS still     | model's fault is not built     |
-|     |                               |          | matches and the late start-up  | yet.                           |
-|     |                               |          | row fails. The model's slip    |                                |
-|     |                               |          | belongs to the model.          |                                |
+|     | would be caught by LVS alone. |          | into both lna_core.spice and   | signoff/echtr.toml. No slip in |
+|     |                               |          | lna_core.tcl, so LVS still     | the windings was found that    |
+|     |                               |          | matches and the late start-up  | takes the model's IIP3 under   |
+|     |                               |          | row fails. The model's slip    | -10 dBm, so the model's fault  |
+|     |                               |          | belongs to the model.          | stays in signoff/pending       |
+|     |                               |          |                                | (ECHTR design failures,        |
+|     |                               |          |                                | section 5).                    |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
 | R13 | Every finger is its own       | serious  | Each transient was timed on    | The function bench took about  |
 |     | device after extraction, so   |          | the extraction. Each tran      | 10 min a corner on the         |
@@ -232,9 +239,11 @@ as well and gave R10 to R15. The table below holds one row for each.
 |     | times.                        |          | operating point.               | run stays under 30 minutes on  |
 |     |                               |          |                                | 8 cores (README, section 3).   |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
-| R14 | The model's cubic folds over  | serious  | A limiter with the fitted a1   | Not built yet. The model and   |
-|     | above half the IIP3           |          | and a3. This belongs to the    | its test at +10 dBm are listed |
-|     | amplitude.                    |          | model.                         | in signoff/pending.            |
+| R14 | The model's cubic folds over  | serious  | A limiter vsat tanh(a1 x /     | tests/model.test drives rfin   |
+|     | above half the IIP3           |          | vsat) with vsat = sqrt(a1^3 /  | to 2 V (about +16 dBm) at      |
+|     | amplitude.                    |          | (3 abs(a3))), which has the    | every committed corner and     |
+|     |                               |          | fitted a1 and a3.              | holds the output monotonic and |
+|     |                               |          |                                | within vsat.                   |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
 | R15 | CB's bottom plate on the gate | minor    | CB's top plate is on G and its | LVS of the core, and rows s11  |
 |     | loads it with about 50 fF.    |          | bottom plate on RFG, in the    | and nf on the extraction       |

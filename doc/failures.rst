@@ -179,6 +179,15 @@ of commit 93f7881 (notes 5 and 6, where LG and CT were tried in copies). Note
    the late settling only from 0.17 to 0.49 us on the schematic, so the
    planted start-up slip slows the gate's bias instead.
 
+6. **A cubic fit read the slow corner's intercept high.** On the extracted
+   core the single-tone cubic fit gave 4.31 dBm at ss_1v62_m40, while the
+   two-tone record (``make im3`` at commit 55e8e10) read 2.40 dBm, so the
+   model would have read 1.9 dB optimistic there. A fifth-order term of the
+   opposite sign grows at the two highest levels, and the cubic took it up
+   as a smaller a3. The fit now carries a fifth-order term beside the
+   third, the model keeps a1 and a3, and the record agrees within 0.5 dB at
+   every corner (ECHTR crossings, section 5).
+
 
 5 Model fault
 -------------
@@ -215,8 +224,8 @@ reads 5.09 dBm at tt_1v8_27 on the schematic.
    tt_1v8_27 and ff_1v98_85, with 15.5 to 22.2 dB of gain, so it misses the
    -10 dBm that the fault needs at every corner.
 
-3. **A reversed dot oscillates on the schematic.** With S1 and S2 swapped at XT1 the stage
-   oscillated from the operating point on the schematic at tt_1v8_27. On the
+3. **A reversed dot oscillates on the schematic.** With S1 and S2 swapped
+   at XT1 the stage oscillated from the operating point on the schematic at tt_1v8_27. On the
    extracted core at the same corner it did not, and read 8.98 dBm with
    8.3 dB of gain. A negative coupling between the balun's secondary halves
    makes the windings' inductance matrix indefinite, and the transient stops
@@ -234,3 +243,18 @@ reads 5.09 dBm at tt_1v8_27 on the schematic.
    circuit and not a catch. The lowest of the rest read 1.02 dBm with
    19.4 dB of gain, with the balun's S2 on SRC, which leaves the mixer's
    negative gate floating.
+
+5. **A winding in the drain's DC path starves M1 but stays linear.** With
+   the loss of T1's drain winding written as ``{3.833*8*winding_q}``, so Q
+   multiplied where it divides (245 ohm), M1 runs at the edge of triode.
+   The model bench on the extracted core (``signoff sim signoff/echtr.toml
+   model`` on a patched copy of commit 479b357, cubic fit) read 0.41, -0.59
+   and 0.74 dBm at tt_1v8_27, ss_1v62_m40 and ff_1v98_85, with 3.6, 2.7 and
+   4.3 mA and 1.1, 0.5 and 1.5 dB of gain. The gain falls with the
+   headroom, so the input-referred intercept hardly moves.
+
+The supply-current guard of every bench (half the typical 5.2 mA) rules out
+a slip that cuts M1's bias far enough to make it strongly nonlinear, and the
+slips that raised the gain most (LA and LB at 30 nH, 28.7 dB) lowered the
+intercept by only about 3 dB. The fault therefore stays in the pending list
+as a part not built.
