@@ -20,6 +20,7 @@ namespace eval ::echtr::datasheet {
     variable typical        tt_1v8_27
     variable r_reference    50.0
     variable iip3_tolerance 1.0
+    variable model_figures  {model.iip3_dbm model.gain_error_db}
     variable png_signature  "\x89PNG\r\n\x1a\n"
     variable command        "make datasheet"
 }
@@ -699,6 +700,7 @@ proc ::echtr::datasheet::read_report {path} {
 # of its figures came from.
 proc ::echtr::datasheet::rows_of_run {build name config values} {
     variable typical
+    variable model_figures
     set corners [lmap entry [entries $config corner] {dict get $entry name}]
     set rows {}
     foreach spec [entries $config spec] {
@@ -714,7 +716,9 @@ proc ::echtr::datasheet::rows_of_run {build name config values} {
 
         set kinds {}
         foreach pair $pairs {
-            if {$bench eq "model"} {
+            # The model bench also prints its transistor fit, whose rows
+            # are marked by the netlist that the bench simulated.
+            if {[dict get $spec figure] in $model_figures} {
                 lappend kinds model
             } else {
                 lappend kinds [netlist_kind [run_folder $build $name $bench [lindex $pair 0]]]
@@ -1067,6 +1071,24 @@ proc ::echtr::datasheet::corners_table {config} {
     markdown_table {Corner Process Supply Temperature {Resistors and capacitors}} $cells
 }
 
+# The project's own rows of the pending list, which signoff does not read,
+# as key and reason pairs.
+proc ::echtr::datasheet::pending_rows {path} {
+    set rows {}
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {^\s*(#|$)} $line]} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
+            error "$path: row \"$line\" has no reason"
+        }
+        if {[string first : $key] < 0} {
+            lappend rows $key [string trim $reason]
+        }
+    }
+    return $rows
+}
+
 # Items of a report that did not pass, one sentence each.
 proc ::echtr::datasheet::open_items {report config} {
     set lines {}
@@ -1256,6 +1278,9 @@ proc ::echtr::datasheet::make {options} {
     }
     if {[llength $open] == 0} {
         lappend open "- Every check of both sign-off runs passed, and every IIP3 lies within 1 dB of the two-tone record."
+    }
+    foreach {key reason} [pending_rows [file join $root signoff pending]] {
+        lappend open "- signoff/pending, $key: $reason"
     }
     dict set values OPEN [join $open \n]
 

@@ -480,6 +480,19 @@ test main-1.1 {a build without a sign-off run fails and names the report} -body 
         [file exists [file join $scratch datasheet.md]]
 } -result {1 1 0}
 
+test pending-1.1 {own rows are read and signoff's rows are left out} {
+    set path [write_text pending_rows "# open rows\nechtr:spec:gain    3 dB short\n\nfault_x   planted fault not built\ntool_y    tool: wrong label\n"]
+    ::echtr::datasheet::pending_rows $path
+} {fault_x {planted fault not built} tool_y {tool: wrong label}}
+
+test pending-1.2 {a row without a reason fails} -body {
+    ::echtr::datasheet::pending_rows [write_text pending_bare "fault_x\n"]
+} -returnCodes error -match glob -result {*has no reason}
+
+test pending-1.3 {a missing pending list fails} -body {
+    ::echtr::datasheet::pending_rows [file join $scratch no_such_pending]
+} -returnCodes error -match glob -result {*no_such_pending*}
+
 test main-1.2 {unknown option fails} -body {
     catch {exec [info nameofexecutable] [file join $root tcl datasheet.tcl] --colour red 2>@1} output
     set output

@@ -66,13 +66,15 @@ them on the extracted netlist.
 ## 3 Results
 
 The table below is `build/signoff/echtr/spec/table.md` as written by
-`signoff run signoff/echtr.toml` in the run of `.ci/run` at commit 5882433, on
-a clean clone. In every row lna_core is simulated from its Magic extraction,
-while the windings, the mixer and the enable buffer stay SPICE. signoff's
-Status column says "on the schematic" for every row of this configuration,
-although the core is extracted (each run's cells.spice reads "lna_core,
-extracted by Magic"), and that wording stands in `signoff/pending` as a tool
-item.
+`signoff run signoff/echtr.toml` in `make check` at commit dda4a90, which
+ended SIGNOFF PASS. In every row lna_core is simulated from its Magic
+extraction, while the windings, the mixer and the enable buffer stay SPICE.
+signoff's Status column says "on the schematic" for every row of this
+configuration, although the core is extracted (each run's cells.spice reads
+"lna_core, extracted by Magic"), and that wording stands in
+`signoff/pending` as a tool item. The rows iip3, iip3_stretch and model_gain
+are the model's, in Icarus, and iip3_transistors is the model bench's
+single-tone fit on the transistors.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -81,31 +83,27 @@ item.
 | S11, worst from 2.40 to 2.48 GHz (transistors) | at most -8 | -16.067 | dB | ff_1v98_85 | -26.438 | -16.067 | met on the schematic |
 | Supply rejection at 2.44 GHz referred to the input (transistors) | at least 25 | 43.822 | dB | ff_1v98_85 | 43.822 | 46.607 | met on the schematic |
 | Gain change from 1.62 to 1.98 V, with bias mismatch (transistors) | at most 1 | 0.30918 | dB | ff_1v98_85 sample 5 | 0.2379 | 0.30918 | met on the schematic |
-| IIP3, tones at 2.440 and 2.445 GHz (model) | at least -10 |  | dBm |  |  |  | not measured |
+| IIP3, tones at 2.440 and 2.445 GHz (model) | at least -10 | 2.8693 | dBm | ss_1v62_m40 | 2.8693 | 6.4964 | met on the schematic |
 | Stability factor mu, least from 0.1 to 10 GHz (transistors) | at least 1 | 1.0641 |  | ss_1v62_m40 | 1.0641 | 1.0688 | met on the schematic |
 | Bias settling after a 10 us supply ramp ends (transistors) | at most 2 | 0 | us | tt_1v8_27 | 0 | 0 | met on the schematic |
-| Model gain against transistor gain at 2.44 GHz | at most 1 |  | dB |  |  |  | not measured |
+| Model gain against transistor gain at 2.44 GHz | at most 1 | 0.029455 | dB | ss_1v62_m40 | 0.026811 | 0.029455 | met on the schematic |
 | Whole circuit in transient, enabled from off, tone at 2.44 GHz (transistors) | at least 8 | 14.36 | dB | ss_1v62_m40 | 14.36 | 15.657 | met on the schematic |
 | Supply power, enabled (transistors) | at most 12 | 9.2072 | mW | tt_1v8_27 | 9.2072 | 9.2072 | met on the schematic |
 | Whole circuit in transient at the typical corner (transistors) | at least 8 | 15.118 | dB | tt_1v8_27 | 15.118 | 15.118 | met on the schematic |
 | Noise figure at 2.44 GHz, stretch | at most 3.5 | 1.7902 | dB | tt_1v8_27 | 1.7902 | 1.7902 | met on the schematic (stretch) |
-| IIP3 at 2.44 GHz, stretch (model) | at least -5 |  | dBm |  |  |  | not measured (stretch) |
+| IIP3 at 2.44 GHz, stretch (model) | at least -5 | 5.2362 | dBm | tt_1v8_27 | 5.2362 | 5.2362 | met on the schematic (stretch) |
 | Gain at 1.62 V, with bias mismatch (transistors) | at least 8 | 14.168 | dB | ss_1v62_m40 sample 2 | 14.168 | 15.501 | met on the schematic |
 | Gain at 1.98 V, with bias mismatch (transistors) | at least 8 | 14.458 | dB | ss_1v62_m40 sample 2 | 14.458 | 15.81 | met on the schematic |
 | Supply current with EN low (transistors) | at most 5 | 0.66068 | uA | ff_1v98_85 | 0.55144 | 0.66068 | met on the schematic |
 | Gain after a 50 ns EN low pulse (transistors) | at least 8 | 14.361 | dB | ss_1v62_m40 | 14.361 | 15.657 | met on the schematic |
 | Bias settling after EN rises 2 us after the supply ramp ends (transistors) | at most 2 | 0.34129 | us | ss_1v62_m40 | 0.18924 | 0.34129 | met on the schematic |
 | Bias settling after a late EN, with mismatch (transistors) | at most 2 | 0.35454 | us | ss_1v62_m40 sample 2 | 0.33452 | 0.35454 | met on the schematic |
-| IIP3 from the single-tone third-order fit (transistors) | at least -10 | 4.307 | dBm | ss_1v62_m40 | 4.307 | 6.5316 | met on the schematic |
+| IIP3 from the single-tone third-order fit (transistors) | at least -10 | 2.861 | dBm | ss_1v62_m40 | 2.861 | 6.4927 | met on the schematic |
 | Supply current while the S-parameters run, half the typical or more (transistors) | at least 2.6 | 3.5713 | mA | ss_1v62_m40 | 3.5713 | 6.9787 | met on the schematic |
 | Supply current while the power runs, half the typical or more (transistors) | at least 2.6 | 3.5713 | mA | ss_1v62_m40 | 3.5713 | 6.9787 | met on the schematic |
 | M1's drain less the replica's drain, worst of 1.62 V and 1.98 V, with mismatch (transistors) | at most 50 | 37.179 | mV | ff_1v98_85 sample 3 | 9.4436 | 37.179 | met on the schematic |
 | Supply power, enabled, with mismatch (transistors) | at most 12 | 10.398 | mW | tt_1v8_27 sample 5 | 8.6293 | 10.398 | met on the schematic |
 | Bias holding loop, VBIAS overshoot after a 1 uA step into the replica's drain (transistors) | at most 16 | 0.011932 | % | ss_1v62_m40 | 0.00095055 | 0.011932 | met on the schematic |
-
-The model's rows (IIP3, its stretch row and the model's gain) had no bench
-in that run. ECHTR real-number model, section 2, gives their figures from
-the model bench on the extracted core.
 
 The drawn core's own configuration, `signoff run signoff/lna_core.toml` in
 the same run, ended SIGNOFF PASS with zero DRC errors (KLayout's deck and
@@ -119,11 +117,23 @@ Both planted faults were caught in that run. The start-up slip
 (`tests/faults/rb_length_slip.patch`, RB ten times too long in both the
 schematic and the layout) reads 2.20 us on row startup_late at ss_1v62_m40,
 and the layout slip (`tests/faults/replica_gate_via.patch`, a missing via on
-the replica's gate) fails LVS.
+the replica's gate) fails LVS. The planted slip that must move a figure of
+the model is not built, because no slip in the windings was found that takes
+the model's IIP3 under -10 dBm (ECHTR design failures, section 5).
 
-The table below sets each row's worst figure on the schematic beside its
-worst figure on the extracted core. The schematic column comes from
-`signoff sim signoff/echtr.toml BENCHES --schematic` at the same commit.
+The whole `make check` took 21 min 28 s on 8 cores, of which the spec check
+of `signoff/echtr.toml` took 15 min 15 s. The function bench, the longest,
+takes 600 to 774 s a corner on the extraction. `doc/datasheet.md`, written by `make datasheet` from the same
+run, gives each row at the typical corner beside its worst, the IIP3 of the
+model against the two-tone record and the main curves.
+
+The table below sets each row's worst
+figure on the schematic beside its worst figure on the extracted core, both
+at commit 5882433. The schematic column comes from `signoff sim
+signoff/echtr.toml BENCHES --schematic`, and the extracted one from the run
+of `.ci/run` at that commit. Both iip3_transistors figures there came from
+the cubic fit of the tran bench, which read the intercept high at
+ss_1v62_m40 (ECHTR design failures, section 4).
 
 | row | schematic, worst | extracted core, worst |
 |---|---|---|
@@ -151,11 +161,6 @@ worst figure on the extracted core. The schematic column comes from
 | power_mismatch | 10.09 (tt_1v8_27 sample 8) | 10.4 (tt_1v8_27 sample 5) |
 | loop_overshoot | 0.009632 (ss_1v62_m40) | 0.01193 (ss_1v62_m40) |
 
-The whole `.ci/run` took 13 min 52 s on 8 cores. In that run the function
-bench, the longest, took 600 to 774 s a corner on the extraction and the
-tran bench 394 to 533 s, against 76 to 88 s and 49 to 62 s a corner on the
-schematic when each ran alone.
-
 ## 4 Use
 
 The commands below cover normal use. Each bench target takes CORNER
@@ -176,13 +181,13 @@ The commands below cover normal use. Each bench target takes CORNER
 
 `make datasheet` stops with a message, and writes nothing, when a run, a data
 file or a plot it needs is missing or garbled, or when a tracked input of the
-run differs from the files of HEAD. Until the model bench and the two-tone
-record exist it stops for want of them. `.ci/run` installs what is missing
+run differs from the files of HEAD. `.ci/run` installs what is missing
 and runs `make check`.
 
 The project needs these tools on the machine: ngspice, Magic, Netgen,
-KLayout, Icarus Verilog, Verilator, tclsh with tcltest and tcllib, gnuplot, GNU make, the sky130A kit
-under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` is
+KLayout, Icarus Verilog, Verilator, tclsh with tcltest and tcllib, gnuplot,
+GNU make, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's
+sign-off command. The last line of `signoff run` is
 its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every check that failed is listed in `signoff/pending`.
 
@@ -194,7 +199,6 @@ not built yet, and `make check` prints it. It lists the following.
 | key | reason |
 |---|---|
 | `fault_model_figure` | planted circuit fault that moves a figure of the model: no slip in the lumped windings or their wiring was found that takes IIP3 under -10 dBm with a clean fit and no oscillation (ECHTR design failures, section 5) |
-| `datasheet` | datasheet with its plots and the departures from the bipolar original |
 | `netlist_label` | tool: signoff calls every row of `signoff/echtr.toml` "on the schematic", although lna_core is simulated from its extraction |
 
 M1's gate resistance is in neither the kit's model nor the capacitance-only
@@ -212,4 +216,5 @@ the model's planted slip. ECHTR crossings records the runs outside CI at the
 crossings of the ranges, mu against the windings' Q, the holding loop's gain
 and the two-tone intermodulation. ECHTR real-number model describes the
 model, its use at each corner and its model bench. All four are under
-`doc/`.
+`doc/`, beside the datasheet (`doc/datasheet.md`), which `make datasheet`
+writes from the last sign-off run.
