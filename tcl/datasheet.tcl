@@ -1146,18 +1146,7 @@ proc ::echtr::datasheet::figure_text {number file caption} {
 
 proc ::echtr::datasheet::parse_options {arguments} {
     variable settings
-    set chosen $settings
-    if {[llength $arguments] % 2} {
-        error "options must come in pairs: $arguments"
-    }
-    foreach {flag value} $arguments {
-        set name [string range $flag 2 end]
-        if {![string match --* $flag] || ![dict exists $chosen $name]} {
-            error "unknown option $flag (known: [lmap key [dict keys $settings] {format --%s $key}])"
-        }
-        dict set chosen $name $value
-    }
-    return $chosen
+    ::echtr::parse_flags $settings $arguments
 }
 
 proc ::echtr::datasheet::make {options} {

@@ -30,6 +30,44 @@ proc ::echtr::parse_number {text where} {
     return $value
 }
 
+# Options given as --name value pairs over a dict of defaults.
+proc ::echtr::parse_flags {defaults arguments} {
+    if {[llength $arguments] % 2} {
+        error "options must come in pairs: $arguments"
+    }
+    set chosen $defaults
+    foreach {flag value} $arguments {
+        set name [string range $flag 2 end]
+        if {![string match --* $flag] || ![dict exists $defaults $name]} {
+            error "unknown option $flag (known: [lmap key [dict keys $defaults] {format --%s $key}])"
+        }
+        dict set chosen $name $value
+    }
+    return $chosen
+}
+
+# Data files named PREFIX<EMF>.dat in a folder, as {emf path} pairs sorted by
+# EMF.
+proc ::echtr::level_files {folder prefix least} {
+    set found {}
+    foreach path [glob -nocomplain -directory $folder $prefix*.dat] {
+        set emf_text [string range [file rootname [file tail $path]] [string length $prefix] end]
+        set emf [parse_number $emf_text "EMF in [file tail $path]"]
+        if {!($emf > 0)} {
+            error "EMF $emf_text in [file tail $path] must be positive"
+        }
+        lappend found [list $emf $path]
+    }
+    set found [lsort -real -index 0 $found]
+    if {[llength $found] < $least} {
+        error "at least $least levels are needed, found [llength $found] $prefix<EMF>.dat"
+    }
+    if {[llength [lsort -unique -real [lmap level $found {lindex $level 0}]]] != [llength $found]} {
+        error "two files hold the same EMF: [lmap level $found {file tail [lindex $level 1]}]"
+    }
+    return $found
+}
+
 proc ::echtr::read_table {path} {
     variable number_pattern
     if {![file isfile $path] || ![file readable $path]} {
@@ -620,23 +658,7 @@ proc ::echtr::single_tone_levels {folder freq periods} {
         error "--periods must be a whole number of at least 1, got $periods"
     }
 
-    # levels from the file names
-    set found {}
-    foreach path [glob -nocomplain -directory $folder tran_*.dat] {
-        set emf_text [string range [file rootname [file tail $path]] 5 end]
-        set emf [parse_number $emf_text "EMF in [file tail $path]"]
-        if {!($emf > 0)} {
-            error "EMF $emf_text in [file tail $path] must be positive"
-        }
-        lappend found [list $emf $path]
-    }
-    set found [lsort -real -index 0 $found]
-    if {[llength $found] < 3} {
-        error "the third-order fit needs at least 3 levels, found [llength $found] tran_<EMF>.dat"
-    }
-    if {[llength [lsort -unique -real [lmap level $found {lindex $level 0}]]] != [llength $found]} {
-        error "two files hold the same EMF: [lmap level $found {file tail [lindex $level 1]}]"
-    }
+    set found [level_files $folder tran_ 3]
 
     # fundamental at each level
     set levels {}

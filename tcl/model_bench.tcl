@@ -324,18 +324,9 @@ proc ::echtr::model::setting {name} {
 
 proc ::echtr::model::parse_options {arguments} {
     variable options
-    set settings $options
-    if {[llength $arguments] % 2} {
-        error "options must come in pairs: $arguments"
+    dict map {name value} [::echtr::parse_flags $options $arguments] {
+        ::echtr::parse_number $value --$name
     }
-    foreach {flag value} $arguments {
-        set name [string range $flag 2 end]
-        if {![string match --* $flag] || ![dict exists $settings $name]} {
-            error "unknown option $flag (known: [lmap key [dict keys $settings] {format --%s $key}])"
-        }
-        dict set settings $name $value
-    }
-    dict map {name value} $settings {::echtr::parse_number $value --$name}
 }
 
 proc ::echtr::model::bench {settings} {

@@ -42,17 +42,7 @@ proc ::echtr::post::run_dir {} {
 
 proc ::echtr::post::parse_options {kind arguments} {
     variable options
-    set settings [dict get $options $kind]
-    if {[llength $arguments] % 2} {
-        error "options must come in pairs: $arguments"
-    }
-    foreach {flag value} $arguments {
-        set name [string range $flag 2 end]
-        if {![string match --* $flag] || ![dict exists $settings $name]} {
-            error "unknown option $flag for $kind (known: [lmap key [dict keys $settings] {format --%s $key}])"
-        }
-        dict set settings $name $value
-    }
+    set settings [::echtr::parse_flags [dict get $options $kind] $arguments]
     dict for {name value} $settings {
         if {$value eq ""} {
             error "option --$name is required for $kind"
@@ -165,23 +155,7 @@ proc ::echtr::post::im3 {settings} {
     set beat [expr {1.0 / ($high - $low)}]
     set freqs [list $low $high [expr {2*$low - $high}] [expr {2*$high - $low}]]
 
-    # levels from the file names
-    set levels {}
-    foreach path [glob -nocomplain -directory [run_dir] im3_*.dat] {
-        set emf_text [string range [file rootname [file tail $path]] 4 end]
-        set emf [::echtr::parse_number $emf_text "EMF in [file tail $path]"]
-        if {!($emf > 0)} {
-            error "EMF $emf_text in [file tail $path] must be positive"
-        }
-        lappend levels [list $emf $path]
-    }
-    set levels [lsort -real -index 0 $levels]
-    if {[llength $levels] < 2} {
-        error "the record needs at least 2 levels, found [llength $levels] im3_<EMF>.dat"
-    }
-    if {[llength [lsort -unique -real [lmap level $levels {lindex $level 0}]]] != [llength $levels]} {
-        error "two files hold the same EMF: [lmap level $levels {file tail [lindex $level 1]}]"
-    }
+    set levels [::echtr::level_files [run_dir] im3_ 2]
 
     # tones and products at each level
     set index 0

@@ -702,6 +702,54 @@ test iip3-1.4 {a1 of zero fails} -body {
 } -returnCodes error -match glob -result {a1 is zero*}
 
 #------------------------------------------------------------------------------
+# Options and level files
+#------------------------------------------------------------------------------
+
+test flags-1.1 {given options replace their defaults, in any order} {
+    ::echtr::parse_flags {freq 2.44e9 periods 40} {--periods 20 --freq 1e9}
+} {freq 1e9 periods 20}
+
+test flags-1.2 {an unknown option fails} -body {
+    ::echtr::parse_flags {freq 2.44e9} {--frequency 1e9}
+} -returnCodes error -match glob -result {unknown option --frequency*}
+
+test flags-1.3 {an option without its value fails} -body {
+    ::echtr::parse_flags {freq 2.44e9} {--freq}
+} -returnCodes error -match glob -result {options must come in pairs*}
+
+test levels-1.1 {level files sort by their EMF as numbers} {
+    set folder [file join $scratch levels_sorted]
+    file mkdir $folder
+    foreach emf {0.1 2e-2 0.004} {
+        write_text [file join levels_sorted tran_$emf.dat] "time vd\n0 0\n"
+    }
+    lmap level [::echtr::level_files $folder tran_ 3] {lindex $level 0}
+} {0.004 0.02 0.1}
+
+test levels-1.2 {two files of one EMF fail} -body {
+    set folder [file join $scratch levels_twice]
+    file mkdir $folder
+    foreach emf {0.02 2e-2 0.1} {
+        write_text [file join levels_twice tran_$emf.dat] "time vd\n0 0\n"
+    }
+    ::echtr::level_files $folder tran_ 2
+} -returnCodes error -match glob -result {two files hold the same EMF*}
+
+test levels-1.3 {a name that is no number fails} -body {
+    set folder [file join $scratch levels_name]
+    file mkdir $folder
+    write_text [file join levels_name tran_high.dat] "time vd\n0 0\n"
+    ::echtr::level_files $folder tran_ 1
+} -returnCodes error -match glob -result {EMF in tran_high.dat*}
+
+test levels-1.4 {too few levels fail} -body {
+    set folder [file join $scratch levels_few]
+    file mkdir $folder
+    write_text [file join levels_few im3_0.02.dat] "time vd\n0 0\n"
+    ::echtr::level_files $folder im3_ 2
+} -returnCodes error -match glob -result {at least 2 levels*}
+
+#------------------------------------------------------------------------------
 # Two-tone intercept
 #------------------------------------------------------------------------------
 
