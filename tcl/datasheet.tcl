@@ -29,15 +29,6 @@ namespace eval ::echtr::datasheet {
 # Text files
 #------------------------------------------------------------------------------
 
-proc ::echtr::datasheet::read_text {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 proc ::echtr::datasheet::write_text {path text} {
     file mkdir [file dirname $path]
@@ -52,7 +43,7 @@ proc ::echtr::datasheet::read_csv {path header} {
     set rows {}
     set line_number 0
     set seen_header 0
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [::echtr::read_text $path] \n] {
         incr line_number
         set line [string trim $line]
         if {$line eq ""} {
@@ -186,7 +177,7 @@ proc ::echtr::datasheet::read_config {path {root .} {seen {}}} {
     set entry [dict create]
     set line_number 0
 
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [::echtr::read_text $path] \n] {
         incr line_number
         set where $path:$line_number
         set line [strip_comment $line]
@@ -286,7 +277,7 @@ proc ::echtr::datasheet::run_folder {build config bench where} {
 # the kit's buffer may come ahead of the core.
 proc ::echtr::datasheet::netlist_kind {folder} {
     set path [file join $folder cells.spice]
-    set lines [split [read_text $path] \n]
+    set lines [split [::echtr::read_text $path] \n]
     if {![string match "\\* The cells of bench *" [lindex $lines 0]]} {
         error "$path does not begin as signoff writes it"
     }
@@ -384,7 +375,7 @@ proc ::echtr::datasheet::number {value} {
 proc ::echtr::datasheet::read_printed {path names} {
     set found [dict create]
     set line_number 0
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [::echtr::read_text $path] \n] {
         incr line_number
         if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name text]} {
             continue
@@ -677,7 +668,7 @@ proc ::echtr::datasheet::check_inputs {report_path inputs} {
 #------------------------------------------------------------------------------
 
 proc ::echtr::datasheet::read_report {path} {
-    set text [read_text $path]
+    set text [::echtr::read_text $path]
     if {[catch {::json::json2dict $text} report]} {
         error "$path is not JSON: $report"
     }
@@ -1075,7 +1066,7 @@ proc ::echtr::datasheet::corners_table {config} {
 # as key and reason pairs.
 proc ::echtr::datasheet::pending_rows {path} {
     set rows {}
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [::echtr::read_text $path] \n] {
         if {[regexp {^\s*(#|$)} $line]} {
             continue
         }
@@ -1286,7 +1277,7 @@ proc ::echtr::datasheet::make {options} {
     dict set values FIGURE_LAYOUT [figure_text [incr number] lna_core_layout.png \
         "The drawn core lna_core, made by `make picture` from the layout that `make layout` builds."]
 
-    set template [read_text [dict get $path template]]
+    set template [::echtr::read_text [dict get $path template]]
     regsub {^<!--.*?-->} $template "" template
     set template [string trimleft $template]
     set text [fill_template $template $values]

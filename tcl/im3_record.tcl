@@ -18,12 +18,7 @@ namespace eval ::echtr::record {
 # Lines of the form "name = value" are figures, and every one must hold a
 # number. Other lines are the post step's own messages and are skipped.
 proc ::echtr::record::figures {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [::echtr::read_text $path]
 
     set figures [dict create]
     set line_number 0

@@ -68,6 +68,16 @@ proc ::echtr::level_files {folder prefix least} {
     return $found
 }
 
+proc ::echtr::read_text {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc ::echtr::read_table {path} {
     variable number_pattern
     if {![file isfile $path] || ![file readable $path]} {

@@ -82,20 +82,11 @@ proc ::echtr::model::write_corner {path corner a1 a3} {
 # Transistor runs
 #------------------------------------------------------------------------------
 
-proc ::echtr::model::read_text {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # A SPICE file without its .include lines, and without the title and .end
 # of a whole deck.
 proc ::echtr::model::spice_body {path {deck 0}} {
-    set lines [split [string trimright [read_text $path]] \n]
+    set lines [split [string trimright [::echtr::read_text $path]] \n]
     if {$deck} {
         set lines [lrange $lines 1 end]
     }
@@ -159,7 +150,7 @@ proc ::echtr::model::finish_spice {folder deck pipe} {
     variable spice_errors
     set log [file rootname $deck].log
     set status [catch {close $pipe} message]
-    set text [read_text [file join $folder $log]]
+    set text [::echtr::read_text [file join $folder $log]]
     if {$status} {
         error "ngspice failed on [file tail $deck] ($message), see $log"
     }
@@ -203,7 +194,7 @@ proc ::echtr::model::printed {text name where} {
 # EMFs of the tran deck's foreach loop, one data file each.
 proc ::echtr::model::level_emfs {bench} {
     variable root
-    set text [read_text [file join $root benches $bench]]
+    set text [::echtr::read_text [file join $root benches $bench]]
     if {![regexp -line {^\s*foreach\s+emf\s+(.+)$} $text -> emfs]} {
         error "benches/$bench has no foreach emf loop"
     }
@@ -247,7 +238,7 @@ proc ::echtr::model::compile {corner_folder image sources} {
     if {[catch {
         exec [tool iverilog] -g2012 -I $corner_folder -o $image {*}$sources > $log 2>@1
     }]} {
-        error "iverilog failed: [string trim [read_text $log]]"
+        error "iverilog failed: [string trim [::echtr::read_text $log]]"
     }
 }
 
@@ -256,7 +247,7 @@ proc ::echtr::model::run_image {image arguments} {
     if {[catch {
         exec [tool vvp] -n $image {*}$arguments >> $log 2>@1
     }]} {
-        error "vvp failed: [string trim [read_text $log]]"
+        error "vvp failed: [string trim [::echtr::read_text $log]]"
     }
 }
 
