@@ -66,8 +66,9 @@ them on the extracted netlist.
 ## 3 Results
 
 The table below is `build/signoff/echtr/spec/table.md` as written by
-`signoff run signoff/echtr.toml` in `make check` at commit dda4a90, which
-ended SIGNOFF PASS. In every row lna_core is simulated from its Magic
+`signoff run signoff/echtr.toml` in the run of `.ci/run` at commit 7b4067b
+on a clean clone, which ended SIGNOFF PASS. `make check` at commit dda4a90
+wrote the same table and the same values. In every row lna_core is simulated from its Magic
 extraction, while the windings, the mixer and the enable buffer stay SPICE.
 signoff's Status column says "on the schematic" for every row of this
 configuration, although the core is extracted (each run's cells.spice reads
@@ -121,15 +122,14 @@ the replica's gate) fails LVS. The planted slip that must move a figure of
 the model is not built, because no slip in the windings was found that takes
 the model's IIP3 under -10 dBm (ECHTR design failures, section 5).
 
-The whole `make check` took 21 min 28 s on 8 cores, of which the spec check
-of `signoff/echtr.toml` took 15 min 15 s. The function bench, the longest,
-takes 600 to 774 s a corner on the extraction. `doc/datasheet.md`, written by `make datasheet` from the same
-run, gives each row at the typical corner beside its worst, the IIP3 of the
-model against the two-tone record and the main curves.
+That run of `.ci/run` took 20 min 28 s on 8 cores, of which the spec check
+of `signoff/echtr.toml` took 14 min 50 s. `doc/datasheet.md`, written by
+`make datasheet` from the same run, gives each row at the typical corner
+beside its worst, the IIP3 of the model against the two-tone record and the
+main curves.
 
-The table below sets each row's worst
-figure on the schematic beside its worst figure on the extracted core, both
-at commit 5882433. The schematic column comes from `signoff sim
+The table below sets each row's worst figure on the schematic beside its
+worst figure on the extracted core, both at commit 5882433. The schematic column comes from `signoff sim
 signoff/echtr.toml BENCHES --schematic`, and the extracted one from the run
 of `.ci/run` at that commit. Both iip3_transistors figures there came from
 the cubic fit of the tran bench, which read the intercept high at

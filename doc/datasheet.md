@@ -99,8 +99,8 @@ git tracks was checked against that commit when the datasheet was made.
 
 | Run | Command | Files | Verdict |
 |---|---|---|---|
-| R1 | `signoff run signoff/echtr.toml` | commit dda4a90 | SIGNOFF PASS |
-| R2 | `signoff run signoff/lna_core.toml` | commit dda4a90 | SIGNOFF PASS |
+| R1 | `signoff run signoff/echtr.toml` | commit 49b26e5 | SIGNOFF PASS |
+| R2 | `signoff run signoff/lna_core.toml` | commit 49b26e5 | SIGNOFF PASS |
 | R3 | `make im3`, two-tone transistor record records/im3.csv | commit 7cf4601 | recorded |
 
 In R1 the drawn core is simulated from its Magic extraction, while the
@@ -242,9 +242,17 @@ one generated parameter file per corner, which is compiled with the model.
 | en | input | logic | enable, high is on |
 | mix_diff | output | real | v(MIXP) - v(MIXN) in volts, as carrier samples |
 
-While en is high, the output follows a1 x + a3 x^3 for a small input x, so a
-single tone's fundamental is a1 x + (3/4) a3 x^3 and each IM3 product of two
-equal tones is (3/4) |a3| x^3. A tone of P dBm available from 50 ohm has an
+Each corner's parameters are in `model/corners/<corner>/echtr_corner.svh`,
+and the corner is chosen by the include path, for example
+`iverilog -g2012 -I model/corners/tt_1v8_27 model/echtr.sv top.sv`. The
+same path goes to `verilator --lint-only -Wall`.
+
+While en is high, the output is vsat tanh(a1 x / vsat) with
+vsat = sqrt(a1^3 / (3 |a3|)), which follows a1 x + a3 x^3 for a small input
+x, so a single tone's fundamental is a1 x + (3/4) a3 x^3 and each IM3
+product of two equal tones is (3/4) |a3| x^3. Above that the output rises
+monotonically to vsat and never folds over as a bare cubic would, so a gain
+or RSSI loop in the top level reads a strong signal as strong. A tone of P dBm available from 50 ohm has an
 amplitude of sqrt(0.1 × 10^(P/10)) V at rfin. While en is low, the output is
 exactly 0.0. The model has no noise and assumes a matched input, and its
 figures hold only at the corner whose parameters are compiled.
