@@ -198,7 +198,7 @@ not built yet, and `make check` prints it. It lists the following.
 
 | key | reason |
 |---|---|
-| `fault_model_figure` | planted circuit fault that moves a figure of the model: no slip in the lumped windings or their wiring was found that takes IIP3 under -10 dBm with a clean fit and no oscillation (ECHTR design failures, section 5) |
+| `fault_model_figure` | planted circuit fault that moves a figure of the model: no slip in the lumped windings or their wiring was found that takes IIP3 under -10 dBm with a clean fit and no oscillation; the nearest, CS1 entered as 7.5 pF, read -4.58 dBm at ff_1v98_85 on the extracted core, and a slip inside the drawn core is not tried yet (ECHTR design failures, section 5) |
 | `netlist_label` | tool: signoff calls every row of `signoff/echtr.toml` "on the schematic", although lna_core is simulated from its extraction |
 
 M1's gate resistance is in neither the kit's model nor the capacitance-only
