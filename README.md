@@ -124,7 +124,8 @@ the model's IIP3 under -10 dBm (ECHTR design failures, section 5).
 
 That run of `.ci/run` took 20 min 28 s on 8 cores, of which the spec check
 of `signoff/echtr.toml` took 14 min 50 s. `doc/datasheet.md`, written by
-`make datasheet` from the same run, gives each row at the typical corner
+`make datasheet` from the run of `.ci/run` at commit 67f7778, which wrote
+the same table, gives each row at the typical corner
 beside its worst, the IIP3 of the model against the two-tone record and the
 main curves.
 
