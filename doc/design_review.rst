@@ -226,12 +226,17 @@ as well and gave R10 to R15. The table below holds one row for each.
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
 | R12 | Faults inside the drawn core  | serious  | The start-up slip is patched   | [[fault]] rb_length_slip in    |
 |     | would be caught by LVS alone. |          | into both lna_core.spice and   | signoff/echtr.toml. No slip in |
-|     |                               |          | lna_core.tcl, so LVS still     | the windings was found that    |
-|     |                               |          | matches and the late start-up  | takes the model's IIP3 under   |
-|     |                               |          | row fails. The model's slip    | -10 dBm, so the model's fault  |
-|     |                               |          | belongs to the model.          | stays in signoff/pending       |
-|     |                               |          |                                | (ECHTR design failures,        |
-|     |                               |          |                                | section 5).                    |
+|     |                               |          | lna_core.tcl, so LVS still     | the windings, the rail, the    |
+|     |                               |          | matches and the late start-up  | bias ratio or the tank         |
+|     |                               |          | row fails. The model's slip    | capacitor was found that takes |
+|     |                               |          | belongs to the model.          | the model's IIP3 under -10 dBm |
+|     |                               |          |                                | with a clean fit; the nearest, |
+|     |                               |          |                                | CT drawn as a MOS varactor,    |
+|     |                               |          |                                | read -9.93 dBm at tt_1v8_27.   |
+|     |                               |          |                                | The model's fault is recorded  |
+|     |                               |          |                                | as out of reach and stays in   |
+|     |                               |          |                                | signoff/pending (ECHTR design  |
+|     |                               |          |                                | failures, section 5).          |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
 | R13 | Every finger is its own       | serious  | Each transient was timed on    | The function bench took about  |
 |     | device after extraction, so   |          | the extraction. Each tran      | 10 min a corner on the         |

@@ -192,12 +192,16 @@ of commit 93f7881 (notes 5 and 6, where LG and CT were tried in copies). Note
 5 Model fault
 -------------
 
-The planted slip for the model must lie in an undrawn block and take the
-model's IIP3 under the specification's -10 dBm with a clean fit, because the
-model's gain is compared with a .ac run of the same netlist. The model's
+The plan puts the planted slip for the model in an undrawn block, and a slip
+in the drawn core, patched into the schematic and the layout script alike,
+would serve as well. It must take the model's IIP3 under the
+specification's -10 dBm with a clean fit, because the model's gain is
+compared with a .ac run of the same netlist. The model's
 two-tone intercept equals the single-tone fit's, so each candidate was
-judged by the tran bench. No slip was found that does this, and the fault
-stays open. Every figure below comes from ``signoff sim signoff/echtr.toml
+judged by the tran bench. No slip was found that does this. Notes 1 to 5
+searched the undrawn blocks, and notes 6 to 9 searched the drawn core, where
+a slip would be patched into both the schematic and the layout script. Every
+figure in notes 1 to 4 comes from ``signoff sim signoff/echtr.toml
 tran --corner C`` on a patched copy of the circuits of commit 7c750a9
 (``--schematic`` where the note says so), with the cubic fit taken on the
 levels whose gain lies within 1 dB of the lowest level's. The clean circuit
@@ -253,8 +257,74 @@ reads 5.09 dBm at tt_1v8_27 on the schematic.
    4.3 mA and 1.1, 0.5 and 1.5 dB of gain. The gain falls with the
    headroom, so the input-referred intercept hardly moves.
 
-The supply-current guard of every bench (half the typical 5.2 mA) rules out
-a slip that cuts M1's bias far enough to make it strongly nonlinear, and the
-slips that raised the gain most (LA and LB at 30 nH, 28.7 dB) lowered the
-intercept by only about 3 dB. The fault therefore stays in the pending list
-as a part not built.
+The figures of notes 6 to 9 come from ``tclsh tcl/model_bench.tcl --freq
+2.44e9 --periods 40 --tone-dbm -30 --level-jobs 2`` run by hand with
+SIGNOFF_HEADER and SIGNOFF_NETLIST set to the header and the netlist that
+``signoff sim signoff/echtr.toml model`` wrote at commit 3a8c7a6, with the
+netlist's extracted devices edited by hand. The slips were not drawn, so no
+layout, DRC or LVS run stands behind them. Each names the fifth-order fit
+(iip3_fit_dbm) and, where given, the model's two-tone figure (iip3_dbm), which
+row iip3 reads. The clean core reads 5.24, 2.87 and 6.50 dBm at tt_1v8_27,
+ss_1v62_m40 and ff_1v98_85.
+
+6. **A starved rail can't reach the drain's edge.** With RF narrowed to
+   raise the drop from VDD to VDDF, M1's current falls with its drain voltage
+   (drain-induced barrier lowering), so the guard stops the bench before the
+   drain nears triode. RF at 6 um wide in place of 60 (400 ohm) left 0.59 V
+   across M1 at 3.07 mA at tt_1v8_27 and read -1.88 dBm (fit); at
+   ff_1v98_85 it read -0.57 dBm, and at ss_1v62_m40 the current fell under
+   the guard. The lowest fit over widths that keep the current above the
+   guard was -3.08 dBm at ff_1v98_85 (3.5 um, 0.39 V and 2.68 mA).
+
+7. **M1 is least linear at its own bias.** The replica drawn with one
+   finger in place of two doubles M1's current and read 7.37, 4.39 and
+   7.88 dBm (fit) at tt_1v8_27, ss_1v62_m40 and ff_1v98_85. With three
+   fingers M1 runs at 3.7 mA and read 5.72 dBm at tt_1v8_27; with four it
+   read 11.08 dBm at ff_1v98_85 and fell under the guard at tt_1v8_27. The
+   replica drawn as nfet_01v8_lvt left the current under the guard at every
+   corner. So a slip in the bias ratio raises the intercept whichever way it
+   moves the current.
+
+8. **A varactor tank comes nearest, and misses.** CT drawn as the kit's
+   cap_var_lvt with its well on DRN and its gate on VDDF, sized to 1.04 pF
+   at the 59 mV that the windings drop across it (122 units of 5 x 1 um),
+   read -9.93 dBm (iip3_dbm, fit -10.09 dBm) at tt_1v8_27, -4.43 dBm at
+   ss_1v62_m40 and 6.89 dBm at ff_1v98_85, with the gain at 14.89, 15.73 and
+   11.21 dB. The same capacitance as 69 units of 10 x 1 um read -9.81 dBm at
+   tt_1v8_27. Units of 5 x 0.5 um read no lower than -8.50 dBm (fit) at
+   tt_1v8_27 over 140 to 240 units, the well on VDDF read -2.90 dBm, and CB
+   drawn as varactors too read -9.66 dBm (fit). Only 60 units of 10 x 1 um,
+   10 % under the tank's capacitance, read -10.16 dBm, which is a size chosen
+   to reach the limit and not a slip. The kit's varactor model prints
+   ``Error: ... out of range for cosh`` on the first Newton step of the
+   operating point, and the bench voids a log with such a line, although
+   gmin stepping then converges. The figures of the 122-unit and 69-unit
+   sizes were read with ``.option noopiter`` added to a scratch copy of
+   benches/environment.spice, which starts the operating point with gmin
+   stepping and prints no such line. The other figures of this note were
+   read with a scratch copy of the bench that let the line through, which
+   gave the same gain and fit for the 122-unit size (14.89 dB, -10.09 dBm).
+   The varactor's capacitance moves with the drain, but the tank lies inside
+   the transformer's loop, which divides its effect by about 1 + T, with the
+   loop gain T near 3 at tt_1v8_27.
+
+9. **Regeneration gives no clean fit.** CS1 at 10 and 15 pF in place of
+   7.5 fF left only one level within 1 dB of the lowest level's gain at
+   ff_1v98_85, so no fit was made, and 10 pF expanded at tt_1v8_27 (a3 > 0).
+   At 5 pF it read 5.53 dBm at ff_1v98_85. The runs of notes 7 and 9 went
+   through the scratch bench of note 8 but printed no error line, so the
+   project's bench would have read the same.
+
+**Out of reach.** M1 is the only nonlinear device in the signal path. Its
+intercept rose when a slip moved its current either way (note 7), the
+supply-current guard of every bench (half the typical 5.2 mA) stops a bias
+starved enough to be strongly nonlinear (section 4, note 5), the drain can't
+be pushed to its edge within the guard (note 6), and a nonlinear element in
+the tank is divided by the loop (note 8). Outside the loop lie only the input
+network and the balun's secondary, which hold lumped windings and the
+mixer's gates. The slips that raised the gain most (LA and LB at 30 nH,
+28.7 dB) lowered the intercept by only about 3 dB, and the regenerative ones
+either stayed above -5 dBm or left no clean fit. After these searches the
+planted model fault is recorded as out of reach, with its best figure of
+-9.93 dBm at tt_1v8_27 (note 8). It stays in the pending list, and the
+faults of signoff/echtr.toml hold only the start-up slip.

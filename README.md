@@ -119,8 +119,10 @@ Both planted faults were caught in that run. The start-up slip
 schematic and the layout) reads 2.20 us on row startup_late at ss_1v62_m40,
 and the layout slip (`tests/faults/replica_gate_via.patch`, a missing via on
 the replica's gate) fails LVS. The planted slip that must move a figure of
-the model is not built, because no slip in the windings was found that takes
-the model's IIP3 under -10 dBm (ECHTR design failures, section 5).
+the model is not built. No slip in the windings, the rail, the bias ratio or
+the tank capacitor was found that takes the model's IIP3 under -10 dBm with a
+clean fit, and the fault is recorded as out of reach with its best figure,
+-9.93 dBm at tt_1v8_27 (ECHTR design failures, section 5).
 
 That run of `.ci/run` took 20 min 28 s on 8 cores, of which the spec check
 of `signoff/echtr.toml` took 14 min 50 s. `doc/datasheet.md`, written by
@@ -195,11 +197,12 @@ every check that failed is listed in `signoff/pending`.
 ## 5 Open items
 
 `signoff/pending` holds every row that is not met yet and every part that is
-not built yet, and `make check` prints it. It lists the following.
+not built yet, including those recorded as out of reach after analysis and
+recorded attempts, and `make check` prints it. It lists the following.
 
 | key | reason |
 |---|---|
-| `fault_model_figure` | planted circuit fault that moves a figure of the model: no slip in the lumped windings or their wiring was found that takes IIP3 under -10 dBm with a clean fit and no oscillation; the nearest, CS1 entered as 7.5 pF, read -4.58 dBm at ff_1v98_85 on the extracted core, and a slip inside the drawn core is not tried yet (ECHTR design failures, section 5) |
+| `fault_model_figure` | out of reach: planted circuit fault that moves a figure of the model, not built; no slip found takes the model's IIP3 under -10 dBm with a clean fit; best -9.93 dBm at tt_1v8_27, with CT drawn as a MOS varactor (cap_var_lvt, 122 units of 5 x 1 um, well on DRN) on a hand-edited extraction (ECHTR design failures, section 5) |
 | `netlist_label` | tool: signoff calls every row of `signoff/echtr.toml` "on the schematic", although lna_core is simulated from its extraction |
 
 M1's gate resistance is in neither the kit's model nor the capacitance-only
