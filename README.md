@@ -66,9 +66,9 @@ them on the extracted netlist.
 ## 3 Results
 
 The table below is `build/signoff/echtr/spec/table.md` as written by
-`signoff run signoff/echtr.toml` in the run of `.ci/run` at commit 7b4067b
-on a clean clone, which ended SIGNOFF PASS. `make check` at commit dda4a90
-wrote the same table and the same values. In every row lna_core is simulated from its Magic
+`signoff run signoff/echtr.toml` in the run of `.ci/run` at commit 8538c53
+on a clean clone, which ended SIGNOFF PASS. The runs at commits 7b4067b and
+67f7778, and `make check` at commit dda4a90, wrote the same table. In every row lna_core is simulated from its Magic
 extraction, while the windings, the mixer and the enable buffer stay SPICE.
 signoff's Status column says "on the schematic" for every row of this
 configuration, although the core is extracted (each run's cells.spice reads
@@ -124,10 +124,9 @@ the tank capacitor was found that takes the model's IIP3 under -10 dBm with a
 clean fit, and the fault is recorded as out of reach with its best figure,
 -9.93 dBm at tt_1v8_27 (ECHTR design failures, section 5).
 
-That run of `.ci/run` took 20 min 28 s on 8 cores, of which the spec check
-of `signoff/echtr.toml` took 14 min 50 s. `doc/datasheet.md`, written by
-`make datasheet` from the run of `.ci/run` at commit 67f7778, which wrote
-the same table, gives each row at the typical corner
+That run of `.ci/run` took 16 min 21 s on 8 cores, of which the spec check
+of `signoff/echtr.toml` took 11 min 47 s. `doc/datasheet.md`, written by
+`make datasheet` from the same run, gives each row at the typical corner
 beside its worst, the IIP3 of the model against the two-tone record and the
 main curves.
 

@@ -99,8 +99,8 @@ git tracks was checked against that commit when the datasheet was made.
 
 | Run | Command | Files | Verdict |
 |---|---|---|---|
-| R1 | `signoff run signoff/echtr.toml` | commit 49b34c4 | SIGNOFF PASS |
-| R2 | `signoff run signoff/lna_core.toml` | commit 49b34c4 | SIGNOFF PASS |
+| R1 | `signoff run signoff/echtr.toml` | commit 8538c53 | SIGNOFF PASS |
+| R2 | `signoff run signoff/lna_core.toml` | commit 8538c53 | SIGNOFF PASS |
 | R3 | `make im3`, two-tone transistor record records/im3.csv | commit 7cf4601 | recorded |
 
 In R1 the drawn core is simulated from its Magic extraction, while the
@@ -304,7 +304,7 @@ from that design, and why.
 The items below are open, skipped or missed.
 
 - Every check of both sign-off runs passed, and every IIP3 lies within 1 dB of the two-tone record.
-- signoff/pending, fault_model_figure: planted circuit fault that moves a figure of the model: no slip in the lumped windings or their wiring was found that takes IIP3 under -10 dBm with a clean fit and no oscillation; the nearest, CS1 entered as 7.5 pF, read -4.58 dBm at ff_1v98_85 on the extracted core, and a slip inside the drawn core is not tried yet (ECHTR design failures, section 5)
+- signoff/pending, fault_model_figure: planted circuit fault that moves a figure of the model, not built: no slip found takes the model's IIP3 under -10 dBm with a clean fit; best -9.93 dBm at tt_1v8_27, with CT drawn as a MOS varactor (cap_var_lvt, 122 units of 5 x 1 um, well on DRN) on a hand-edited extraction; searched in the windings' values and wiring, the rail's headroom, the bias ratio, the tank capacitor and regenerative source capacitances (ECHTR design failures, section 5)
 - signoff/pending, netlist_label: tool: signoff's table and values.csv call every row of signoff/echtr.toml "on the schematic", although lna_core is simulated from its Magic extraction; each run's cells.spice reads "lna_core, extracted by Magic", and the spec check's note names only mixer_gm, the kit's buffer and the lumped windings as simulated from SPICE
 - The crossings hold no mismatch samples, and the function, tran, supply, power, bias and loop benches were not run at them (ECHTR crossings, section 6).
 - The holding loop's loop gain was recorded on a copy of the schematic, since the loop cannot be broken inside the extracted core. The rows see the loop only through its overshoot (row loop_overshoot).
