@@ -14,6 +14,7 @@ VDIG VDIG  0 {vdd}
 VEMF EMF   0 dc 0
 RSRC EMF   RFIN 50
 VENA ENDRV 0 {vdd}
+VMOD LOWDRV 0 0
 
 .control
 set num_threads=1

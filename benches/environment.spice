@@ -2,13 +2,13 @@
 * environment.spice    Bench environment shared by every ECHTR deck
 *------------------------------------------------------------------------------
 * Each deck adds its own sources at EMF (through RSRC, or a port at RFIN),
-* VSUP, VDIG and ENDRV.
+* VSUP, VDIG, ENDRV and LOWDRV.
 
 .include ../circuits/echtr.spice
 .include ../circuits/mixer_gm.spice
 
 * device under test
-XDUT RFIN EN VDD 0 MIXP MIXN MIXCT echtr
+XDUT RFIN EN LOWGAIN VDD 0 MIXP MIXN MIXCT echtr
 
 * pad and ESD
 CPAD RFIN 0 100f
@@ -23,6 +23,7 @@ XMIX MIXP MIXN MIXCT VDDM 0 mixer_gm
 
 * enable driver on the digital rail
 XEN  ENDRV 0 0 VDIG VDIG EN sky130_fd_sc_hd__buf_2
+XLOW LOWDRV 0 0 VDIG VDIG LOWGAIN sky130_fd_sc_hd__buf_2
 
 * no figure below half the typical supply current
 * The start-up and function benches read the same floor as the default of

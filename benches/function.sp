@@ -16,6 +16,7 @@ VEMF EMF   0 dc 0 sin(0 0.02 2.44e9)
 RSRC EMF   RFIN 50
 VENA ENDRV 0 pwl(0 0  50n 0  50.2n {vdd}  0.55u {vdd}  0.5502u 0  0.60u 0  0.6002u {vdd}
 +                1.10u {vdd}  1.1002u 0)
+VMOD LOWDRV 0 0
 
 .control
 set num_threads=1

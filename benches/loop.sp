@@ -18,6 +18,7 @@ VEMF  EMF   0 dc 0
 RSRC  EMF   RFIN 50
 VDIG  VDIG  0 {vdd}
 VENA  ENDRV 0 {vdd}
+VMOD  LOWDRV 0 0
 ISTEP 0     xdut.xcore.replica pwl(0 0 20n 0 20.1n 1u)
 
 .control

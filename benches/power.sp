@@ -12,6 +12,7 @@ VEMF EMF   0 dc 0
 RSRC EMF   RFIN 50
 VDIG VDIG  0 {vdd}
 VENA ENDRV 0 {vdd}
+VMOD LOWDRV 0 0
 
 .control
 set num_threads=1

@@ -12,6 +12,7 @@ VP1  RFIN  0 dc 0 ac 1 portnum 1 z0 50
 VP2  MIXP  MIXN dc 0 ac 0 portnum 2 z0 100
 VDIG VDIG  0 {vdd}
 VENA ENDRV 0 {vdd}
+VMOD LOWDRV 0 0
 
 .control
 set num_threads=1

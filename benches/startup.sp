@@ -11,6 +11,7 @@ VEMF EMF   0 dc 0
 RSRC EMF   RFIN 50
 VDIG VDIG  0 pwl(0 0 10u {vdd})
 VENA ENDRV 0 pwl(0 0 10u {vdd})
+VMOD LOWDRV 0 0
 
 .control
 set num_threads=1

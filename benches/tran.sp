@@ -22,6 +22,7 @@ VDIG VDIG  0 {vdd}
 VEMF EMF   0 dc 0 sin(0 0.0063 2.44e9)
 RSRC EMF   RFIN 50
 VENA ENDRV 0 {vdd}
+VMOD LOWDRV 0 0
 
 .control
 set num_threads=1

@@ -2,20 +2,25 @@
 * bias_cgm.spice    Constant-gm bias with start-up and enable
 *------------------------------------------------------------------------------
 
-.subckt bias_cgm VDDB VSS EN VBIAS REPLICA
+.subckt bias_cgm VDDB VSS EN LOWGAIN VBIAS REPLICA ENB
 
 *------------------------------------------------------------------------------
-* Enable
+* Mode logic
 *------------------------------------------------------------------------------
 
-* The inverter sits on VDDB ahead of the header, so ENB swings the full rail
-* and the clamp is fully on whenever the header is off.
-XINVP     ENB     EN      VDDB    VDDB    sky130_fd_pr__pfet_01v8    w=2    l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ 2x XINVN, ENB edges near 1 ns
-XINVN     ENB     EN      VSS     VSS     sky130_fd_pr__nfet_01v8    w=1    l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58   $ header on within 1 ns of EN
+* ENB = NAND(EN, not LOWGAIN) on VDDB ahead of the header, so ENB swings the
+* full rail and the clamp and the bypass are fully on whenever the header is
+* off. With EN low the NAND's pull-up holds ENB high whatever LOWGAIN does.
+XLGP      LGB     LOWGAIN VDDB    VDDB    sky130_fd_pr__pfet_01v8    w=2    l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ 2x XLGN
+XLGN      LGB     LOWGAIN VSS     VSS     sky130_fd_pr__nfet_01v8    w=1    l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58   $ drives one NAND input only
+XNANDPE   ENB     EN      VDDB    VDDB    sky130_fd_pr__pfet_01v8    w=2    l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ one pull-up sets ENB, as the old inverter's
+XNANDPL   ENB     LGB     VDDB    VDDB    sky130_fd_pr__pfet_01v8    w=2    l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ same as XNANDPE
+XNANDNE   ENB     EN      STACK   VSS     sky130_fd_pr__nfet_01v8    w=2    l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ two in series, each 2x the old XINVN
+XNANDNL   STACK   LGB     VSS     VSS     sky130_fd_pr__nfet_01v8    w=2    l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ header on within 1 ns of the edge
 
 * L = 0.15 leaks over 1 uA at ff, 85 C, so the header is drawn at L = 0.25.
 XHEADER   VRAIL   ENB     VDDB    VDDB    sky130_fd_pr__pfet_01v8    w=150  l=0.25  nf=30 ad=21.75  as=23.2   pd=158.7 ps=169.3  $ 6 mV drop at 0.15 mA, 5 um fingers
-XCLAMP    VBIAS   ENB     VSS     VSS     sky130_fd_pr__nfet_01v8    w=1    l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58   $ M1 under 1 % within 15 ns of EN low
+XCLAMP    VBIAS   ENB     VSS     VSS     sky130_fd_pr__nfet_01v8    w=1    l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58   $ M1 under 1 % within 15 ns of the header turning off
 
 *------------------------------------------------------------------------------
 * Beta multiplier

@@ -7,9 +7,9 @@
 .include xfmr_fb.spice
 .include balun.spice
 
-.subckt echtr RFIN EN VDD VSS MIXP MIXN MIXCT
+.subckt echtr RFIN EN LOWGAIN VDD VSS MIXP MIXN MIXCT
 XLG   RFIN RFG VSS ind_gate
-XCORE VDD VSS EN RFG SRC DRN VDDF lna_core
+XCORE VDD VSS EN LOWGAIN RFG SRC DRN VDDF lna_core
 XT1   TAP DRN SRC VSS VSS xfmr_fb
 XT2   VDDF TAP MIXP MIXCT MIXN VSS balun
 .ends echtr

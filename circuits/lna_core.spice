@@ -8,11 +8,11 @@
 .include bias_cgm.spice
 .include supply_filter.spice
 
-.subckt lna_core VDD VSS EN RFG SRC DRN VDDF
+.subckt lna_core VDD VSS EN LOWGAIN RFG SRC DRN VDDF
 
 * rails and bias
 XFIL VDD VSS VDDF VDDB supply_filter
-XBIAS VDDB VSS EN VBIAS REPLICA bias_cgm
+XBIAS VDDB VSS EN LOWGAIN VBIAS REPLICA ENB bias_cgm
 
 * amplifier device
 XM1  DRN G SRC VSS sky130_fd_pr__nfet_01v8 l=0.15 w=500 nf=100 ad=72.5 as=73.95 pd=529 ps=539.58   $ 100 x 5 um, 10 uA/um at 5 mA
@@ -30,4 +30,12 @@ XCB4 G RFG sky130_fd_pr__cap_mim_m3_1 w=25 l=25    $ 4 of 4
 
 XRB  VBIAS G VSS sky130_fd_pr__res_high_po w=0.69 l=10                                              $ 5.2 kohm, well above the gate's 50 ohm match
 XCT  DRN VDDF sky130_fd_pr__cap_mim_m3_1 w=22.7 l=22.7                                              $ 1.04 pF, tunes the tank with the windings
+
+* low-gain bypass
+XRBYP     RFG BYP sky130_fd_pr__res_generic_po w=3 l=9                                                  $ 148 ohm, with the switch near 186 ohm
+XBYPASS   BYP ENB SRC VSS sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74   $ 38 ohm on at 1.8 V of drive
+
+* low-gain termination
+XCTERM    RFG TERM sky130_fd_pr__cap_mim_m3_1 w=12 l=12                                                 $ 0.3 pF, cancels LG with M1 off
+XTERM     TERM ENB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74   $ same as XBYPASS
 .ends lna_core

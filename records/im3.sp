@@ -20,6 +20,7 @@ VLOW  EMF   EMF2 dc 0 sin(0 0.03557 2.440e9)
 VHIGH EMF2  0    dc 0 sin(0 0.03557 2.445e9)
 RSRC  EMF   RFIN 50
 VENA  ENDRV 0    {vdd}
+VMOD  LOWDRV 0    0
 
 .control
 set num_threads=1
