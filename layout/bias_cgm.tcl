@@ -9,22 +9,29 @@
 namespace eval bias_cgm {
     # metal3 trunks west of the devices, net {west east}
     variable trunks {
-        EN      {0.5  1.3}
-        VDDB    {1.9  3.9}
-        ENB     {4.5  5.3}
-        KICK    {5.9  6.7}
-        TARGET  {7.3  8.1}
-        DEGEN   {8.7  9.5}
-        LEVEL   {10.1 10.9}
-        NBIAS   {11.5 12.3}
-        PBIAS   {12.9 13.7}
-        REPLICA {14.3 15.1}
-        VBIAS   {15.7 16.5}
-        VRAIL   {17.1 19.1}
-        VSS     {19.7 21.7}
+        LOWGAIN {0.5  1.3}
+        LGB     {1.9  2.7}
+        STACK   {3.3  4.1}
+        EN      {4.7  5.5}
+        VDDB    {6.1  8.1}
+        ENB     {8.7  9.5}
+        KICK    {10.1 10.9}
+        TARGET  {11.5 12.3}
+        DEGEN   {12.9 13.7}
+        LEVEL   {14.3 15.1}
+        NBIAS   {15.7 16.5}
+        PBIAS   {17.1 17.9}
+        REPLICA {18.5 19.3}
+        VBIAS   {19.9 20.7}
+        VRAIL   {21.3 23.3}
+        VSS     {23.9 25.9}
     }
-    variable west 23.0
-    variable north 57.3
+    variable west 27.2
+
+    # The mode logic stands in one column under the header, so every row
+    # above it sits this far higher.
+    variable lift 15.68
+    variable north [expr {57.3 + $lift}]
 }
 
 proc bias_cgm::device {device name orientation x y parameters} {
@@ -89,15 +96,20 @@ proc bias_cgm::rings {net x_centre half_width y} {
     line $net [expr {$x_centre + $half_width - 0.265}] $y
 }
 
-# one-finger device
-proc bias_cgm::single {device name x y parameters half_width column nets levels} {
+# one-finger device, its ring tied to the source unless a net and level
+# are given
+proc bias_cgm::single {device name x y parameters half_width column nets levels {ring {}}} {
     device $device $name 0 $x $y $parameters
     lassign $nets source drain gate
     lassign $levels source_y drain_y gate_y
     via1 [expr {$x - $column}] [expr {$y + $source_y}]
     via1 [expr {$x + $column}] [expr {$y + $drain_y}]
     via1 $x [expr {$y + $gate_y}]
-    rings $source $x $half_width [expr {$y + $source_y}]
+    if {$ring eq {}} {
+        set ring [list $source $source_y]
+    }
+    lassign $ring ring_net ring_y
+    rings $ring_net $x $half_width [expr {$y + $ring_y}]
     line $source [expr {$x - $column}] [expr {$y + $source_y}]
     line $drain  [expr {$x + $column}] [expr {$y + $drain_y}]
     line $gate   $x [expr {$y + $gate_y}]
@@ -111,6 +123,7 @@ proc bias_cgm::draw {} {
     variable trunks
     variable west
     variable north
+    variable lift
 
     load bias_cgm -silent
 
@@ -121,31 +134,40 @@ proc bias_cgm::draw {} {
     # Only the port trunks reach the edge they leave by.
     dict for {net span} $trunks {
         lassign $span x1 x2
-        set y1 [expr {$net in {EN VDDB VSS} ? 0 : 1.3}]
-        set y2 [expr {$net in {VBIAS REPLICA} ? $north : $north - 0.8}]
+        set y1 [expr {$net in {EN LOWGAIN VDDB VSS} ? 0 : 1.3}]
+        set y2 [expr {$net in {VBIAS REPLICA ENB} ? $north : $north - 0.8}]
         rect metal3 $x1 $y1 $x2 $y2
     }
 
     #--------------------------------------------------------------------------
-    # Enable
+    # Mode logic
     #--------------------------------------------------------------------------
 
+    # The NAND's upper nfet has STACK for its source, so its ring is tied
+    # to VSS at a level of its own.
     set x [expr {$west + 1.055}]
-    single sky130_fd_pr__nfet_01v8 XINVN $x 1.6 \
-        {w 1 l 0.15 nf 1 botc 0 viagl 50 viagr 50} 1.055 0.22 \
-        {VSS ENB EN} {-0.495 0.025 0.665}
-    single sky130_fd_pr__nfet_01v8 XCLAMP $x 4.6 \
-        {w 1 l 0.15 nf 1 botc 0 viagl 50 viagr 50} 1.055 0.22 \
-        {VSS VBIAS ENB} {-0.495 0.025 0.665}
-    single sky130_fd_pr__pfet_01v8 XINVP $x 9.0 \
-        {w 2 l 0.15 nf 1 botc 0 viagl 50 viagr 50} 1.055 0.22 \
-        {VDDB ENB EN} {-0.84 -0.29 1.185}
+    set nfet_1   {w 1 l 0.15 nf 1 botc 0 viagl 50 viagr 50}
+    set nfet_2   {w 2 l 0.15 nf 1 botc 0 viagl 50 viagr 50}
+    set pfet_2   {w 2 l 0.15 nf 1 botc 0 viagl 50 viagr 50}
+    set levels_1 {-0.495 0.025 0.665}
+    set levels_n {-0.84 -0.29 1.165}
+    set levels_p {-0.84 -0.29 1.185}
+    foreach {name device parameters y nets levels ring} [list \
+        XLGN    sky130_fd_pr__nfet_01v8 $nfet_1 1.6   {VSS LGB LOWGAIN}  $levels_1 {} \
+        XCLAMP  sky130_fd_pr__nfet_01v8 $nfet_1 4.6   {VSS VBIAS ENB}    $levels_1 {} \
+        XNANDNL sky130_fd_pr__nfet_01v8 $nfet_2 8.1   {VSS STACK LGB}    $levels_n {} \
+        XNANDNE sky130_fd_pr__nfet_01v8 $nfet_2 12.1  {STACK ENB EN}     $levels_n {VSS 0.4} \
+        XLGP    sky130_fd_pr__pfet_01v8 $pfet_2 17.0  {VDDB LGB LOWGAIN} $levels_p {} \
+        XNANDPE sky130_fd_pr__pfet_01v8 $pfet_2 20.84 {VDDB ENB EN}      $levels_p {} \
+        XNANDPL sky130_fd_pr__pfet_01v8 $pfet_2 24.68 {VDDB ENB LGB}     $levels_p {}] {
+        single $device $name $x $y $parameters 1.055 0.22 $nets $levels $ring
+    }
 
     # Header with a dummy at each end. Its gate contacts alternate between
     # the top and the bottom at this pitch, so both rows are strapped. The
     # 0.16 mA of the rail is 0.5 mA/um on a 0.32 um track, under the
     # 2.8 mA/um that the kit allows for metal2 at 90 C.
-    set y 14.515
+    set y [expr {14.515 + $lift}]
     set pitch 0.54
     set half [expr {32 * $pitch / 2 + 0.835}]
     set x [expr {$west + $half}]
@@ -179,7 +201,7 @@ proc bias_cgm::draw {} {
 
     # One diffusion: 22 feed fingers, XMP1 XMP2 XMP2 XMP1 as finger pairs,
     # 22 feed fingers, and a dummy at each end.
-    set y 22.82
+    set y [expr {22.82 + $lift}]
     set pitch 0.79
     set half [expr {54 * $pitch / 2 + 0.835}]
     set x [expr {$west + $half}]
@@ -210,7 +232,7 @@ proc bias_cgm::draw {} {
 
     # XLEVEL (A) and XSENSE (B) as two-finger units, ABABBABA between two
     # dummy units.
-    set y 29.66
+    set y [expr {29.66 + $lift}]
     set tracks [dict create LEVEL [expr {$y + 1.9}] VBIAS [expr {$y + 1.2}] \
         TARGET [expr {$y + 0.5}] VRAIL [expr {$y - 0.2}] REPLICA [expr {$y - 0.9}]]
     set pad_y1 [expr {$y + 2.525}]
@@ -263,7 +285,7 @@ proc bias_cgm::draw {} {
     # The pull-up drain is too short for two vias, so its via sits on a
     # metal1 extension below the diffusion.
     set x [expr {$west + 5.98}]
-    set y 35.5
+    set y [expr {35.5 + $lift}]
     device sky130_fd_pr__pfet_01v8 XKICKP 0 $x $y \
         {w 0.42 l 10 nf 1 botc 0 viagl 50 viagr 50}
     rect metal1 [expr {$x + 5.03}] [expr {$y - 1.2}] [expr {$x + 5.26}] [expr {$y - 0.3}]
@@ -275,10 +297,10 @@ proc bias_cgm::draw {} {
     line KICK  [expr {$x + 5.145}] [expr {$y - 1.04}]
     line VSS   $x [expr {$y + 0.395}]
 
-    single sky130_fd_pr__nfet_01v8 XKICKN [expr {$west + 1.48}] 39.6 \
+    single sky130_fd_pr__nfet_01v8 XKICKN [expr {$west + 1.48}] [expr {39.6 + $lift}] \
         {w 2 l 1 nf 1 botc 0 viagl 50 viagr 50} 1.48 0.645 \
         {VSS KICK NBIAS} {-0.84 -0.32 1.165}
-    single sky130_fd_pr__nfet_01v8 XINJECT [expr {$west + 1.23}] 43.1 \
+    single sky130_fd_pr__nfet_01v8 XINJECT [expr {$west + 1.23}] [expr {43.1 + $lift}] \
         {w 1 l 0.5 nf 1 botc 0 viagl 50 viagr 50} 1.23 0.395 \
         {VSS PBIAS KICK} {-0.495 0.025 0.665}
 
@@ -288,7 +310,7 @@ proc bias_cgm::draw {} {
 
     # XMN1 at the centre of the eight XMN2 units, the two sinks outside, each
     # with a dummy finger at both ends of its diffusion.
-    set y 48.1
+    set y [expr {48.1 + $lift}]
     set pitch 1.29
     set tracks [dict create PBIAS [expr {$y + 1.9}] NBIAS [expr {$y + 1.2}] \
         LEVEL [expr {$y + 0.5}] VSS [expr {$y - 0.2}] VBIAS [expr {$y - 0.9}] \
@@ -340,8 +362,8 @@ proc bias_cgm::draw {} {
     # Both lie east to west, terminals at the ends and the guard ring tied
     # to VSS at the centre of its south side.
     foreach {name length x y west_net east_net} [list \
-        XRS      13.25 [expr {$west + 9.535}]  53.0  DEGEN VSS \
-        XRTARGET 40    [expr {$west + 22.91}]  55.65 VRAIL TARGET] {
+        XRS      13.25 [expr {$west + 9.535}]  [expr {53.0 + $lift}]  DEGEN VSS \
+        XRTARGET 40    [expr {$west + 22.91}]  [expr {55.65 + $lift}] VRAIL TARGET] {
         device sky130_fd_pr__res_high_po_0p69 $name 90 $x $y \
             [list l $length viagl 50 viagr 50]
         set end [expr {$length / 2 + 0.975}]
@@ -374,7 +396,7 @@ proc bias_cgm::draw {} {
     #--------------------------------------------------------------------------
 
     set index 1
-    foreach {net side} {VDDB south VSS south EN south VBIAS north REPLICA north} {
+    foreach {net side} {VDDB south VSS south EN south LOWGAIN south VBIAS north REPLICA north ENB north} {
         lassign [dict get $trunks $net] x1 x2
         if {$side eq "south"} {
             box [format %.3fum $x1] 0um [format %.3fum $x2] 1um
