@@ -9,7 +9,9 @@ is the primary of a balun in series with the transformer's drain winding, and
 the balun's centre-tapped secondary drives the gates of the mixer's
 transconductor pair. A constant-gm beta multiplier with start-up biases the
 stage through a replica, two RC filters make the stage and bias rails from the
-digital rail, and EN turns the amplifier off.
+digital rail, and EN turns the amplifier off. LOWGAIN selects a low-gain
+mode for strong signals, in which M1 is off and a switched resistor carries
+the input around it into the transformer's source winding.
 
 ## 1 Block diagram
 
@@ -20,10 +22,12 @@ digital rail, and EN turns the amplifier off.
    └──[RFB 49 ohm]──┬── VDDB ──[header]── beta     T1 drain winding│
                   [CFB 7 pF]   multiplier, start-up,    │          │
                    VSS         replica, clamp          DRN ────────┘
-                                   │ VBIAS              │
+ EN, LOWGAIN ──[mode logic]── ENB  │ VBIAS              │
                                [RB 5.2 kohm]            │
  RFIN ──[LG 4.6 nH]─ RFG ──[CB 5 pF]── G ───┴──── M1 gate    M1 drain
-                                             M1 source ── SRC ── T1 source winding ── VSS
+                      │ │                    M1 source ── SRC ── T1 source winding ── VSS
+                      │ └──[RBYP 148 ohm]──[bypass switch, ENB]──┘
+                      └──[CTERM 0.3 pF]──[termination switch, ENB]── VSS
  T2 secondary: MIXP, MIXN, centre tap MIXCT ──> mixer_gm (next stage)
 ```
 
@@ -36,17 +40,20 @@ sky130_fd_sc_hd buffer.
 
 ## 2 Drawn core
 
-The core lna_core (M1, its replica, CB, RB, CT, the bias and the supply
-filter) is drawn by three Magic Tcl scripts under `layout/`, which place the
-kit's device generators and draw every wire. `layout/lna_core.tcl` places
-`bias_cgm.tcl` and `supply_filter.tcl` as subcells. The windings stay lumped
-outside the core and meet it at labelled ports on its edge. The picture below
-shows the drawn core, 199 by 264 um (52,531 um2 in `signoff run
-signoff/lna_core.toml` at commit 5882433), with the supply filter's MIM array at
-the north, CB at the west, M1 in two rows of 50 fingers in the centre with
-its replica below, CT at the east and the bias at the south. It was made by
-`make picture`, which runs `klayout -zz -r layout/lna_core_picture.py` on
-the built layout.
+The core lna_core (M1, its replica, CB, RB, CT, the low-gain bypass and
+termination, the bias with its mode logic and the supply filter) is drawn by
+three Magic Tcl scripts under `layout/`, which place the kit's device
+generators and draw every wire. `layout/lna_core.tcl` places `bias_cgm.tcl`
+and `supply_filter.tcl` as subcells. The windings stay lumped outside the core
+and meet it at labelled ports on its edge. The picture below shows the drawn
+core, 199 by 280 um (55,657 um2 in `signoff run signoff/lna_core.toml --only
+drc,lvs` at commit 2b321e0, against 52,531 um2 before the low-gain mode), with
+the supply filter's MIM array at the north, CB at the west, M1 in two rows of
+50 fingers in the centre with its replica below, CT at the north-east, the
+bypass and termination east of M1 and the bias at the south. The mode logic
+stands in one column under the bias's header, which costs 15.7 um of height.
+The picture was made by `make picture`, which runs `klayout -zz -r
+layout/lna_core_picture.py` on the built layout.
 
 ![lna_core as drawn](doc/lna_core_layout.png)
 
@@ -56,12 +63,25 @@ The following table gives the ports of the core.
 |---|---|
 | VDD, VSS | digital rail and ground, at the south edge |
 | EN | enable, at the south edge |
+| LOWGAIN | gain mode, 1.8 V CMOS, high selects the low-gain mode, ignored while EN is low, at the south edge |
 | RFG | gate inductor's end, CB's bottom plate, at the west edge |
 | SRC, DRN | M1's source and drain, to the feedback transformer, at the east edge |
 | VDDF | filtered stage rail, to the balun's primary, at the east edge |
 
-VBIAS and REPLICA are labelled in the top cell too, so that benches can probe
-them on the extracted netlist.
+VBIAS, REPLICA, M1's gate G, the switches' gate ENB and the bias rail VDDB
+are labelled in the top cell too, so that benches can probe them on the
+extracted netlist.
+
+The mode logic sits on VDDB ahead of the header and makes ENB as the NAND of
+EN and the inverse of LOWGAIN. The table below gives the state of the circuit
+for each input. The low-gain state and EN low are the same state of the
+circuit, so M1's gate is protected whenever the bias is off.
+
+| EN | LOWGAIN | header and bias | M1 gate clamp | bypass and termination | state |
+|---|---|---|---|---|---|
+| high | low | on | off | off | high-gain mode |
+| high | high | off | on | on | low-gain mode |
+| low | either | off | on | on | off, signal passed at the low-gain mode's gain |
 
 ## 3 Results
 
