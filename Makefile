@@ -126,7 +126,7 @@ CROSSINGS   := ss_1v98_m40,ff_1v62_85,ss_1v62_m40_rclow,ff_1v98_85_rchigh,ss_1v6
 Q_SWEEP     := ss_1v62_m40_q6p5,ss_1v62_m40,ss_1v62_m40_q10p8,ss_1v62_m40_q16,ss_1v62_m40_q20
 IM3_CORNERS := tt_1v8_27,ss_1v62_m40,ff_1v98_85
 
-.PHONY: crossings loopgain im3
+.PHONY: crossings loopgain im3 strong
 
 # The crossings fail the target on any missed row, after both runs. The Q
 # sweep goes past aluminium's range on purpose, to find where mu falls
@@ -152,4 +152,25 @@ im3:
 	  --corner $(IM3_CORNERS) --samples 0 -j $(RECORD_JOBS) --out build/im3 || status=1; \
 	tclsh tcl/im3_record.tcl build/im3 records/im3.csv records/im3_fit.csv $(CORNERS) || status=1; \
 	echo "im3: $$(( $$(date +%s) - start )) s on $(RECORD_JOBS) jobs"; \
+	exit $$status
+
+# Each state is one sweep of signoff sim, the EN-low one with LOWGAIN low.
+# The core's layout lacks the low-gain devices, so the sweep runs on the
+# schematic until they are drawn (STRONG_VIEW= then runs it on the
+# extraction). A level without figures fails the target once both tables are
+# written.
+STRONG_LEVELS := -20,-18,-16,-14,-12,-10,-8,-6,-4,-2,0,2,4,6,8,10
+STRONG_VIEW   ?= --schematic
+STRONG_SWEEP  := $(SIGNOFF) sim records/strong.toml strong_sweep --corner $(subst $(space),$(comma),$(CORNERS)) \
+                 --samples 0 $(STRONG_VIEW) -j $(RECORD_JOBS) --at pin_dbm=$(STRONG_LEVELS)
+
+strong:
+	@status=0; start=$$(date +%s); \
+	$(STRONG_SWEEP) --at enable=1 --at lowgain=0 --out build/strong/highgain || status=1; \
+	$(STRONG_SWEEP) --at enable=1 --at lowgain=1 --out build/strong/lowgain || status=1; \
+	$(STRONG_SWEEP) --at enable=0 --at lowgain=0 --out build/strong/off || status=1; \
+	tclsh tcl/strong_record.tcl build/strong records/strong.csv records/strong_summary.csv \
+	  "written by make strong on the $(if $(STRONG_VIEW),schematic,extracted core)" \
+	  $(STRONG_LEVELS) $(CORNERS) || status=1; \
+	echo "strong: $$(( $$(date +%s) - start )) s on $(RECORD_JOBS) jobs"; \
 	exit $$status

@@ -217,7 +217,54 @@ lower intercept at -25 dBm come from the same opposing term. Longer
 settling was ruled out on the schematic at ss_1v62_m40, where 600 ns of
 settling and two beat periods moved the intercept by under 0.01 dB.
 
-6 Not run
+6 Strong signal
+---------------
+
+``make strong`` runs the strong bench (``benches/strong.sp``) with one tone
+at 2.44 GHz from -20 to +10 dBm available, in 2 dB steps, at the three
+sign-off corners in three states: the high-gain mode, the low-gain mode and
+EN low with LOWGAIN low. ``records/strong.toml`` adds the bench under the name
+strong_sweep, so that the low-gain rows of ``signoff/echtr.toml`` do not
+judge the other states, and each state is one ``signoff sim`` sweep of the
+bench's parameters pin_dbm, enable and lowgain. Each level starts from its
+own operating point and runs 20 ns, of which the last 10 ns are read. The
+gain is the fundamental of v(MIXP) - v(MIXN) over half the EMF, and M1's
+peak is the largest of \|Vds\|, \|Vgd\| and \|Vgs\| at M1's own terminals.
+``tcl/strong_record.tcl`` writes every level to ``records/strong.csv`` and
+the crossings to ``records/strong_summary.csv``.
+
+A gain control must leave the high-gain mode 3 dB under the lower of two
+inputs: the one at which the high-gain gain is 1 dB under its small-signal
+gain, and the one at which M1's peak reaches 2.2 V. Each crossing is
+interpolated linearly between the two levels around it. The margin covers a
+signal strength reading a few dB low.
+
+The table below gives the summary of the record, which was made on the
+schematic before the core's layout held the low-gain devices. The whole
+target took 348 s on two jobs, about 5 s a level.
+
+===========  ==============  ==============  ==============  ===========  ==========
+Corner       M1 at 2.2 V,    M1 at 2.2 V,    M1 at 2.2 V,    High-gain    Leave the
+             high gain       low gain        EN low          1 dB         high gain
+                                                             compression
+===========  ==============  ==============  ==============  ===========  ==========
+tt_1v8_27    -9.8 dBm        +0.3 dBm        +0.3 dBm        -3.8 dBm     -12.8 dBm
+ss_1v62_m40  -5.3 dBm        +3.3 dBm        +3.3 dBm        -3.9 dBm     -8.3 dBm
+ff_1v98_85   -13.0 dBm       -4.5 dBm        -4.5 dBm        -3.7 dBm     -16.0 dBm
+===========  ==============  ==============  ==============  ===========  ==========
+
+In the high-gain mode M1's stress, not its compression, sets the level to
+leave it, and the fast corner sets the lowest one, at -16 dBm. The low-gain
+mode and EN low read alike at every level, because both turn the bias off
+and the bypass on. There the largest peak is Vgd, since the drain sits at
+the rail, and at -10 dBm it is 1.92, 1.75 and 2.10 V at the three corners.
+The low-gain gain stays within 0.1 dB of its small-signal value up to 0 dBm
+at tt_1v8_27, +2 dBm at ss_1v62_m40 and -4 dBm at ff_1v98_85. Above that,
+M1's gate swings past its threshold (Vgs peaks at 0.46 to 0.48 V at 0 dBm
+and above 1.1 V at +10 dBm), M1 conducts on each cycle, and the gain rises,
+by up to 16 dB at +10 dBm.
+
+7 Not run
 ---------
 
 The crossings and the two-tone record hold no mismatch samples. The

@@ -179,6 +179,7 @@ The commands below cover normal use. Each bench target takes CORNER
 | `make model` | fits the model at the three corners, renews `model/corners/`, then lints and compiles the model |
 | `make crossings`, `make loopgain` | the records outside CI (ECHTR crossings, and the holding loop's gain) |
 | `make im3` | the two-tone record on the transistors at the three corners, written to `records/im3.csv` beside the single-tone fit in `records/im3_fit.csv` (`RECORD_JOBS`, default 2) |
+| `make strong` | the strong-signal record from -20 to +10 dBm in the high-gain, low-gain and EN-low states at the three corners, written to `records/strong.csv` with the crossings in `records/strong_summary.csv` |
 | `make datasheet` | writes `doc/datasheet.md` and its plots under `doc/` from the last `signoff run` of both configurations and `records/im3.csv` |
 
 `make datasheet` stops with a message, and writes nothing, when a run, a data
