@@ -154,13 +154,11 @@ im3:
 	echo "im3: $$(( $$(date +%s) - start )) s on $(RECORD_JOBS) jobs"; \
 	exit $$status
 
-# Each state is one sweep of signoff sim, the EN-low one with LOWGAIN low.
-# The core's layout lacks the low-gain devices, so the sweep runs on the
-# schematic until they are drawn (STRONG_VIEW= then runs it on the
-# extraction). A level without figures fails the target once both tables are
-# written.
+# Each state is one sweep of signoff sim on the extracted core, the EN-low
+# one with LOWGAIN low (STRONG_VIEW=--schematic runs the schematic instead).
+# A level without figures fails the target once both tables are written.
 STRONG_LEVELS := -20,-18,-16,-14,-12,-10,-8,-6,-4,-2,0,2,4,6,8,10
-STRONG_VIEW   ?= --schematic
+STRONG_VIEW   ?=
 STRONG_SWEEP  := $(SIGNOFF) sim records/strong.toml strong_sweep --corner $(subst $(space),$(comma),$(CORNERS)) \
                  --samples 0 $(STRONG_VIEW) -j $(RECORD_JOBS) --at pin_dbm=$(STRONG_LEVELS)
 
