@@ -328,3 +328,44 @@ either stayed above -5 dBm or left no clean fit. After these searches the
 planted model fault is recorded as out of reach, with its best figure of
 -9.93 dBm at tt_1v8_27 (note 8). It stays in the pending list, and the
 faults of signoff/echtr.toml hold only the start-up slip.
+
+6 Low-gain mode
+---------------
+
+Each note gives a design failure met while the low-gain mode was built. The
+figures of notes 1 and 2 come from ``signoff sim signoff/echtr.toml
+ac_lowgain --schematic`` at the three corners on scratch copies of the
+circuits between commits ac14dd4 and c90b2a7. Those of notes 3 and 4 come
+from ``signoff run signoff/lna_core.toml --only drc,lvs`` on the layout
+scripts before commit 2b321e0.
+
+1. **A bypass alone cannot match the pin.** With M1 off, CB and the off gate
+   leave RFG nearly open, so the pin sees LG's +j70 ohm in series with the
+   bypass. Every bypass resistor tried left S11 no better than about
+   -10.5 dB, because the reactance stayed. A 0.3 pF MIM
+   capacitor (CTERM) from RFG to VSS through a second switch cancels it, and
+   the resistor rose to 148 ohm (res_generic_po, 3 by 9 um). S11 in the
+   low-gain mode then read -27.3, -31.7 and -22.8 dB on the schematic.
+
+2. **The termination switch costs high-gain match.** Both switches are off in
+   the high-gain mode, but their junctions still load RFG. On the schematic
+   NF rose from 1.813 to 1.821 dB at tt_1v8_27 and S11 at ff_1v98_85 moved
+   from -15.82 to -15.10 dB, against limits of 4.5 and -8 dB. The switches
+   were kept at 20 um, where the bypass's on-resistance is 38 ohm, rather
+   than grown for a lower low-gain NF.
+
+3. **RFG's turn too close to CB.** The metal4 lane that takes RFG east from
+   CB's south strip first turned north 0.395 um from CB's top plate. Metal4
+   wider than 3 um needs 0.4 um (met4.5b), so the turn moved 0.4 um east.
+
+4. **via2 under the termination capacitor.** The via2 joining the
+   termination switch's drain to CTERM's bottom plate sat under the
+   capacitor's top plate (capm.8). It now stands west of the plate, on a
+   metal3 tab that overlaps the bottom plate's edge.
+
+5. **The mode bench rang with trapezoidal integration.** In the low-gain
+   state M1's current read by the mode bench rang by about 20 to 30 uA and
+   never settled, within a factor of two of the 1 % low-gain test at
+   tt_1v8_27. Gear integration removes it, and the settling times agree
+   within about 1 ns for steps of 0.2 and 2 ns (``signoff sim
+   signoff/echtr.toml mode --schematic`` at the three corners).
