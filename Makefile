@@ -126,7 +126,7 @@ CROSSINGS   := ss_1v98_m40,ff_1v62_85,ss_1v62_m40_rclow,ff_1v98_85_rchigh,ss_1v6
 Q_SWEEP     := ss_1v62_m40_q6p5,ss_1v62_m40,ss_1v62_m40_q10p8,ss_1v62_m40_q16,ss_1v62_m40_q20
 IM3_CORNERS := tt_1v8_27,ss_1v62_m40,ff_1v98_85
 
-.PHONY: crossings loopgain im3
+.PHONY: crossings loopgain im3 im3-lowgain
 
 # The crossings fail the target on any missed row, after both runs. The Q
 # sweep goes past aluminium's range on purpose, to find where mu falls
@@ -152,4 +152,17 @@ im3:
 	  --corner $(IM3_CORNERS) --samples 0 -j $(RECORD_JOBS) --out build/im3 || status=1; \
 	tclsh tcl/im3_record.tcl build/im3 records/im3.csv records/im3_fit.csv $(CORNERS) || status=1; \
 	echo "im3: $$(( $$(date +%s) - start )) s on $(RECORD_JOBS) jobs"; \
+	exit $$status
+
+# The bypass and the termination are not drawn yet, so the low-gain record
+# runs on the schematic until the core's layout holds them.
+LOWGAIN_VIEW ?= --schematic
+
+# The low-gain record at one level beside the phasor fit at each corner.
+im3-lowgain:
+	@status=0; start=$$(date +%s); \
+	$(SIGNOFF) sim records/im3_lowgain.toml im3_lowgain lowgain_fit $(LOWGAIN_VIEW) \
+	  --corner $(IM3_CORNERS) --samples 0 -j $(RECORD_JOBS) --out build/im3_lowgain || status=1; \
+	tclsh tcl/im3_lowgain_record.tcl build/im3_lowgain records/im3_lowgain.csv $(CORNERS) || status=1; \
+	echo "im3-lowgain: $$(( $$(date +%s) - start )) s on $(RECORD_JOBS) jobs"; \
 	exit $$status

@@ -12,7 +12,7 @@ namespace eval ::echtr::post {
         sp       {band none}
         noise    {freq 2.44e9 rsrc 50}
         tran     {freq 2.44e9 periods 40 max-fit-error 5}
-        im3      {tones {} beats 1}
+        im3      {tones {} beats 1 min-levels 2}
         startup  {ramp-end 10e-6 enable-at 0 tolerance 0.02 min-current-ma 2.6}
         function {freq 2.44e9 emf 0.02 on {} off {} pulse {} min-current-ma 2.6}
         loop     {step-at {} min-step-mv {} tolerance 0.02 min-current-ma 2.6}
@@ -155,7 +155,11 @@ proc ::echtr::post::im3 {settings} {
     set beat [expr {1.0 / ($high - $low)}]
     set freqs [list $low $high [expr {2*$low - $high}] [expr {2*$high - $low}]]
 
-    set levels [::echtr::level_files [run_dir] im3_ 2]
+    set least [number $settings min-levels]
+    if {$least < 1 || $least != int($least)} {
+        error "--min-levels must be a whole number of at least 1, got $least"
+    }
+    set levels [::echtr::level_files [run_dir] im3_ [expr {int($least)}]]
 
     # tones and products at each level
     set index 0
@@ -196,10 +200,12 @@ proc ::echtr::post::im3 {settings} {
     }
 
     # a third-order product rises 3 dB for every dB of the tones
-    lassign [lindex $products 0] tone_first im3_first
-    lassign [lindex $products end] tone_last im3_last
-    figure im3_slope [expr {log10($im3_last / $im3_first) / log10($tone_last / $tone_first)}]
-    figure iip3_dbm  $worst
+    if {[llength $products] > 1} {
+        lassign [lindex $products 0] tone_first im3_first
+        lassign [lindex $products end] tone_last im3_last
+        figure im3_slope [expr {log10($im3_last / $im3_first) / log10($tone_last / $tone_first)}]
+    }
+    figure iip3_dbm $worst
 }
 
 # Settling counts from the later of the ramp's end and EN's rise. A bias

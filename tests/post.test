@@ -695,6 +695,21 @@ test im3-2.1 {one level fails} -body {
     list $code [dict size $figures] [string match {*at least 2 levels*} $error_text]
 } -result {1 0 1}
 
+test im3-1.4 {one level is enough where --min-levels allows it, with no slope} -body {
+    set folder [new_run im3_single]
+    write_im3 $folder 0.02 5.0 -300.0
+    lassign [run_post [list SIGNOFF_DIR $folder] im3 {*}$im3_options --min-levels 1] code figures
+    list $code [near [dict get $figures iip3_dbm] [cubic_intercept_dbm 0.01 5.0 -300.0] 1e-3] \
+        [dict exists $figures im3_slope] [dict exists $figures pin_dbm_2]
+} -result {0 1 0 0}
+
+test im3-2.8 {--min-levels under 1 fails} -body {
+    set folder [new_run im3_least]
+    write_im3 $folder 0.02 5.0 -300.0
+    lassign [run_post [list SIGNOFF_DIR $folder] im3 {*}$im3_options --min-levels 0] code figures error_text
+    list $code [dict size $figures] [string match {*--min-levels must be a whole number*} $error_text]
+} -result {1 0 1}
+
 test im3-2.2 {no data files fail} -body {
     set folder [new_run im3_none]
     lassign [run_post [list SIGNOFF_DIR $folder] im3 {*}$im3_options] code figures error_text

@@ -179,6 +179,7 @@ The commands below cover normal use. Each bench target takes CORNER
 | `make model` | fits the model at the three corners, renews `model/corners/`, then lints and compiles the model |
 | `make crossings`, `make loopgain` | the records outside CI (ECHTR crossings, and the holding loop's gain) |
 | `make im3` | the two-tone record on the transistors at the three corners, written to `records/im3.csv` beside the single-tone fit in `records/im3_fit.csv` (`RECORD_JOBS`, default 2) |
+| `make im3-lowgain` | the low-gain mode's two-tone record at the three corners, written to `records/im3_lowgain.csv` beside the phasor fit of the lowgain_fit bench (on the schematic until the bypass is drawn) |
 | `make datasheet` | writes `doc/datasheet.md` and its plots under `doc/` from the last `signoff run` of both configurations and `records/im3.csv` |
 
 `make datasheet` stops with a message, and writes nothing, when a run, a data
