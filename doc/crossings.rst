@@ -275,30 +275,31 @@ gain, and the one at which M1's peak reaches 2.2 V. Each crossing is
 interpolated linearly between the two levels around it. The margin covers a
 signal strength reading a few dB low.
 
-The table below gives the summary of the record, which was made on the
-schematic before the core's layout held the low-gain devices. The whole
-target took 348 s on two jobs, about 5 s a level.
+The table below gives the summary of ``make strong`` on the extracted core
+at commit 4efa736, which took 1359 s on three jobs.
 
 ===========  ==============  ==============  ==============  ===========  ==========
 Corner       M1 at 2.2 V,    M1 at 2.2 V,    M1 at 2.2 V,    High-gain    Leave the
              high gain       low gain        EN low          1 dB         high gain
                                                              compression
 ===========  ==============  ==============  ==============  ===========  ==========
-tt_1v8_27    -9.8 dBm        +0.3 dBm        +0.3 dBm        -3.8 dBm     -12.8 dBm
-ss_1v62_m40  -5.3 dBm        +3.3 dBm        +3.3 dBm        -3.9 dBm     -8.3 dBm
-ff_1v98_85   -13.0 dBm       -4.5 dBm        -4.5 dBm        -3.7 dBm     -16.0 dBm
+tt_1v8_27    -7.3 dBm        +0.3 dBm        +0.3 dBm        -2.4 dBm     -10.3 dBm
+ss_1v62_m40  -1.6 dBm        +3.4 dBm        +3.4 dBm        -2.4 dBm     -5.4 dBm
+ff_1v98_85   -11.1 dBm       -4.6 dBm        -4.6 dBm        -2.7 dBm     -14.1 dBm
 ===========  ==============  ==============  ==============  ===========  ==========
 
 In the high-gain mode M1's stress, not its compression, sets the level to
-leave it, and the fast corner sets the lowest one, at -16 dBm. The low-gain
-mode and EN low read alike at every level, because both turn the bias off
-and the bypass on. There the largest peak is Vgd, since the drain sits at
-the rail, and at -10 dBm it is 1.92, 1.75 and 2.10 V at the three corners.
-The low-gain gain stays within 0.1 dB of its small-signal value up to 0 dBm
-at tt_1v8_27, +2 dBm at ss_1v62_m40 and -4 dBm at ff_1v98_85. Above that,
-M1's gate swings past its threshold (Vgs peaks at 0.46 to 0.48 V at 0 dBm
-and above 1.1 V at +10 dBm), M1 conducts on each cycle, and the gain rises,
-by up to 16 dB at +10 dBm.
+leave it at every corner, and the fast corner sets the lowest one, at
+-14.1 dBm. The low-gain mode and EN low read alike at every level, because
+both turn the bias off and the bypass on. There the largest peak is Vgd,
+since the drain sits at the rail, and at -10 dBm it is 1.92, 1.75 and 2.10 V
+at the three corners. The low-gain gain stays within 0.1 dB of its
+small-signal value up to 0 dBm at tt_1v8_27, +2 dBm at ss_1v62_m40 and
+-4 dBm at ff_1v98_85. Above that, M1's gate swings past its threshold, M1
+conducts on each cycle, and the gain rises, by up to 16 dB at +10 dBm. On
+the schematic the same target gave high-gain crossings 1.9 to 3.7 dB lower
+than these and low-gain crossings within 0.1 dB of them, and took 348 s on
+two jobs.
 
 7 Not run
 ---------
