@@ -254,3 +254,108 @@ as well and gave R10 to R15. The table below holds one row for each.
 |     | loads it with about 50 fF.    |          | bottom plate on RFG, in the    | and nf on the extraction       |
 |     |                               |          | schematic and the layout.      | (-16.1 dB and 1.93 dB worst).  |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
+
+6 Strong signals and the low-gain mode
+--------------------------------------
+
+The signed-off design, the low-gain mode's plan and the input protection's
+plan were reviewed in turn (ECHTR design review of the architecture,
+sections 5 to 7), which gave the findings D1 to D5, G1 to G5 and P1 to P4.
+The low-gain mode answers D1, G1 to G5 and P2. D2 to D5, P1, P3 and P4 stand
+open, because the protection, the ground plan, the real windings and the
+two-mode model they need are not built. The figures below are from
+``signoff sim signoff/echtr.toml BENCH --corner C`` on the extracted core at
+the three corners at commits 945c9d4 to 4efa736, unless a row names another
+run. The table below holds one row for each finding.
+
++-----+-------------------------------+----------+--------------------------------+--------------------------------+
+| ID  | Failing case                  | Severity | Fix                            | Covered by                     |
++=====+===============================+==========+================================+================================+
+| D1  | A strong input overstresses   | serious  | The low-gain mode. LOWGAIN     | Rows stress_lowgain (2.10 V    |
+|     | M1. At 0 dBm the drain        |          | turns the bias off through the | worst, ff_1v98_85) and         |
+|     | reaches 2.87 V with \|Vgd\|   |          | header, clamps M1's gate and   | compression_lowgain (0.021 dB  |
+|     | at 2.52 V, and the drain      |          | switches RBYP (148 ohm) and    | worst). make strong on the     |
+|     | passes 1.98 V near -13 dBm.   |          | CTERM (0.3 pF) in at RFG.      | extracted core (ECHTR          |
+|     |                               |          |                                | crossings, section 6): M1's    |
+|     |                               |          |                                | peak reaches 2.2 V at -11.1    |
+|     |                               |          |                                | dBm in the high-gain mode and  |
+|     |                               |          |                                | -4.6 dBm in the low-gain mode  |
+|     |                               |          |                                | at ff_1v98_85, and a gain      |
+|     |                               |          |                                | control should leave the       |
+|     |                               |          |                                | high-gain mode at -14.1 dBm    |
+|     |                               |          |                                | there.                         |
++-----+-------------------------------+----------+--------------------------------+--------------------------------+
+| D2  | RFIN has no protection and no | serious  | Not built. The protection      | Open. The benches still lump   |
+|     | DC path.                      |          | block at RFIN comes with the   | 100 fF at the pin.             |
+|     |                               |          | input protection work.         |                                |
++-----+-------------------------------+----------+--------------------------------+--------------------------------+
+| D3  | Every bench has an ideal      | serious  | Not built. The ground's bond   | Open, with P1.                 |
+|     | ground.                       |          | and a ground-ripple figure     |                                |
+|     |                               |          | beside the PSR row need a      |                                |
+|     |                               |          | ground plan.                   |                                |
++-----+-------------------------------+----------+--------------------------------+--------------------------------+
+| D4  | Stability rests on the        | moderate | Not built. A winding model     | Open. Row mu_lowgain (1.095    |
+|     | windings' fixed series loss.  |          | whose loss follows frequency,  | worst) runs with the fixed     |
+|     |                               |          | and a mu record to 40 GHz.     | loss only.                     |
++-----+-------------------------------+----------+--------------------------------+--------------------------------+
+| D5  | The model misleads an         | serious  | Not built. The model has no    | Open. Its missing parts stand  |
+|     | integrator: full gain the     |          | low-gain mode, band or         | in signoff/pending as          |
+|     | instant en rises, a silent    |          | settling yet.                  | model_lowgain_port,            |
+|     | 0.0 on an unknown en, and a   |          |                                | model_lowgain_rows and         |
+|     | flat response.                |          |                                | model_lowgain_fault.           |
++-----+-------------------------------+----------+--------------------------------+--------------------------------+
+| G1  | The gate clamp takes the      | serious  | ENB drives both the header and | Row current_lowgain (0.008 uA  |
+|     | holding loop's current if the |          | the clamp, so the bias is off  | at tt_1v8_27). The mode bench  |
+|     | multiplier runs while VBIAS   |          | in the low-gain mode as with   | reads M1's gate at 0.005 mV in |
+|     | is clamped.                   |          | EN low.                        | the low-gain state at every    |
+|     |                               |          |                                | corner, and row                |
+|     |                               |          |                                | iip3_lowgain_transistors holds |
+|     |                               |          |                                | (17.1 dBm worst).              |
++-----+-------------------------------+----------+--------------------------------+--------------------------------+
+| G2  | A magnitude fit cannot see    | serious  | tcl/phasor.tcl fits complex a1 | Row iip3_lowgain_transistors   |
+|     | the low mode's third-order    |          | and a3 from four levels (-16   | (18.2, 19.6 and 17.1 dBm),     |
+|     | term, which lies near         |          | to -4 dBm) referred to the     | tests/phasor.test (a3 at 0, 90 |
+|     | quadrature.                   |          | source, and fails without a    | and 180 degrees, too few       |
+|     |                               |          | figure on a fit it cannot      | levels, garbled data), and     |
+|     |                               |          | make.                          | make im3-lowgain (ECHTR        |
+|     |                               |          |                                | crossings, section 5).         |
++-----+-------------------------------+----------+--------------------------------+--------------------------------+
+| G3  | Settling against a final      | serious  | tcl/post_mode.tcl reads each   | Row settle_lowgain (0.369 us   |
+|     | value near zero reads the end |          | edge against 2 % of the step   | worst, ss_1v62_m40), and       |
+|     | of the window.                |          | between the states, the later  | tests/mode.test (clean steps   |
+|     |                               |          | of M1's current and the bypass | in both orders, a step that    |
+|     |                               |          | switch's gate.                 | never settles, missing and     |
+|     |                               |          |                                | unparsed data).                |
++-----+-------------------------------+----------+--------------------------------+--------------------------------+
+| G4  | The model fault would push CI | serious  | The low-gain fit is a bench of | The CI time of the clean-clone |
+|     | past 30 minutes.              |          | its own with four levels of 24 | run (README, section 3). The   |
+|     |                               |          | ns, about 2.3 minutes a corner | model's low-gain fault is not  |
+|     |                               |          | on the extraction.             | built yet (signoff/pending).   |
++-----+-------------------------------+----------+--------------------------------+--------------------------------+
+| G5  | The low-gain budget assumed a | serious  | The budget follows the detuned | Rows gain_lowgain (-13.5 dB    |
+|     | resonant tank, while the      |          | tank, and a row bounds the low | worst, at least -18) and       |
+|     | detuned tank gives about -12  |          | gain from below.               | gain_step (26.5 dB worst, at   |
+|     | dB.                           |          |                                | least 15). The planted fault   |
+|     |                               |          |                                | bypass_resistor_slip fails row |
+|     |                               |          |                                | s11_lowgain at every corner.   |
++-----+-------------------------------+----------+--------------------------------+--------------------------------+
+| P1  | A ground bond carries the     | serious  | Not built. It waits for a      | Open.                          |
+|     | supply filter's ripple into   |          | ground plan, with D3.          |                                |
+|     | the input.                    |          |                                |                                |
++-----+-------------------------------+----------+--------------------------------+--------------------------------+
+| P2  | With EN low the gate is not   | serious  | ENB is the NAND of EN and the  | Rows off_current_lowgain       |
+|     | protected, since the bypass   |          | inverse of LOWGAIN, so the     | (0.144 uA worst) and           |
+|     | would be open with M1 off.    |          | bypass is on whenever the bias | mode_states (no window wrong   |
+|     |                               |          | is off.                        | at any corner, from a power-up |
+|     |                               |          |                                | with LOWGAIN high). make       |
+|     |                               |          |                                | strong reads the EN-low state  |
+|     |                               |          |                                | alike with the low-gain mode   |
+|     |                               |          |                                | at every level and corner.     |
++-----+-------------------------------+----------+--------------------------------+--------------------------------+
+| P3  | A capacitance row cannot fail | serious  | Not built. It comes with the   | Open.                          |
+|     | for a broken protection.      |          | protection block.              |                                |
++-----+-------------------------------+----------+--------------------------------+--------------------------------+
+| P4  | Stability with real windings  | serious  | Not built. The damping and a   | Open.                          |
+|     | is not shown at the cold      |          | winding model that follows     |                                |
+|     | corner.                       |          | frequency and temperature.     |                                |
++-----+-------------------------------+----------+--------------------------------+--------------------------------+
