@@ -30,7 +30,7 @@ proc ::echtr::lowgain_record::write {run_folder path corners} {
         foreach bench {im3_lowgain lowgain_fit} names [list $level_names $fit_names] {
             set log [file join $run_folder spec $bench $corner post.log]
             if {[catch {
-                set figures [::echtr::record::figures $log]
+                set figures [::echtr::log_figures $log]
                 ::echtr::record::require $figures $names $log
                 set values [lmap name $names {dict get $figures $name}]
             } message]} {

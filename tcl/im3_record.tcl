@@ -2,7 +2,7 @@
 # im3_record.tcl    Two-tone record from the im3 and tran runs
 #------------------------------------------------------------------------------
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] run.tcl]
 
 namespace eval ::echtr::record {
     variable level_header {corner pin_dbm tone_v fund_v im3_v iip3_dbm}
@@ -15,22 +15,6 @@ namespace eval ::echtr::record {
 # Figures of one run
 #------------------------------------------------------------------------------
 
-# Lines of the form "name = value" are figures, and every one must hold a
-# number. Other lines are the post step's own messages and are skipped.
-proc ::echtr::record::figures {path} {
-    set text [::echtr::read_text $path]
-
-    set figures [dict create]
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        if {[regexp {^\s*(\S+)\s+=\s*(.*?)\s*$} $line -> name value]} {
-            dict set figures $name [::echtr::parse_number $value $path:$line_number]
-        }
-    }
-    return $figures
-}
-
 proc ::echtr::record::require {figures names path} {
     foreach name $names {
         if {![dict exists $figures $name]} {
@@ -42,7 +26,7 @@ proc ::echtr::record::require {figures names path} {
 # Rows of the levels in their order, and the worst intercept.
 proc ::echtr::record::levels {path} {
     variable level_names
-    set figures [figures $path]
+    set figures [::echtr::log_figures $path]
     set rows {}
     for {set index 1} {[dict exists $figures pin_dbm_$index]} {incr index} {
         set names [lmap name $level_names {format %s_%d $name $index}]
@@ -57,7 +41,7 @@ proc ::echtr::record::levels {path} {
 }
 
 proc ::echtr::record::single_tone {path} {
-    set figures [figures $path]
+    set figures [::echtr::log_figures $path]
     require $figures {iip3_dbm fit_error_pct} $path
     list [dict get $figures iip3_dbm] [dict get $figures fit_error_pct]
 }

@@ -2,7 +2,7 @@
 # model_bench.tcl    ECHTR model fit and two-tone check
 #------------------------------------------------------------------------------
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] run.tcl]
 
 namespace eval ::echtr::model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -427,9 +427,7 @@ proc ::echtr::model::main {arguments} {
         puts stderr "model_bench.tcl: $message"
         return 1
     }
-    foreach {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
-    }
+    ::echtr::print_figures $figures
     return 0
 }
 

@@ -2,7 +2,7 @@
 # phasor.tcl    Complex third-order fit of the low-gain mode
 #------------------------------------------------------------------------------
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] run.tcl]
 
 namespace eval ::echtr::phasor {
     # Limits in percent are of the third-order term at the highest level.
@@ -355,9 +355,7 @@ proc ::echtr::phasor::main {arguments} {
         puts stderr "phasor.tcl: no fit: $message"
         return 1
     }
-    foreach {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
-    }
+    ::echtr::print_figures $figures
     return 0
 }
 

@@ -2,7 +2,7 @@
 # post.tcl    Figures from the ECHTR bench data files
 #------------------------------------------------------------------------------
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] run.tcl]
 
 namespace eval ::echtr::post {
     # Options of each kind and their defaults, {} where one must be given.
@@ -30,31 +30,6 @@ proc ::echtr::post::figure {name value} {
     lappend figures $name $value
 }
 
-proc ::echtr::post::run_dir {} {
-    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-        error "SIGNOFF_DIR is not set"
-    }
-    if {![file isdirectory $::env(SIGNOFF_DIR)]} {
-        error "SIGNOFF_DIR $::env(SIGNOFF_DIR) is not a folder"
-    }
-    return $::env(SIGNOFF_DIR)
-}
-
-proc ::echtr::post::parse_options {kind arguments} {
-    variable options
-    set settings [::echtr::parse_flags [dict get $options $kind] $arguments]
-    dict for {name value} $settings {
-        if {$value eq ""} {
-            error "option --$name is required for $kind"
-        }
-    }
-    return $settings
-}
-
-proc ::echtr::post::number {settings name} {
-    ::echtr::parse_number [dict get $settings $name] --$name
-}
-
 proc ::echtr::post::window {settings name} {
     set text [dict get $settings $name]
     set bounds [split $text ,]
@@ -76,7 +51,7 @@ proc ::echtr::post::check_current {idd_ma minimum_ma what} {
 #------------------------------------------------------------------------------
 
 proc ::echtr::post::sp {settings} {
-    set table [::echtr::read_table [file join [run_dir] sp.dat]]
+    set table [::echtr::read_table [file join [::echtr::run_dir] sp.dat]]
     set sweep [list \
         [::echtr::column $table frequency] \
         [::echtr::complex_column $table S_1_1] \
@@ -102,9 +77,9 @@ proc ::echtr::post::noise {settings} {
     }
     set temp_c [::echtr::parse_number $::env(SIGNOFF_TEMP) SIGNOFF_TEMP]
 
-    set freq [number $settings freq]
-    set rsrc [number $settings rsrc]
-    set table [::echtr::read_table [file join [run_dir] noise.dat]]
+    set freq [::echtr::option_number $settings freq]
+    set rsrc [::echtr::option_number $settings rsrc]
+    set table [::echtr::read_table [file join [::echtr::run_dir] noise.dat]]
     set density [::echtr::interpolate \
         [::echtr::column $table frequency] \
         [::echtr::column $table inoise_spectrum] $freq]
@@ -112,11 +87,11 @@ proc ::echtr::post::noise {settings} {
 }
 
 proc ::echtr::post::tran {settings} {
-    set freq [number $settings freq]
-    set periods [number $settings periods]
-    set max_error [number $settings max-fit-error]
+    set freq [::echtr::option_number $settings freq]
+    set periods [::echtr::option_number $settings periods]
+    set max_error [::echtr::option_number $settings max-fit-error]
 
-    set levels [::echtr::single_tone_levels [run_dir] $freq $periods]
+    set levels [::echtr::single_tone_levels [::echtr::run_dir] $freq $periods]
     set fit [::echtr::third_order_fit $levels $max_error]
     set a1 [dict get $fit a1]
     set a3 [dict get $fit a3]
@@ -148,18 +123,18 @@ proc ::echtr::post::im3 {settings} {
     if {!($low > 0 && $high > $low)} {
         error "--tones must be two rising frequencies, got \"$text\""
     }
-    set beats [number $settings beats]
+    set beats [::echtr::option_number $settings beats]
     if {$beats < 1 || $beats != int($beats)} {
         error "--beats must be a whole number of at least 1, got $beats"
     }
     set beat [expr {1.0 / ($high - $low)}]
     set freqs [list $low $high [expr {2*$low - $high}] [expr {2*$high - $low}]]
 
-    set least [number $settings min-levels]
+    set least [::echtr::option_number $settings min-levels]
     if {$least < 1 || $least != int($least)} {
         error "--min-levels must be a whole number of at least 1, got $least"
     }
-    set levels [::echtr::level_files [run_dir] im3_ [expr {int($least)}]]
+    set levels [::echtr::level_files [::echtr::run_dir] im3_ [expr {int($least)}]]
 
     # tones and products at each level
     set index 0
@@ -211,13 +186,13 @@ proc ::echtr::post::im3 {settings} {
 # Settling counts from the later of the ramp's end and EN's rise. A bias
 # that already draws current before a late EN rises is a bench fault.
 proc ::echtr::post::startup {settings} {
-    set ramp_end [number $settings ramp-end]
-    set enable_at [number $settings enable-at]
-    set tolerance [number $settings tolerance]
-    set minimum_ma [number $settings min-current-ma]
+    set ramp_end [::echtr::option_number $settings ramp-end]
+    set enable_at [::echtr::option_number $settings enable-at]
+    set tolerance [::echtr::option_number $settings tolerance]
+    set minimum_ma [::echtr::option_number $settings min-current-ma]
     set reference [expr {max($ramp_end, $enable_at)}]
 
-    set table [::echtr::read_table [file join [run_dir] startup.dat]]
+    set table [::echtr::read_table [file join [::echtr::run_dir] startup.dat]]
     set times [::echtr::column $table time]
     set idd [::echtr::column $table idd]
     ::echtr::check_ascending $times time
@@ -245,14 +220,14 @@ proc ::echtr::post::startup {settings} {
 }
 
 proc ::echtr::post::function {settings} {
-    set freq [number $settings freq]
-    set emf [number $settings emf]
-    set minimum_ma [number $settings min-current-ma]
+    set freq [::echtr::option_number $settings freq]
+    set emf [::echtr::option_number $settings emf]
+    set minimum_ma [::echtr::option_number $settings min-current-ma]
     lassign [window $settings on] on_start on_end
     lassign [window $settings off] off_start off_end
     lassign [window $settings pulse] pulse_start pulse_end
 
-    set table [::echtr::read_table [file join [run_dir] function.dat]]
+    set table [::echtr::read_table [file join [::echtr::run_dir] function.dat]]
     set times [::echtr::column $table time]
     set vd [::echtr::column $table vd]
     set idd [::echtr::column $table idd]
@@ -270,12 +245,12 @@ proc ::echtr::post::function {settings} {
 }
 
 proc ::echtr::post::loop {settings} {
-    set step_at [number $settings step-at]
-    set minimum_mv [number $settings min-step-mv]
-    set tolerance [number $settings tolerance]
-    set minimum_ma [number $settings min-current-ma]
+    set step_at [::echtr::option_number $settings step-at]
+    set minimum_mv [::echtr::option_number $settings min-step-mv]
+    set tolerance [::echtr::option_number $settings tolerance]
+    set minimum_ma [::echtr::option_number $settings min-current-ma]
 
-    set table [::echtr::read_table [file join [run_dir] loop.dat]]
+    set table [::echtr::read_table [file join [::echtr::run_dir] loop.dat]]
     set times [::echtr::column $table time]
     set vbias [::echtr::column $table vbias]
     set m1 [::echtr::column $table m1]
@@ -302,7 +277,7 @@ proc ::echtr::post::loop {settings} {
 }
 
 proc ::echtr::post::loopgain {settings} {
-    set table [::echtr::read_table [file join [run_dir] loopgain.dat]]
+    set table [::echtr::read_table [file join [::echtr::run_dir] loopgain.dat]]
     set margin [::echtr::loop_margin \
         [::echtr::column $table frequency] \
         [::echtr::complex_column $table loop]]
@@ -316,28 +291,7 @@ proc ::echtr::post::loopgain {settings} {
 #------------------------------------------------------------------------------
 
 proc ::echtr::post::main {arguments} {
-    variable options
-    variable figures
-    set kinds [dict keys $options]
-    if {[llength $arguments] < 1 || [lindex $arguments 0] ni $kinds} {
-        puts stderr "usage: tclsh tcl/post.tcl [join $kinds |] ?--option value ...?"
-        return 2
-    }
-    set kind [lindex $arguments 0]
-
-    # Figures are printed only once every one of them is known, so a failed
-    # run leaves none behind.
-    if {[catch {
-        set settings [parse_options $kind [lrange $arguments 1 end]]
-        $kind $settings
-    } message]} {
-        puts stderr "post.tcl $kind: $message"
-        return 1
-    }
-    foreach {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
-    }
-    return 0
+    ::echtr::kind_main ::echtr::post post.tcl $arguments
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -2,7 +2,7 @@
 # post_mode.tcl    Figures from the mode and states benches
 #------------------------------------------------------------------------------
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] run.tcl]
 
 namespace eval ::echtr::mode {
     # The current floor is the supply guard of the high-gain benches, applied
@@ -26,33 +26,8 @@ proc ::echtr::mode::figure {name value} {
     lappend figures $name $value
 }
 
-proc ::echtr::mode::run_dir {} {
-    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-        error "SIGNOFF_DIR is not set"
-    }
-    if {![file isdirectory $::env(SIGNOFF_DIR)]} {
-        error "SIGNOFF_DIR $::env(SIGNOFF_DIR) is not a folder"
-    }
-    return $::env(SIGNOFF_DIR)
-}
-
-proc ::echtr::mode::parse_options {kind arguments} {
-    variable options
-    set settings [::echtr::parse_flags [dict get $options $kind] $arguments]
-    dict for {name value} $settings {
-        if {$value eq ""} {
-            error "option --$name is required for $kind"
-        }
-    }
-    return $settings
-}
-
-proc ::echtr::mode::number {settings name} {
-    ::echtr::parse_number [dict get $settings $name] --$name
-}
-
 proc ::echtr::mode::positive {settings name} {
-    set value [number $settings $name]
+    set value [::echtr::option_number $settings $name]
     if {!($value > 0)} {
         error "--$name must be positive, got $value"
     }
@@ -154,12 +129,12 @@ proc ::echtr::mode::mode {settings} {
     set tolerance [positive $settings tolerance]
     set off_fraction [positive $settings off-fraction]
     set max_drop [positive $settings max-drop]
-    set minimum_ma [number $settings min-current-ma]
+    set minimum_ma [::echtr::option_number $settings min-current-ma]
     if {$fall_at <= $rise_at + $span} {
         error "--fall-at $fall_at must come more than --span $span after --rise-at $rise_at"
     }
 
-    set columns [read_columns [file join [run_dir] mode.dat] {m1 vddb enb gate idd}]
+    set columns [read_columns [file join [::echtr::run_dir] mode.dat] {m1 vddb enb gate idd}]
     set times [dict get $columns time]
     set first [lindex $times 0]
     set last [lindex $times end]
@@ -247,10 +222,10 @@ proc ::echtr::mode::states {settings} {
     set span [positive $settings span]
     set off_fraction [positive $settings off-fraction]
     set max_drop [positive $settings max-drop]
-    set minimum_ma [number $settings min-current-ma]
+    set minimum_ma [::echtr::option_number $settings min-current-ma]
     set input_fraction [positive $settings input-fraction]
 
-    set columns [read_columns [file join [run_dir] states.dat] \
+    set columns [read_columns [file join [::echtr::run_dir] states.dat] \
         {enable lowgain digital m1 vddb enb idd}]
     dict set columns drop [lmap vddb [dict get $columns vddb] enb [dict get $columns enb] {
         expr {$vddb - $enb}
@@ -318,27 +293,7 @@ proc ::echtr::mode::states {settings} {
 #------------------------------------------------------------------------------
 
 proc ::echtr::mode::main {arguments} {
-    variable options
-    variable figures
-    set kinds [dict keys $options]
-    if {[llength $arguments] < 1 || [lindex $arguments 0] ni $kinds} {
-        puts stderr "usage: tclsh tcl/post_mode.tcl [join $kinds |] ?--option value ...?"
-        return 2
-    }
-    set kind [lindex $arguments 0]
-
-    # Figures are printed only once every one of them is known.
-    if {[catch {
-        set settings [parse_options $kind [lrange $arguments 1 end]]
-        $kind $settings
-    } message]} {
-        puts stderr "post_mode.tcl $kind: $message"
-        return 1
-    }
-    foreach {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
-    }
-    return 0
+    ::echtr::kind_main ::echtr::mode post_mode.tcl $arguments
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -2,7 +2,7 @@
 # strong.tcl    Figures of the strong-signal bench
 #------------------------------------------------------------------------------
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] run.tcl]
 
 namespace eval ::echtr::strong {
     variable defaults {freq 2.44e9 settle {}}
@@ -17,16 +17,6 @@ namespace eval ::echtr::strong {
 proc ::echtr::strong::figure {name value} {
     variable figures
     lappend figures $name $value
-}
-
-proc ::echtr::strong::run_dir {} {
-    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-        error "SIGNOFF_DIR is not set"
-    }
-    if {![file isdirectory $::env(SIGNOFF_DIR)]} {
-        error "SIGNOFF_DIR $::env(SIGNOFF_DIR) is not a folder"
-    }
-    return $::env(SIGNOFF_DIR)
 }
 
 # The deck names its files after the state that its guard accepted, so a
@@ -77,7 +67,7 @@ proc ::echtr::strong::measure {settings} {
         error "--freq must be positive, got $freq"
     }
 
-    set folder [run_dir]
+    set folder [::echtr::run_dir]
     set state [state $folder]
     set levels [::echtr::level_files $folder tone_${state}_ 1]
     if {[llength $levels] != 1} {
@@ -136,9 +126,7 @@ proc ::echtr::strong::main {arguments} {
         puts stderr "strong.tcl: $message"
         return 1
     }
-    foreach {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
-    }
+    ::echtr::print_figures $figures
     return 0
 }
 

@@ -2,7 +2,7 @@
 # strong_record.tcl    Strong-signal record and its summary
 #------------------------------------------------------------------------------
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] run.tcl]
 
 namespace eval ::echtr::strong_record {
     variable bench          strong_sweep
@@ -18,19 +18,6 @@ namespace eval ::echtr::strong_record {
 #------------------------------------------------------------------------------
 # Runs
 #------------------------------------------------------------------------------
-
-proc ::echtr::strong_record::figures {path} {
-    set text [::echtr::read_text $path]
-    set figures [dict create]
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        if {[regexp {^\s*(\S+)\s+=\s*(.*?)\s*$} $line -> name value]} {
-            dict set figures $name [::echtr::parse_number $value $path:$line_number]
-        }
-    }
-    return $figures
-}
 
 # signoff names each run's folder after its corner and swept parameters,
 # ending in pin_dbm_<level>.
@@ -49,7 +36,7 @@ proc ::echtr::strong_record::run_folders {folder state corner} {
 # One level's figures as {gain_db gain_small_db vds vgd vgs stress}.
 proc ::echtr::strong_record::level {path state pin_dbm} {
     set log [file join $path post.log]
-    set figures [figures $log]
+    set figures [::echtr::log_figures $log]
     set names [list pin_dbm gain_${state}_db gain_small_${state}_db vds_peak_${state}_v \
         vgd_peak_${state}_v vgs_peak_${state}_v stress_${state}_v]
     foreach name $names {
