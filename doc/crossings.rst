@@ -227,31 +227,31 @@ the record of one 200 ns beat period starts after 50 ns. The deck is
 ``records/im3_lowgain.sp``, which ``records/im3_lowgain.toml`` adds to the
 benches of ``signoff/echtr.toml``. The same target runs the lowgain_fit bench
 at each corner, and ``tcl/im3_lowgain_record.tcl`` writes both intercepts to
-``records/im3_lowgain.csv``. The bypass and the termination are not drawn
-yet, so both run on the schematic.
+``records/im3_lowgain.csv``. Both run on the extracted core.
 
-The table below gives the record of ``make im3-lowgain`` at commit 63ed240,
-which took 155 s on two jobs (the two-tone deck 58 to 66 s a corner, the
-lowgain_fit bench 25 to 27 s). The angle is that of a3 against a1 in the
-phasor fit.
+The table below gives the record of ``make im3-lowgain`` on the extracted
+core at commit 4348fe0, which took 594 s on three jobs. The angle is that
+of a3 against a1 in the phasor fit.
 
 ===========  ===========  ==========  =========  ==========  ==========  ==========
 Corner       Mean         Larger      Two-tone   Phasor      a3 angle    Difference
              fundamental  product                fit
 ===========  ===========  ==========  =========  ==========  ==========  ==========
-tt_1v8_27    28.6 mV      56.4 uV     17.06 dBm  17.11 dBm   -86.6 deg   -0.05 dB
-ss_1v62_m40  23.7 mV      27.9 uV     19.30 dBm  19.28 dBm   -118.1 deg  0.02 dB
-ff_1v98_85   35.1 mV      98.1 uV     15.55 dBm  15.59 dBm   -34.7 deg   -0.04 dB
+tt_1v8_27    24.5 mV      36.9 uV     18.22 dBm  18.23 dBm   -105.5 deg  -0.01 dB
+ss_1v62_m40  21.0 mV      22.4 uV     19.72 dBm  19.64 dBm   -135.8 deg  0.09 dB
+ff_1v98_85   28.3 mV      55.6 uV     17.07 dBm  17.13 dBm   -45.7 deg   -0.05 dB
 ===========  ===========  ==========  =========  ==========  ==========  ==========
 
-The record agrees with the phasor fit within 0.1 dB at every corner. The
+On the schematic at commit 63ed240 the same target read 17.06, 19.30 and
+15.55 dBm on two tones against 17.11, 19.28 and 15.59 dBm from the fit, in
+155 s on two jobs. The record agrees with the phasor fit within 0.1 dB at every corner. The
 third-order term lies near quadrature to the linear one at tt_1v8_27 and
 ss_1v62_m40, where it turns the gain's phase and barely moves its magnitude.
-A cubic fitted to the magnitudes of the same four levels read 29.0, 22.6
-and 16.4 dBm, up to 12 dB above the record. Above the fit's levels M1
-conducts on the gate's peaks and the gain expands, by 0.67 dB at 0 dBm
-available at ff_1v98_85, and a cubic whose top level was 0 dBm read 9.6 dBm
-there.
+On the schematic a cubic fitted to the magnitudes of the same four levels
+read 29.0, 22.6 and 16.4 dBm, up to 12 dB above the record. Above the fit's
+levels M1 conducts on the gate's peaks and the gain expands, by 0.67 dB at
+0 dBm available at ff_1v98_85 on the schematic, and a cubic whose top level
+was 0 dBm read 9.6 dBm there.
 
 6 Strong signal
 ---------------
