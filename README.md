@@ -86,45 +86,62 @@ circuit, so M1's gate is protected whenever the bias is off.
 ## 3 Results
 
 The table below is `build/signoff/echtr/spec/table.md` as written by
-`signoff run signoff/echtr.toml` in the run of `.ci/run` at commit 8538c53
-on a clean clone, which ended SIGNOFF PASS. The runs at commits 7b4067b and
-67f7778, and `make check` at commit dda4a90, wrote the same table. In every row lna_core is simulated from its Magic
+`signoff run signoff/echtr.toml` in the run of `.ci/run` at commit f22c0b5
+on a clean clone, which ended SIGNOFF PASS. The run at commit 6e1589a
+wrote the same figures and failed only the model's rebuilt check, since the
+model's committed corner parameters had not yet been refitted on the core
+with the low-gain devices. In every row lna_core is simulated from its Magic
 extraction, while the windings, the mixer and the enable buffer stay SPICE.
 signoff's Status column says "on the schematic" for every row of this
 configuration, although the core is extracted (each run's cells.spice reads
 "lna_core, extracted by Magic"), and that wording stands in
 `signoff/pending` as a tool item. The rows iip3, iip3_stretch and model_gain
 are the model's, in Icarus, and iip3_transistors is the model bench's
-single-tone fit on the transistors.
+single-tone fit on the transistors. The rows from gain_lowgain on are the
+low-gain mode's. Each of their benches prints figures only in the low-gain
+state (M1 under 1 % of its high-gain current and the switches' gate within
+0.1 V of VDDB).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 2.44 GHz, mixer gates over half the source EMF (transistors) | at least 8 | 14.396 | dB | ss_1v62_m40 | 14.396 | 15.686 | met on the schematic |
-| Noise figure at 2.44 GHz from .noise, 50 ohm source (transistors) | at most 4.5 | 1.9341 | dB | ff_1v98_85 | 1.5726 | 1.9341 | met on the schematic |
-| S11, worst from 2.40 to 2.48 GHz (transistors) | at most -8 | -16.067 | dB | ff_1v98_85 | -26.438 | -16.067 | met on the schematic |
-| Supply rejection at 2.44 GHz referred to the input (transistors) | at least 25 | 43.822 | dB | ff_1v98_85 | 43.822 | 46.607 | met on the schematic |
-| Gain change from 1.62 to 1.98 V, with bias mismatch (transistors) | at most 1 | 0.30918 | dB | ff_1v98_85 sample 5 | 0.2379 | 0.30918 | met on the schematic |
-| IIP3, tones at 2.440 and 2.445 GHz (model) | at least -10 | 2.8693 | dBm | ss_1v62_m40 | 2.8693 | 6.4964 | met on the schematic |
-| Stability factor mu, least from 0.1 to 10 GHz (transistors) | at least 1 | 1.0641 |  | ss_1v62_m40 | 1.0641 | 1.0688 | met on the schematic |
+| Gain at 2.44 GHz, mixer gates over half the source EMF (transistors) | at least 8 | 14.291 | dB | ss_1v62_m40 | 14.291 | 15.518 | met on the schematic |
+| Noise figure at 2.44 GHz from .noise, 50 ohm source (transistors) | at most 4.5 | 1.9672 | dB | ff_1v98_85 | 1.614 | 1.9672 | met on the schematic |
+| S11, worst from 2.40 to 2.48 GHz (transistors) | at most -8 | -14.096 | dB | ff_1v98_85 | -26.599 | -14.096 | met on the schematic |
+| Supply rejection at 2.44 GHz referred to the input (transistors) | at least 25 | 42.381 | dB | ff_1v98_85 | 42.381 | 45.372 | met on the schematic |
+| Gain change from 1.62 to 1.98 V, with bias mismatch (transistors) | at most 1 | 0.38231 | dB | ss_1v62_m40 sample 4 | 0.23389 | 0.38231 | met on the schematic |
+| IIP3, tones at 2.440 and 2.445 GHz (model) | at least -10 | 2.7721 | dBm | ss_1v62_m40 | 2.7721 | 6.8286 | met on the schematic |
+| Stability factor mu, least from 0.1 to 10 GHz (transistors) | at least 1 | 1.0695 |  | ss_1v62_m40 | 1.0695 | 1.072 | met on the schematic |
 | Bias settling after a 10 us supply ramp ends (transistors) | at most 2 | 0 | us | tt_1v8_27 | 0 | 0 | met on the schematic |
-| Model gain against transistor gain at 2.44 GHz | at most 1 | 0.029455 | dB | ss_1v62_m40 | 0.026811 | 0.029455 | met on the schematic |
-| Whole circuit in transient, enabled from off, tone at 2.44 GHz (transistors) | at least 8 | 14.36 | dB | ss_1v62_m40 | 14.36 | 15.657 | met on the schematic |
+| Model gain against transistor gain at 2.44 GHz | at most 1 | 0.030522 | dB | ff_1v98_85 | 0.028101 | 0.030522 | met on the schematic |
+| Whole circuit in transient, enabled from off, tone at 2.44 GHz (transistors) | at least 8 | 14.252 | dB | ss_1v62_m40 | 14.252 | 15.487 | met on the schematic |
 | Supply power, enabled (transistors) | at most 12 | 9.2072 | mW | tt_1v8_27 | 9.2072 | 9.2072 | met on the schematic |
-| Whole circuit in transient at the typical corner (transistors) | at least 8 | 15.118 | dB | tt_1v8_27 | 15.118 | 15.118 | met on the schematic |
-| Noise figure at 2.44 GHz, stretch | at most 3.5 | 1.7902 | dB | tt_1v8_27 | 1.7902 | 1.7902 | met on the schematic (stretch) |
-| IIP3 at 2.44 GHz, stretch (model) | at least -5 | 5.2362 | dBm | tt_1v8_27 | 5.2362 | 5.2362 | met on the schematic (stretch) |
-| Gain at 1.62 V, with bias mismatch (transistors) | at least 8 | 14.168 | dB | ss_1v62_m40 sample 2 | 14.168 | 15.501 | met on the schematic |
-| Gain at 1.98 V, with bias mismatch (transistors) | at least 8 | 14.458 | dB | ss_1v62_m40 sample 2 | 14.458 | 15.81 | met on the schematic |
-| Supply current with EN low (transistors) | at most 5 | 0.66068 | uA | ff_1v98_85 | 0.55144 | 0.66068 | met on the schematic |
-| Gain after a 50 ns EN low pulse (transistors) | at least 8 | 14.361 | dB | ss_1v62_m40 | 14.361 | 15.657 | met on the schematic |
-| Bias settling after EN rises 2 us after the supply ramp ends (transistors) | at most 2 | 0.34129 | us | ss_1v62_m40 | 0.18924 | 0.34129 | met on the schematic |
-| Bias settling after a late EN, with mismatch (transistors) | at most 2 | 0.35454 | us | ss_1v62_m40 sample 2 | 0.33452 | 0.35454 | met on the schematic |
-| IIP3 from the single-tone third-order fit (transistors) | at least -10 | 2.861 | dBm | ss_1v62_m40 | 2.861 | 6.4927 | met on the schematic |
-| Supply current while the S-parameters run, half the typical or more (transistors) | at least 2.6 | 3.5713 | mA | ss_1v62_m40 | 3.5713 | 6.9787 | met on the schematic |
-| Supply current while the power runs, half the typical or more (transistors) | at least 2.6 | 3.5713 | mA | ss_1v62_m40 | 3.5713 | 6.9787 | met on the schematic |
-| M1's drain less the replica's drain, worst of 1.62 V and 1.98 V, with mismatch (transistors) | at most 50 | 37.179 | mV | ff_1v98_85 sample 3 | 9.4436 | 37.179 | met on the schematic |
-| Supply power, enabled, with mismatch (transistors) | at most 12 | 10.398 | mW | tt_1v8_27 sample 5 | 8.6293 | 10.398 | met on the schematic |
-| Bias holding loop, VBIAS overshoot after a 1 uA step into the replica's drain (transistors) | at most 16 | 0.011932 | % | ss_1v62_m40 | 0.00095055 | 0.011932 | met on the schematic |
+| Whole circuit in transient at the typical corner (transistors) | at least 8 | 14.989 | dB | tt_1v8_27 | 14.989 | 14.989 | met on the schematic |
+| Noise figure at 2.44 GHz, stretch | at most 3.5 | 1.8283 | dB | tt_1v8_27 | 1.8283 | 1.8283 | met on the schematic (stretch) |
+| IIP3 at 2.44 GHz, stretch (model) | at least -5 | 5.442 | dBm | tt_1v8_27 | 5.442 | 5.442 | met on the schematic (stretch) |
+| Gain at 1.62 V, with bias mismatch (transistors) | at least 8 | 13.837 | dB | ss_1v62_m40 sample 4 | 13.837 | 15.349 | met on the schematic |
+| Gain at 1.98 V, with bias mismatch (transistors) | at least 8 | 14.219 | dB | ss_1v62_m40 sample 4 | 14.219 | 15.669 | met on the schematic |
+| Supply current with EN low (transistors) | at most 5 | 0.66127 | uA | ff_1v98_85 | 0.56285 | 0.66127 | met on the schematic |
+| Gain after a 50 ns EN low pulse (transistors) | at least 8 | 14.255 | dB | ss_1v62_m40 | 14.255 | 15.486 | met on the schematic |
+| Bias settling after EN rises 2 us after the supply ramp ends (transistors) | at most 2 | 0.34296 | us | ss_1v62_m40 | 0.19013 | 0.34296 | met on the schematic |
+| Bias settling after a late EN, with mismatch (transistors) | at most 2 | 0.35324 | us | ss_1v62_m40 sample 1 | 0.33512 | 0.35324 | met on the schematic |
+| IIP3 from the single-tone third-order fit (transistors) | at least -10 | 2.7636 | dBm | ss_1v62_m40 | 2.7636 | 6.8254 | met on the schematic |
+| Supply current while the S-parameters run, half the typical or more (transistors) | at least 2.6 | 3.5713 | mA | ss_1v62_m40 | 3.5713 | 6.9788 | met on the schematic |
+| Supply current while the power runs, half the typical or more (transistors) | at least 2.6 | 3.5713 | mA | ss_1v62_m40 | 3.5713 | 6.9788 | met on the schematic |
+| M1's drain less the replica's drain, worst of 1.62 V and 1.98 V, with mismatch (transistors) | at most 50 | 39.706 | mV | ff_1v98_85 sample 6 | 11.407 | 39.706 | met on the schematic |
+| Supply power, enabled, with mismatch (transistors) | at most 12 | 10.909 | mW | tt_1v8_27 sample 6 | 8.1065 | 10.909 | met on the schematic |
+| Bias holding loop, VBIAS overshoot after a 1 uA step into the replica's drain (transistors) | at most 16 | 0.011905 | % | ss_1v62_m40 | 0.00094951 | 0.011905 | met on the schematic |
+| Gain in the low-gain mode at 2.44 GHz (transistors) | at least -18 | -13.517 | dB | ss_1v62_m40 | -13.517 | -10.974 | met on the schematic |
+| Gain step at 2.44 GHz, high-gain less low-gain mode (transistors) | at least 15 | 26.492 | dB | ff_1v98_85 | 26.492 | 27.808 | met on the schematic |
+| S11 in the low-gain mode, worst from 2.40 to 2.48 GHz (transistors) | at most -8 | -17.327 | dB | ss_1v62_m40 | -22.969 | -17.327 | met on the schematic |
+| Stability factor mu in the low-gain mode, least from 0.1 to 10 GHz (transistors) | at least 1 | 1.0946 |  | ff_1v98_85 | 1.0946 | 1.1005 | met on the schematic |
+| Noise figure in the low-gain mode at 2.44 GHz, 50 ohm source (transistors) | at most 20 | 16.993 | dB | tt_1v8_27 | 16.895 | 16.993 | met on the schematic |
+| Gain change at -10 dBm from the small-signal gain, either sign, low-gain mode (transistors) | at most 1 | 0.020859 | dB | ss_1v62_m40 | 0.0053501 | 0.020859 | met on the schematic |
+| M1's largest peak Vds, Vgd or Vgs at -10 dBm, low-gain mode (transistors) | at most 2.2 | 2.0977 | V | ff_1v98_85 | 1.7471 | 2.0977 | met on the schematic |
+| Settling into 2 % of the step after LOWGAIN rises or falls, the later edge (transistors) | at most 1 | 0.36884 | us | ss_1v62_m40 | 0.20144 | 0.36884 | met on the schematic |
+| Supply current in the low-gain mode with EN high (transistors) | at most 5 | 0.0079934 | uA | tt_1v8_27 | 0.0079934 | 0.0079934 | met on the schematic |
+| Supply current with EN low and LOWGAIN high (transistors) | at most 5 | 0.14402 | uA | ff_1v98_85 | 0.0027124 | 0.14402 | met on the schematic |
+| Windows of the EN and LOWGAIN sequence, from a power-up with LOWGAIN high, that end in the wrong state (transistors) | at most 0 | 0 |  | tt_1v8_27 | 0 | 0 | met on the schematic |
+| Low-gain IIP3 from the single-tone phasor fit (transistors) | at least 10 | 17.125 | dBm | ff_1v98_85 | 17.125 | 19.635 | met on the schematic |
 
 The drawn core's own configuration, `signoff run signoff/lna_core.toml` in
 the same run, ended SIGNOFF PASS with zero DRC errors (KLayout's deck and
@@ -134,21 +151,25 @@ Magic's full rules), an LVS match and the table below, on the extraction.
 |---|---|---|---|---|---|---|---|
 | Bias settling after a 10 us supply ramp ends, extracted core (transistors) | at most 2 | 0 | us | tt_1v8_27 | 0 | 0 | met |
 
-Both planted faults were caught in that run. The start-up slip
+The three planted faults were caught in that run. The start-up slip
 (`tests/faults/rb_length_slip.patch`, RB ten times too long in both the
-schematic and the layout) reads 2.20 us on row startup_late at ss_1v62_m40,
-and the layout slip (`tests/faults/replica_gate_via.patch`, a missing via on
-the replica's gate) fails LVS. The planted slip that must move a figure of
-the model is not built. No slip in the windings, the rail, the bias ratio or
-the tank capacitor was found that takes the model's IIP3 under -10 dBm with a
-clean fit, and the fault is recorded as out of reach with its best figure,
+schematic and the layout) reads 2.21 us on row startup_late at ss_1v62_m40.
+The bypass slip (`tests/faults/bypass_resistor_slip.patch`, RBYP drawn as
+the high-sheet poly resistor in both) reads -6.97, -7.08 and -7.23 dB on
+row s11_lowgain at tt_1v8_27, ss_1v62_m40 and ff_1v98_85. The layout slip
+(`tests/faults/replica_gate_via.patch`, a missing via on the replica's gate)
+fails LVS. The planted slip that must move a figure of the model is not
+built. No slip in the windings, the rail, the bias ratio or the tank
+capacitor was found that takes the model's IIP3 under -10 dBm with a clean
+fit, and the fault is recorded as out of reach with its best figure,
 -9.93 dBm at tt_1v8_27 (ECHTR design failures, section 5).
 
-That run of `.ci/run` took 16 min 21 s on 8 cores, of which the spec check
-of `signoff/echtr.toml` took 11 min 47 s. `doc/datasheet.md`, written by
-`make datasheet` from the same run, gives each row at the typical corner
-beside its worst, the IIP3 of the model against the two-tone record and the
-main curves.
+That run of `.ci/run` took 26 min 2 s on 8 cores, of which the spec check
+of `signoff/echtr.toml` took 19 min 28 s. `doc/datasheet.md` was written by
+`make datasheet` from the run at commit 8538c53, before the low-gain mode,
+and holds none of the low-gain rows. It gives each high-gain row at the
+typical corner beside its worst, the IIP3 of the model against the two-tone
+record and the main curves.
 
 The table below sets each row's worst figure on the schematic beside its
 worst figure on the extracted core, both at commit 5882433. The schematic column comes from `signoff sim
