@@ -359,3 +359,40 @@ run. The table below holds one row for each finding.
 |     | is not shown at the cold      |          | winding model that follows     |                                |
 |     | corner.                       |          | frequency and temperature.     |                                |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
+
+7 Found while the low-gain mode was built
+-----------------------------------------
+
+The points below were found while the low-gain benches were written, on the
+schematic by ``signoff sim signoff/echtr.toml BENCH --schematic`` at the
+three corners on the circuits of commit c90b2a7, unless a point names
+another run. None of them fails a row, and each stays open.
+
+1. The low-gain NF reads 16.9 to 17.0 dB on the extracted core, against the
+   plan's trial of 15.5 dB with an ideal 120 ohm bypass, because the bypass
+   is 186 ohm with its switch and the termination adds its own loss. Row
+   nf_lowgain (at most 20 dB) holds.
+2. In the low-gain mode M1's peak reaches 2.2 V at -4.6 dBm at ff_1v98_85 on
+   the extracted core (``make strong``), 5.4 dB over the -10 dBm of row
+   stress_lowgain, because the drain sits at VDDF with M1 off.
+3. In the low-gain mode RFG reaches -0.49 V at 0 dBm and -0.68 V at +3 dBm,
+   so the bypass switch's junctions start to conduct near 0 dBm, where M1
+   also conducts on the gate's peaks and the gain expands.
+4. The differential output carries components near 25 to 30 GHz about
+   24 dB under the fundamental in both modes at tt_1v8_27, which scale with
+   the signal. They stay with trapezoidal integration at a 1 ps step and
+   vanish with Gear. Their cause is not found. They may be a lightly damped
+   mode above the 10 GHz sweep of mu (D4) or the integration. The Hann
+   window of the phasor fit removes them.
+5. An ngspice ``reset`` returns the circuit to the high-gain mode after
+   ``alter vmod``, so every low-gain deck sets the mode again after each
+   reset.
+6. The benches read M1's current as v(SRC) over 1.916 ohm, the source
+   winding's resistance at Q of 8. The 1 % test is a ratio and holds at the
+   crossings' other Q values, but the current printed there is off by the
+   ratio of the resistances.
+7. Row off_current reads the supply 50 ns after EN falls, while row
+   off_current_lowgain reads it 0.6 us after the edge, so the first
+   includes the bias's decay and the two are not alike (0.66 and 0.14 uA
+   worst on the extracted core in the run of ``.ci/run`` at commit
+   f22c0b5).
