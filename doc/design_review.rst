@@ -368,12 +368,13 @@ schematic by ``signoff sim signoff/echtr.toml BENCH --schematic`` at the
 three corners on the circuits of commit c90b2a7, unless a point names
 another run. None of them fails a row, and each stays open.
 
-1. The low-gain NF reads 16.9 to 17.0 dB on the extracted core, against the
+1. The low-gain NF reads 16.9 to 17.0 dB on the extracted core in the run
+   of ``.ci/run`` at commit f22c0b5, against the
    plan's trial of 15.5 dB with an ideal 120 ohm bypass, because the bypass
    is 186 ohm with its switch and the termination adds its own loss. Row
    nf_lowgain (at most 20 dB) holds.
 2. In the low-gain mode M1's peak reaches 2.2 V at -4.6 dBm at ff_1v98_85 on
-   the extracted core (``make strong``), 5.4 dB over the -10 dBm of row
+   the extracted core (``make strong`` at commit 4efa736), 5.4 dB over the -10 dBm of row
    stress_lowgain, because the drain sits at VDDF with M1 off.
 3. In the low-gain mode RFG reaches -0.49 V at 0 dBm and -0.68 V at +3 dBm,
    so the bypass switch's junctions start to conduct near 0 dBm, where M1
