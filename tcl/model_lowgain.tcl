@@ -178,14 +178,14 @@ proc ::echtr::lowgain::bench {settings} {
         a3_phase_deg       [dict get $parameters A3_PHASE_DEG] \
         term_pct           [dict get $fit term_pct] \
         misfit_pct         [dict get $fit misfit_pct] \
-        shift_db           [dict get $fit shift_db] \
-        levels_fitted      [llength $levels] \
+        levels_fitted      [dict get $fit levels_used] \
         band_error_db      $band_error] \
         $band_figures \
         [list \
         gain_off_model_db  $off_model \
         gain_off_ac_db     $off_ac \
         gain_off_error_db  [expr {abs($off_model - $off_ac)}]] \
+        [expr {[dict exists $fit shift_db] ? [list shift_db [dict get $fit shift_db]] : {}}] \
         [level_figures $levels]
 }
 

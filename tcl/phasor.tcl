@@ -243,9 +243,11 @@ proc ::echtr::phasor::intercept_dbm {fit} {
     ::echtr::iip3_dbm [::echtr::cabs [dict get $fit a1]] [::echtr::cabs [dict get $fit a3]]
 }
 
-# The fit must see a third-order term well above the noise, follow it at
-# every level, and keep the highest level in the cubic range, where it
-# moves the intercept little when it is left out.
+# Levels whose third-order term passes max-term-pct of the linear one are
+# beyond the cubic range, and are left out from the top, down to two, so
+# that a stage which conducts on its peaks is read where its cubic holds.
+# The levels kept must then follow one cubic and leave the intercept within
+# max-shift-db when their own top level is left out.
 proc ::echtr::phasor::check {levels settings} {
     set previous ""
     foreach level $levels {
@@ -260,20 +262,30 @@ proc ::echtr::phasor::check {levels settings} {
         set previous $phase
     }
 
-    set fit [fit $levels]
-    set term [dict get $fit term]
+    set used $levels
+    while 1 {
+        set fit [fit $used]
+        set share [expr {100.0 * [dict get $fit term] / [dict get $fit linear]}]
+        if {$share <= [dict get $settings max-term-pct]} {
+            break
+        }
+        set beyond [format "the third-order term is %.3g %% of the linear one at EMF %g V, beyond the cubic range (%g %%)" \
+            $share [dict get [lindex $used end] emf] [dict get $settings max-term-pct]]
+        if {[llength $used] <= 2} {
+            error "$beyond, and no two levels are left inside it"
+        }
+        puts stderr "phasor.tcl: note: $beyond, so that level is left out"
+        set used [lrange $used 0 end-1]
+    }
+
     # The noise is floored at 1e-9 of the output, far below any simulation's.
-    set noise [tcl::mathfunc::max {*}[lmap level $levels {dict get $level noise}]]
-    set noise [expr {max($noise, 1e-9 * [::echtr::cabs [dict get [lindex $levels end] output]])}]
+    set term [dict get $fit term]
+    set noise [tcl::mathfunc::max {*}[lmap level $used {dict get $level noise}]]
+    set noise [expr {max($noise, 1e-9 * [::echtr::cabs [dict get [lindex $used end] output]])}]
     set ratio [expr {$term / $noise}]
     if {!($ratio >= [dict get $settings min-term-noise])} {
-        error [format "the third-order term, %.3g V at the highest level, is %.3g times the noise of %.3g V (at least %g needed)" \
+        error [format "the third-order term, %.3g V at the highest level fitted, is %.3g times the noise of %.3g V (at least %g needed)" \
             $term $ratio $noise [dict get $settings min-term-noise]]
-    }
-    set share [expr {100.0 * $term / [dict get $fit linear]}]
-    if {$share > [dict get $settings max-term-pct]} {
-        error [format "the third-order term is %.3g %% of the linear one at the highest level, beyond the cubic range (%g %%)" \
-            $share [dict get $settings max-term-pct]]
     }
     set misfit [expr {100.0 * [dict get $fit residual] / $term}]
     if {$misfit > [dict get $settings max-misfit-pct]} {
@@ -286,13 +298,14 @@ proc ::echtr::phasor::check {levels settings} {
     dict set fit term_to_noise $ratio
     dict set fit misfit_pct $misfit
     dict set fit term_pct $share
-    if {[llength $levels] < 3} {
+    dict set fit levels_used [llength $used]
+    if {[llength $used] < 3} {
         puts stderr "phasor.tcl: note: two levels leave none to test the cubic range by"
         return $fit
     }
-    set shift [expr {[intercept_dbm [fit [lrange $levels 0 end-1]]] - $iip3}]
+    set shift [expr {[intercept_dbm [fit [lrange $used 0 end-1]]] - $iip3}]
     if {abs($shift) > [dict get $settings max-shift-db]} {
-        error [format "leaving out the highest level moves the intercept by %.3g dB (above %g dB), so that level is beyond the cubic range" \
+        error [format "leaving out the highest level fitted moves the intercept by %.3g dB (above %g dB), so that level is beyond the cubic range" \
             $shift [dict get $settings max-shift-db]]
     }
     dict set fit shift_db $shift
@@ -338,7 +351,7 @@ proc ::echtr::phasor::run {arguments} {
     if {[dict exists $fit shift_db]} {
         figure shift_db [dict get $fit shift_db]
     }
-    figure levels_fitted [llength $levels]
+    figure levels_fitted [dict get $fit levels_used]
     set index 0
     foreach level $levels {
         incr index

@@ -308,11 +308,24 @@ test phasor-2.misfit {levels that follow no cubic fail} -body {
     list $code [dict size $figures] [string match {*the cubic misses the levels*} $error_text]
 } -result {1 0 1}
 
-test phasor-2.range {a term of 30 % at the top level fails} -body {
+# With a term 24 times the standard one, the term passes 10 % at the two
+# upper levels (30.4 % and 11.9 % of a fit of the levels up to each), and the
+# two lower ones give the intercept.
+test phasor-3.range {a term of 30 % at the top level leaves the two levels inside the range} -body {
     set folder [new_run range]
     write_levels $folder [polar [expr {24.0 * $a3_size}] -174.0]
     lassign [run_fit $folder] code figures error_text
-    list $code [dict size $figures] [string match {*of the linear one at the highest level*} $error_text]
+    list $code [dict get $figures levels_fitted] \
+        [near [dict get $figures iip3_lowgain_dbm] [expr {15.0 - 10.0 * log10(24.0)}] 0.01] \
+        [regexp {note: the third-order term is 30.4 % of the linear one at EMF 0.4 V} $error_text] \
+        [regexp {note: the third-order term is 11.9 % of the linear one at EMF 0.25 V} $error_text]
+} -result {0 2 1 1 1}
+
+test phasor-3.wide {a term past the range at the two lowest levels fails} -body {
+    set folder [new_run wide]
+    write_levels $folder [polar [expr {100.0 * $a3_size}] -174.0]
+    lassign [run_fit $folder] code figures error_text
+    list $code [dict size $figures] [string match {*at EMF 0.16 V, beyond the cubic range*no two levels are left inside it*} $error_text]
 } -result {1 0 1}
 
 # The top level's gain rises 4 % where the cubic of the others gives 1.3 %.
@@ -323,7 +336,7 @@ test phasor-2.expanding {a top level past the cubic range fails} -body {
     }
     write_level $folder 4e-1 $a1 [polar [expr {3.0 * $a3_size}] -174.0]
     lassign [run_fit $folder] code figures error_text
-    list $code [dict size $figures] [string match {*leaving out the highest level moves the intercept*} $error_text]
+    list $code [dict size $figures] [string match {*leaving out the highest level fitted moves the intercept*} $error_text]
 } -result {1 0 1}
 
 test phasor-2.option {unknown option fails} -body {
