@@ -172,6 +172,44 @@ test number-1.1 {four significant figures, no negative zero} {
     lmap value {14.396 0.011932 27.0 -0.0 -16.067} {::echtr::datasheet::number $value}
 } {14.4 0.01193 27 0 -16.07}
 
+test mode-1.1 {rows are filed by their bench's mode} {
+    lmap bench {ac strong states model_lowgain model_settle} {::echtr::datasheet::mode_of $bench}
+} {high low change low change}
+
+test mode-2.1 {a bench in no mode's section fails} -body {
+    ::echtr::datasheet::mode_of im3_new
+} -returnCodes error -result {bench im3_new is in no mode's section of the datasheet}
+
+test kind-1.1 {figures of the model benches are the model's, except their transistor runs} {
+    lmap figure {model.iip3_dbm model.iip3_fit_dbm model.gain_6g3_ac_db model.band_error_db
+                 model_lowgain.iip3_lowgain_dbm model_lowgain.gain_off_ac_db
+                 model_settle.settle_error_pct model_settle.en_rise_transistor_us ac.gain_db} {
+        ::echtr::datasheet::is_model_figure $figure
+    }
+} {1 0 0 1 1 0 1 0 0}
+
+set mode_rows {
+    {name gain about Gain min 8 unit dB mode high netlist extracted met 1
+     worst {ss_1v62_m40 14.3} typical {tt_1v8_27 15.0} pairs {{tt_1v8_27 15.0} {ss_1v62_m40 14.3}}}
+    {name gain_lowgain about {Low gain} min -18 unit dB mode low netlist extracted met 0
+     worst {ss_1v62_m40 -18.5} typical {tt_1v8_27 -12.2} pairs {{tt_1v8_27 -12.2} {ss_1v62_m40 -18.5}}}
+}
+
+test characteristics-1.1 {each mode's table holds its own rows alone} -body {
+    set high [split [::echtr::datasheet::characteristics_table $mode_rows R1 high] \n]
+    set low [split [::echtr::datasheet::characteristics_table $mode_rows R1 low] \n]
+    list [llength $high] [lindex $high 2] [lindex $low 2]
+} -result {3 {| Gain | at least 8 | 15 | 14.3 | dB | ss_1v62_m40 | extracted | R1 | met |} {| Low gain | at least -18 | -12.2 | -18.5 | dB | ss_1v62_m40 | extracted | R1 | missed |}}
+
+test characteristics-2.1 {a mode without rows fails} -body {
+    ::echtr::datasheet::characteristics_table $mode_rows R1 change
+} -returnCodes error -result {run R1 has no row of mode change}
+
+test pairs-1.1 {a row's figures by name, and a missing row fails} -body {
+    list [::echtr::datasheet::row_pairs $mode_rows gain_lowgain] \
+        [catch {::echtr::datasheet::row_pairs $mode_rows nf} message] $message
+} -result {{{tt_1v8_27 -12.2} {ss_1v62_m40 -18.5}} 1 {there is no row nf}}
+
 #------------------------------------------------------------------------------
 # Run folders
 #------------------------------------------------------------------------------
@@ -204,18 +242,18 @@ test netlist-2.2 {cells.spice not written by signoff fails} -body {
 } -returnCodes error -match glob -result {*does not begin as signoff writes it}
 
 #------------------------------------------------------------------------------
-# Model bench and two-tone record
+# Printed figures
 #------------------------------------------------------------------------------
 
 test printed-1.1 {figures printed as name = number} -body {
     set printed [::echtr::datasheet::read_printed \
-        [file join $build echtr spec model tt_1v8_27 command.log] {a1 a3 iip3_dbm}]
-    list [dict get $printed a1] [dict get $printed a3] [dict get $printed iip3_dbm]
-} -result {5.7 -40.0 2.7}
+        [file join $build echtr spec model tt_1v8_27 command.log] {iip3_fit_dbm iip3_dbm}]
+    list [dict get $printed iip3_fit_dbm] [dict get $printed iip3_dbm]
+} -result {2.7875 2.7}
 
 test printed-2.1 {missing figure fails} -body {
     ::echtr::datasheet::read_printed [file join $build echtr spec model tt_1v8_27 command.log] {a1 a5}
-} -returnCodes error -match glob -result {*no line "a5 = ..."}
+} -returnCodes error -match glob -result {*no line "a1 = ..."}
 
 test printed-2.2 {garbled figure fails} -body {
     ::echtr::datasheet::read_printed [write_text command.log "a1 = 5.7\na3 = -4O\n"] {a1 a3}
@@ -225,110 +263,20 @@ test printed-2.3 {figure printed twice with two values fails} -body {
     ::echtr::datasheet::read_printed [write_text twice.log "a1 = 5.7\na1 = 5.8\n"] {a1}
 } -returnCodes error -match glob -result {*a1 is printed twice with different values}
 
-test amplitude-1.1 {0 dBm into 50 ohm is 0.3162 V, -30 dBm 10 mV} {
-    list [near [::echtr::datasheet::pin_amplitude 0] 0.316228 1e-6] \
-        [near [::echtr::datasheet::pin_amplitude -30] 0.01 1e-9]
-} {1 1}
+test bench-1.1 {a command bench's and a post step's figures are both read} -body {
+    write_text command_only/command.log "settle_error_pct = 4.5\n"
+    write_text post_only/post.log "settle_error_pct = 6.5\n"
+    list [::echtr::datasheet::read_bench [file join $scratch command_only] settle_error_pct] \
+        [::echtr::datasheet::read_bench [file join $scratch post_only] settle_error_pct]
+} -result {{settle_error_pct 4.5} {settle_error_pct 6.5}}
 
-test levels-1.1 {levels come back in ascending power} -body {
-    set levels [::echtr::datasheet::read_levels [file join $build echtr spec model tt_1v8_27 levels.csv]]
-    list [lmap level $levels {lindex $level 0}] [lindex $levels end 2]
-} -result {{-40.0 -32.0 -24.0 -18.0 -12.0} 0.4377315}
-
-test levels-1.2 {the levels' fit gives back a1, a3 and the printed intercept} -body {
-    set levels [::echtr::datasheet::read_levels [file join $build echtr spec model tt_1v8_27 levels.csv]]
-    set fit [::echtr::cubic_fit [lmap level $levels {lindex $level 1}] [lmap level $levels {lindex $level 2}]]
-    list [near [dict get $fit a1] 5.7 1e-4] [near [dict get $fit a3] -40.0 0.05] \
-        [near [::echtr::iip3_dbm [dict get $fit a1] [dict get $fit a3]] 2.7875 0.005]
-} -result {1 1 1}
-
-test levels-2.1 {amplitude that is not the level's power fails} -body {
-    ::echtr::datasheet::read_levels [write_text levels.csv \
-        "pin_dbm,vin_v,vout_v\n-40,3.16e-03,1.8e-02\n-30,2.0e-02,5.7e-02\n-20,3.16e-02,1.8e-01\n"]
-} -returnCodes error -match glob -result {*levels.csv:3: amplitude 0.02 V is not that of -30 dBm*}
-
-test levels-2.2 {two levels are too few} -body {
-    ::echtr::datasheet::read_levels [write_text levels.csv \
-        "pin_dbm,vin_v,vout_v\n-40,3.162278e-03,1.8e-02\n-30,1.0e-02,5.7e-02\n"]
-} -returnCodes error -match glob -result {*at least 3 distinct powers}
-
-test levels-2.3 {missing file fails} -body {
-    ::echtr::datasheet::read_levels [file join $scratch absent.csv]
-} -returnCodes error -match glob -result {cannot read*}
-
-test record-1.1 {record by corner, in ascending power, and its mean intercept} -body {
-    set record [::echtr::datasheet::read_record [file join $cases datasheet_im3.csv]]
-    list [dict keys $record] \
-        [lmap level [dict get $record tt_1v8_27] {dict get $level pin_dbm}] \
-        [near [::echtr::datasheet::record_iip3 [dict get $record tt_1v8_27]] 2.6625 1e-9]
-} -result {{tt_1v8_27 ss_1v62_m40 ff_1v98_85} {-30.0 -24.0} 1}
-
-test record-1.2 {each level's intercept follows from its own points} -body {
-    set record [::echtr::datasheet::read_record [file join $cases datasheet_im3.csv]]
-    lmap level [dict get $record ff_1v98_85] {
-        set implied [expr {[dict get $level pin_dbm] + 10.0 * log10([dict get $level fund_v] / [dict get $level im3_v])}]
-        near $implied [dict get $level iip3_dbm] 0.001
-    }
-} -result {1 1}
-
-test record-2.1 {a corner with one level fails} -body {
-    ::echtr::datasheet::read_record [write_text one.csv \
-        "corner,pin_dbm,tone_v,fund_v,im3_v,iip3_dbm\ntt_1v8_27,-30,1.0e-02,5.69e-02,3.07e-05,2.67\n"]
-} -returnCodes error -match glob -result {*tt_1v8_27 has 1 level, where the record needs two}
-
-test record-2.2 {IM3 above the fundamental fails} -body {
-    ::echtr::datasheet::read_record [write_text swapped.csv \
-        "corner,pin_dbm,tone_v,fund_v,im3_v,iip3_dbm\ntt_1v8_27,-30,1.0e-02,3.07e-05,5.69e-02,2.67\n"]
-} -returnCodes error -match glob -result {*IM3 product is not below the fundamental}
-
-test record-2.3 {wrong header fails} -body {
-    ::echtr::datasheet::read_record [write_text header.csv "corner,pin_dbm,fund_v,im3_v\n"]
-} -returnCodes error -match glob -result {*header must be*}
-
-test record-2.4 {missing record fails} -body {
-    ::echtr::datasheet::read_record [file join $scratch im3.csv]
-} -returnCodes error -match glob -result {cannot read*}
-
-test compare-1.1 {differences against the record, within 1 dB} -body {
-    set comparison [::echtr::datasheet::compare_iip3 2.70 2.7875 2.6625]
-    list [near [dict get $comparison model_difference] 0.0375 1e-9] \
-        [near [dict get $comparison fit_difference] 0.125 1e-9] [dict get $comparison miss]
-} -result {1 1 0}
-
-test compare-1.2 {more than 1 dB either way is a miss, for the model or the fit} {
-    list [dict get [::echtr::datasheet::compare_iip3 3.7 2.7 2.6] miss] \
-        [dict get [::echtr::datasheet::compare_iip3 2.6 1.5 2.6] miss] \
-        [dict get [::echtr::datasheet::compare_iip3 1.5 2.6 2.6] miss] \
-        [dict get [::echtr::datasheet::compare_iip3 3.5 3.5 2.6] miss]
-} {1 1 1 0}
-
-test model-1.1 {model bench figures and levels at a corner} -body {
-    set rows {{name iip3 pairs {{tt_1v8_27 2.70}}}}
-    set model [::echtr::datasheet::model_results $build {tt_1v8_27} $rows]
-    list [dict get $model tt_1v8_27 iip3_fit_dbm] [llength [dict get $model tt_1v8_27 levels]]
-} -result {2.7875 5}
-
-test model-2.1 {corner without a model run fails} -body {
-    ::echtr::datasheet::model_results $build {ff_1v98_85} {{name iip3 pairs {{ff_1v98_85 2.70}}}}
-} -returnCodes error -match glob -result {no model bench run at ff_1v98_85*}
-
-test model-2.2 {printed fit intercept that a1 and a3 do not give fails} -body {
-    ::echtr::datasheet::model_results $build {ss_1v62_m40} {{name iip3 pairs {{ss_1v62_m40 2.70}}}}
-} -returnCodes error -match glob -result {*give an intercept of 2.788 dBm, not the iip3_fit_dbm of 4.500}
-
-test model-2.3 {row iip3 that differs from the printed figure fails} -body {
-    ::echtr::datasheet::model_results $build {tt_1v8_27} {{name iip3 pairs {{tt_1v8_27 3.1}}}}
-} -returnCodes error -match glob -result {*iip3_dbm of 2.7 is not the 3.1 of row iip3}
-
-test iip3-1.1 {table row and misses at each corner} -body {
-    set record [::echtr::datasheet::read_record [file join $cases datasheet_im3.csv]]
-    set model [dict create \
-        tt_1v8_27 {iip3_dbm 2.70 iip3_fit_dbm 2.7875} \
-        ss_1v62_m40 {iip3_dbm 4.10 iip3_fit_dbm 4.00} \
-        ff_1v98_85 {iip3_dbm 2.60 iip3_fit_dbm 1.40}]
-    lassign [::echtr::datasheet::iip3_table $model $record $corners] table misses
-    list [lindex [split $table \n] 2] $misses
-} -result {{| tt_1v8_27 | 2.70 | 2.79 | 2.66 | +0.04 | +0.12 | within 1 dB |} ff_1v98_85}
+test bench-2.1 {a folder with both logs, or with neither, fails} -body {
+    write_text both_logs/command.log "x = 1\n"
+    write_text both_logs/post.log "x = 2\n"
+    file mkdir [file join $scratch no_logs]
+    list [catch {::echtr::datasheet::read_bench [file join $scratch both_logs] x} first] $first \
+        [catch {::echtr::datasheet::read_bench [file join $scratch no_logs] x} second] $second
+} -match glob -result {1 {*both_logs holds 2 of command.log and post.log*} 1 {*no_logs holds 0 of command.log and post.log*}}
 
 #------------------------------------------------------------------------------
 # Curves
