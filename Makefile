@@ -110,7 +110,7 @@ build/layout/lna_core.gds:
 # Datasheet
 #------------------------------------------------------------------------------
 
-# Reads the last signoff run of both configurations and records/im3.csv.
+# Reads the last signoff run of both configurations and the records.
 # make datasheet runs outside .ci/run, so it installs its own tools.
 datasheet:
 	@command -v gnuplot >/dev/null 2>&1 && echo 'package require json' | tclsh >/dev/null 2>&1 || { \
@@ -126,7 +126,7 @@ CROSSINGS   := ss_1v98_m40,ff_1v62_85,ss_1v62_m40_rclow,ff_1v98_85_rchigh,ss_1v6
 Q_SWEEP     := ss_1v62_m40_q6p5,ss_1v62_m40,ss_1v62_m40_q10p8,ss_1v62_m40_q16,ss_1v62_m40_q20
 IM3_CORNERS := tt_1v8_27,ss_1v62_m40,ff_1v98_85
 
-.PHONY: crossings loopgain im3 im3-lowgain strong
+.PHONY: crossings loopgain im3 strong
 
 # The crossings fail the target on any missed row, after both runs. The Q
 # sweep goes past aluminium's range on purpose, to find where mu falls
@@ -144,13 +144,23 @@ crossings:
 loopgain:
 	tclsh tcl/loopgain.tcl -j $(RECORD_JOBS)
 
-# A corner without a figure fails the target once both tables are written.
-# A record more than 1 dB from the single-tone fit is printed as a miss.
+# Both modes' two-tone records, each beside its own fit, then both beside the
+# model's intercepts of the last signoff run signoff/echtr.toml. A corner
+# without a figure fails the target once every table is written, and a
+# difference of more than 1 dB is printed as a miss (IM3_VIEW=--schematic
+# runs the schematic instead of the extracted core).
+IM3_VIEW ?=
+
 im3:
 	@status=0; start=$$(date +%s); \
-	$(SIGNOFF) sim records/im3.toml im3 tran \
+	$(SIGNOFF) sim records/im3.toml im3 tran $(IM3_VIEW) \
 	  --corner $(IM3_CORNERS) --samples 0 -j $(RECORD_JOBS) --out build/im3 || status=1; \
+	$(SIGNOFF) sim records/im3_lowgain.toml im3_lowgain im3_phasor $(IM3_VIEW) \
+	  --corner $(IM3_CORNERS) --samples 0 -j $(RECORD_JOBS) --out build/im3_lowgain || status=1; \
 	tclsh tcl/im3_record.tcl build/im3 records/im3.csv records/im3_fit.csv $(CORNERS) || status=1; \
+	tclsh tcl/im3_lowgain_record.tcl build/im3_lowgain records/im3_lowgain.csv $(CORNERS) || status=1; \
+	tclsh tcl/im3_model.tcl build/signoff/echtr records/im3_fit.csv records/im3_lowgain.csv \
+	  records/im3_model.csv $(CORNERS) || status=1; \
 	echo "im3: $$(( $$(date +%s) - start )) s on $(RECORD_JOBS) jobs"; \
 	exit $$status
 
@@ -171,16 +181,4 @@ strong:
 	  "written by make strong on the $(if $(STRONG_VIEW),schematic,extracted core)" \
 	  $(STRONG_LEVELS) $(CORNERS) || status=1; \
 	echo "strong: $$(( $$(date +%s) - start )) s on $(RECORD_JOBS) jobs"; \
-	exit $$status
-
-# The low-gain record at one level beside the phasor fit at each corner, on
-# the extracted core (LOWGAIN_VIEW=--schematic runs the schematic instead).
-LOWGAIN_VIEW ?=
-
-im3-lowgain:
-	@status=0; start=$$(date +%s); \
-	$(SIGNOFF) sim records/im3_lowgain.toml im3_lowgain lowgain_fit $(LOWGAIN_VIEW) \
-	  --corner $(IM3_CORNERS) --samples 0 -j $(RECORD_JOBS) --out build/im3_lowgain || status=1; \
-	tclsh tcl/im3_lowgain_record.tcl build/im3_lowgain records/im3_lowgain.csv $(CORNERS) || status=1; \
-	echo "im3-lowgain: $$(( $$(date +%s) - start )) s on $(RECORD_JOBS) jobs"; \
 	exit $$status

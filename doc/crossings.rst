@@ -220,18 +220,32 @@ settling and two beat periods moved the intercept by under 0.01 dB.
 Low-gain mode
 ~~~~~~~~~~~~~
 
-``make im3-lowgain`` runs the low-gain mode with two tones of -10 dBm
+``make im3`` also runs the low-gain mode with two tones of -10 dBm
 available each at 2.440 and 2.445 GHz, so that their combined peak equals
 the top level of the phasor fit (-4 dBm). The bias is off in this mode, so
 the record of one 200 ns beat period starts after 50 ns. The deck is
 ``records/im3_lowgain.sp``, which ``records/im3_lowgain.toml`` adds to the
-benches of ``signoff/echtr.toml``. The same target runs the lowgain_fit bench
-at each corner, and ``tcl/im3_lowgain_record.tcl`` writes both intercepts to
-``records/im3_lowgain.csv``. Both run on the extracted core.
+cells and corners of ``signoff/echtr.toml``. The same file holds the
+record's own phasor fit, the bench im3_phasor (``records/im3_phasor.sp``,
+the four levels from -16 to -4 dBm of the low-gain fit), so the record
+needs no bench of the sign-off configuration. ``tcl/im3_lowgain_record.tcl``
+writes both intercepts to ``records/im3_lowgain.csv``. Both run on the
+extracted core unless ``IM3_VIEW=--schematic`` is given.
 
-The table below gives the record of ``make im3-lowgain`` on the extracted
-core at commit 4348fe0, which took 594 s on three jobs. The angle is that
-of a3 against a1 in the phasor fit.
+Last, ``tcl/im3_model.tcl`` sets each mode's record beside the model's
+intercept in the last ``signoff run signoff/echtr.toml`` (the model bench's
+iip3_dbm and the low-gain model bench's iip3_lowgain_dbm) and writes
+``records/im3_model.csv``. A difference of more than 1 dB is printed as a
+miss with its cause, the larger of the model's distance from the fit and the
+fit's distance from the record, and does not fail the target. A corner
+without a figure does.
+
+The table below gives the record of ``make im3-lowgain``, the target that
+ran the low-gain mode before ``make im3`` took it over, on the extracted
+core at commit 4348fe0. It took 594 s on three jobs, and its phasor fit was
+then the lowgain_fit bench of ``signoff/echtr.toml``. The angle is that of
+a3 against a1 in the phasor fit. ``records/im3_model.csv`` has not been
+written yet, since no sign-off run holds the low-gain model bench.
 
 ===========  ===========  ==========  =========  ==========  ==========  ==========
 Corner       Mean         Larger      Two-tone   Phasor      a3 angle    Difference

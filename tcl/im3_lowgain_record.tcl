@@ -27,7 +27,7 @@ proc ::echtr::lowgain_record::write {run_folder path corners} {
         set fit [lrepeat [llength $fit_names] ""]
         set difference ""
 
-        foreach bench {im3_lowgain lowgain_fit} names [list $level_names $fit_names] {
+        foreach bench {im3_lowgain im3_phasor} names [list $level_names $fit_names] {
             set log [file join $run_folder spec $bench $corner post.log]
             if {[catch {
                 set figures [::echtr::log_figures $log]
@@ -50,7 +50,7 @@ proc ::echtr::lowgain_record::write {run_folder path corners} {
         if {$two_tone ne "" && $phasor ne ""} {
             set difference [expr {$two_tone - $phasor}]
             if {abs($difference) > $bound_db} {
-                puts stderr [format "im3-lowgain %s: miss, the record lies %.2f dB from the phasor fit (bound %.1f dB), whose intercept moves %.2f dB without its top level" \
+                puts stderr [format "im3 low-gain %s: miss, the record lies %.2f dB from the phasor fit (bound %.1f dB), whose intercept moves %.2f dB without its top level" \
                     $corner $difference $bound_db $shift]
             }
         }

@@ -98,7 +98,7 @@ proc ::echtr::record::write {run_folder level_path fit_path corners} {
         if {$two_tone ne "" && $single ne ""} {
             set difference [expr {$two_tone - $single}]
             if {abs($difference) > $bound_db} {
-                puts stderr [format "im3 %s: miss, the record lies %.2f dB from the single-tone fit (bound %.1f dB)" \
+                puts stderr [format "im3 high-gain %s: miss, the record lies %.2f dB from the single-tone fit (bound %.1f dB)" \
                     $corner $difference $bound_db]
             }
         }

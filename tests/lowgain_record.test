@@ -39,7 +39,7 @@ proc write_im3 {folder corner iip3} {
 }
 
 proc write_fit {folder corner iip3 {shift -0.159}} {
-    write_log $folder lowgain_fit $corner [list "iip3_lowgain_dbm = $iip3" "a1_db = -10.856" \
+    write_log $folder im3_phasor $corner [list "iip3_lowgain_dbm = $iip3" "a1_db = -10.856" \
         "a3_phase_deg = -86.545" "misfit_pct = 0.9" "shift_db = $shift" "levels_fitted = 4"]
 }
 
@@ -94,7 +94,7 @@ test lowgain-record-1.2 {more than 1 dB from the fit is a listed miss, not a fai
     write_fit $folder ss_1v62_m40 19.282 -0.709
     lassign [run_record $folder ss_1v62_m40] code lines error_text
     list $code [lindex [split [lindex $lines 1] ,] end] \
-        [string match {im3-lowgain ss_1v62_m40: miss*1.72 dB*moves -0.71 dB*} $error_text]
+        [string match {im3 low-gain ss_1v62_m40: miss*1.72 dB*moves -0.71 dB*} $error_text]
 } -result {0 1.718 1}
 
 #------------------------------------------------------------------------------
@@ -111,7 +111,7 @@ test lowgain-record-2.1 {corner without a two-tone run fails and keeps its row} 
 test lowgain-record-2.2 {corner whose fit printed no intercept fails} -body {
     set folder [new_run no_fit]
     write_im3 $folder tt_1v8_27 17.1
-    write_log $folder lowgain_fit tt_1v8_27 {"phasor.tcl: no fit: the gain's phase jumps"}
+    write_log $folder im3_phasor tt_1v8_27 {"phasor.tcl: no fit: the gain's phase jumps"}
     lassign [run_record $folder tt_1v8_27] code lines error_text
     list $code [lindex $lines 1] [string match {*holds no figure iip3_lowgain_dbm*} $error_text]
 } -result {1 tt_1v8_27,-10.00,0.1,0.028617,5.5534e-05,17.100,,,, 1}
