@@ -242,7 +242,8 @@ as well and gave R10 to R15. The table below holds one row for each.
 |     | device after extraction, so   |          | the extraction. Each tran      | 10 min a corner on the         |
 |     | the transients grow about 7   |          | level runs 60 ns from its      | extraction, and the whole CI   |
 |     | times.                        |          | operating point.               | run stays under 30 minutes on  |
-|     |                               |          |                                | 8 cores (README, section 3).   |
+|     |                               |          |                                | 8 cores (ECHTR datasheet,      |
+|     |                               |          |                                | section 12).                   |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
 | R14 | The model's cubic folds over  | serious  | A limiter vsat tanh(a1 x /     | tests/model.test drives rfin   |
 |     | above half the IIP3           |          | vsat) with vsat = sqrt(a1^3 /  | to 2 V (about +16 dBm) at      |
@@ -317,8 +318,9 @@ run. The table below holds one row for each finding.
 |     | term, which lies near         |          | to -4 dBm) referred to the     | tests/phasor.test (a3 at 0, 90 |
 |     | quadrature.                   |          | source, and fails without a    | and 180 degrees, too few       |
 |     |                               |          | figure on a fit it cannot      | levels, garbled data), and     |
-|     |                               |          | make.                          | make im3-lowgain (ECHTR        |
-|     |                               |          |                                | crossings, section 5).         |
+|     |                               |          | make.                          | the low-gain two-tone record   |
+|     |                               |          |                                | of make im3 (ECHTR crossings,  |
+|     |                               |          |                                | section 5).                    |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
 | G3  | Settling against a final      | serious  | tcl/post_mode.tcl reads each   | Row settle_lowgain (0.369 us   |
 |     | value near zero reads the end |          | edge against 2 % of the step   | worst, ss_1v62_m40), and       |
@@ -328,7 +330,8 @@ run. The table below holds one row for each finding.
 |     |                               |          |                                | unparsed data).                |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
 | G4  | The model fault would push CI | serious  | The low-gain fit is a bench of | The CI time of the clean-clone |
-|     | past 30 minutes.              |          | its own with four levels of 24 | run (README, section 3). The   |
+|     | past 30 minutes.              |          | its own with four levels of 24 | run (ECHTR datasheet, section  |
+|     |                               |          |                                | 12). The                       |
 |     |                               |          | ns, about 2.3 minutes a corner | model's low-gain fault is not  |
 |     |                               |          | on the extraction.             | built yet (signoff/pending).   |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
@@ -397,3 +400,42 @@ another run. None of them fails a row, and each stays open.
    includes the bias's decay and the two are not alike (0.66 and 0.14 uA
    worst on the extracted core in the run of ``.ci/run`` at commit
    f22c0b5).
+
+8 Lesser points of the signed-off design's review
+-------------------------------------------------
+
+The review of the drawn and signed-off design (ECHTR design review of the
+architecture, section 5) also listed the lesser points below, each given a
+row here.
+
++-----+-------------------------------+----------+--------------------------------+--------------------------------+
+| ID  | Failing case                  | Severity | Fix                            | Covered by                     |
++=====+===============================+==========+================================+================================+
+| L1  | The datasheet's stability     | minor    | make datasheet reads the Q     | tests/datasheet_ratings.test   |
+|     | limit gave the least mu at Q  |          | sweep's table from ECHTR       | (the project's own record      |
+|     | of 10.8 as 1.068, which is    |          | crossings and states both      | gives 1.042 at Q of 10.8, a    |
+|     | the minimum below the band,   |          | minima, and the highest Q for  | sweep under 1 at every Q, a    |
+|     | while the full sweep of ECHTR |          | which mu stays above 1.        | record without the section or  |
+|     | crossings, section 3, gives   |          |                                | a commit).                     |
+|     | 1.042.                        |          |                                |                                |
++-----+-------------------------------+----------+--------------------------------+--------------------------------+
+| L2  | XFEED keeps only 0.14 to 0.21 | minor    | None yet.                      | Open. Not examined in this     |
+|     | V of headroom against a Vdsat |          |                                | change.                        |
+|     | near 0.08 V at ss_1v62_m40.   |          |                                |                                |
++-----+-------------------------------+----------+--------------------------------+--------------------------------+
+| L3  | Ten mismatch samples cannot   | minor    | ECHTR datasheet, section 5.1,  | The datasheet's text.          |
+|     | show a 3-sigma figure, and    |          | says that the ten fixed-seed   |                                |
+|     | the datasheet did not say     |          | samples can catch a gross      |                                |
+|     | what they show.               |          | sensitivity to mismatch and    |                                |
+|     |                               |          | cannot show a 3-sigma figure   |                                |
+|     |                               |          | or a yield, and section 13     |                                |
+|     |                               |          | lists that as a check not      |                                |
+|     |                               |          | made.                          |                                |
++-----+-------------------------------+----------+--------------------------------+--------------------------------+
+| L4  | The results section of ECHTR  | minor    | That section keeps the         | ECHTR, section 3, and the      |
+|     | (section 3) read like a run   |          | sign-off table and the run     | datasheet's text.              |
+|     | log.                          |          | that made it. The run history, |                                |
+|     |                               |          | the faults caught, the CI time |                                |
+|     |                               |          | and the older figures moved to |                                |
+|     |                               |          | ECHTR datasheet, section 12.   |                                |
++-----+-------------------------------+----------+--------------------------------+--------------------------------+

@@ -86,21 +86,8 @@ circuit, so M1's gate is protected whenever the bias is off.
 ## 3 Results
 
 The table below is `build/signoff/echtr/spec/table.md` as written by
-`signoff run signoff/echtr.toml` in the run of `.ci/run` at commit f22c0b5
-on a clean clone, which ended SIGNOFF PASS. The run at commit 6e1589a
-wrote the same figures and failed only the model's rebuilt check, since the
-model's committed corner parameters had not yet been refitted on the core
-with the low-gain devices. In every row lna_core is simulated from its Magic
-extraction, while the windings, the mixer and the enable buffer stay SPICE.
-signoff's Status column says "on the schematic" for every row of this
-configuration, although the core is extracted (each run's cells.spice reads
-"lna_core, extracted by Magic"), and that wording stands in
-`signoff/pending` as a tool item. The rows iip3, iip3_stretch and model_gain
-are the model's, in Icarus, and iip3_transistors is the model bench's
-single-tone fit on the transistors. The rows from gain_lowgain on are the
-low-gain mode's. Each of their benches prints figures only in the low-gain
-state (M1 under 1 % of its high-gain current and the switches' gate within
-0.1 V of VDDB).
+`signoff run signoff/echtr.toml` in the run of `.ci/run` at commit f22c0b5 on
+a clean clone, which ended SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -143,67 +130,6 @@ state (M1 under 1 % of its high-gain current and the switches' gate within
 | Windows of the EN and LOWGAIN sequence, from a power-up with LOWGAIN high, that end in the wrong state (transistors) | at most 0 | 0 |  | tt_1v8_27 | 0 | 0 | met on the schematic |
 | Low-gain IIP3 from the single-tone phasor fit (transistors) | at least 10 | 17.125 | dBm | ff_1v98_85 | 17.125 | 19.635 | met on the schematic |
 
-The drawn core's own configuration, `signoff run signoff/lna_core.toml` in
-the same run, ended SIGNOFF PASS with zero DRC errors (KLayout's deck and
-Magic's full rules), an LVS match and the table below, on the extraction.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Bias settling after a 10 us supply ramp ends, extracted core (transistors) | at most 2 | 0 | us | tt_1v8_27 | 0 | 0 | met |
-
-The three planted faults were caught in that run. The start-up slip
-(`tests/faults/rb_length_slip.patch`, RB ten times too long in both the
-schematic and the layout) reads 2.21 us on row startup_late at ss_1v62_m40.
-The bypass slip (`tests/faults/bypass_resistor_slip.patch`, RBYP drawn as
-the high-sheet poly resistor in both) reads -6.97, -7.08 and -7.23 dB on
-row s11_lowgain at tt_1v8_27, ss_1v62_m40 and ff_1v98_85. The layout slip
-(`tests/faults/replica_gate_via.patch`, a missing via on the replica's gate)
-fails LVS. The planted slip that must move a figure of the model is not
-built. No slip in the windings, the rail, the bias ratio or the tank
-capacitor was found that takes the model's IIP3 under -10 dBm with a clean
-fit, and the fault is recorded as out of reach with its best figure,
--9.93 dBm at tt_1v8_27 (ECHTR design failures, section 5).
-
-That run of `.ci/run` took 26 min 2 s on 8 cores, of which the spec check
-of `signoff/echtr.toml` took 19 min 28 s. `doc/datasheet.md` was written by
-`make datasheet` from the run at commit 8538c53, before the low-gain mode,
-and holds none of the low-gain rows. It gives each high-gain row at the
-typical corner beside its worst, the IIP3 of the model against the two-tone
-record and the main curves.
-
-The table below sets each row's worst figure on the schematic beside its
-worst figure on the extracted core, both at commit 5882433. The schematic column comes from `signoff sim
-signoff/echtr.toml BENCHES --schematic`, and the extracted one from the run
-of `.ci/run` at that commit. Both iip3_transistors figures there came from
-the cubic fit of the tran bench, which read the intercept high at
-ss_1v62_m40 (ECHTR design failures, section 4).
-
-| row | schematic, worst | extracted core, worst |
-|---|---|---|
-| gain | 15.57 (ss_1v62_m40) | 14.4 (ss_1v62_m40) |
-| nf | 1.981 (ff_1v98_85) | 1.934 (ff_1v98_85) |
-| s11 | -15.82 (ff_1v98_85) | -16.07 (ff_1v98_85) |
-| psr | 44.73 (ff_1v98_85) | 43.82 (ff_1v98_85) |
-| gain_supply | 0.48 (ss_1v62_m40 sample 7) | 0.3092 (ff_1v98_85 sample 5) |
-| mu | 1.051 (ss_1v62_m40) | 1.064 (ss_1v62_m40) |
-| startup | 0 (tt_1v8_27) | 0 (tt_1v8_27) |
-| function | 15.54 (ss_1v62_m40) | 14.36 (ss_1v62_m40) |
-| power | 9.207 (tt_1v8_27) | 9.207 (tt_1v8_27) |
-| function_typical | 16.28 (tt_1v8_27) | 15.12 (tt_1v8_27) |
-| nf_stretch | 1.813 (tt_1v8_27) | 1.79 (tt_1v8_27) |
-| gain_low | 15.27 (ss_1v62_m40 sample 2) | 14.17 (ss_1v62_m40 sample 2) |
-| gain_high | 15.57 (ss_1v62_m40 sample 10) | 14.46 (ss_1v62_m40 sample 2) |
-| off_current | 0.5116 (ss_1v62_m40) | 0.6607 (ff_1v98_85) |
-| pulse_gain | 15.54 (ss_1v62_m40) | 14.36 (ss_1v62_m40) |
-| startup_late | 0.3045 (ss_1v62_m40) | 0.3413 (ss_1v62_m40) |
-| startup_mismatch | 0.3246 (ss_1v62_m40 sample 7) | 0.3545 (ss_1v62_m40 sample 2) |
-| iip3_transistors | 3.465 (ss_1v62_m40) | 4.307 (ss_1v62_m40) |
-| sp_enabled | 3.714 (ss_1v62_m40) | 3.571 (ss_1v62_m40) |
-| power_enabled | 3.714 (ss_1v62_m40) | 3.571 (ss_1v62_m40) |
-| replica_drain | 49.68 (ff_1v98_85 sample 10) | 37.18 (ff_1v98_85 sample 3) |
-| power_mismatch | 10.09 (tt_1v8_27 sample 8) | 10.4 (tt_1v8_27 sample 5) |
-| loop_overshoot | 0.009632 (ss_1v62_m40) | 0.01193 (ss_1v62_m40) |
-
 ## 4 Use
 
 The commands below cover normal use. Each bench target takes CORNER
@@ -219,10 +145,9 @@ The commands below cover normal use. Each bench target takes CORNER
 | `make check` | runs the Tcl tests, builds the layout, fits the model at the three corners (`make model-fit`), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 | `make model` | fits the model at the three corners, renews `model/corners/`, then lints and compiles the model |
 | `make crossings`, `make loopgain` | the records outside CI (ECHTR crossings, and the holding loop's gain) |
-| `make im3` | the two-tone record on the transistors at the three corners, written to `records/im3.csv` beside the single-tone fit in `records/im3_fit.csv` (`RECORD_JOBS`, default 2) |
+| `make im3` | the two-tone records of both modes on the transistors at the three corners, written to `records/im3.csv` and `records/im3_lowgain.csv` beside each mode's own fit, and to `records/im3_model.csv` beside the model's intercepts of the last `signoff run` (`RECORD_JOBS`, default 2) |
 | `make strong` | the strong-signal record from -20 to +10 dBm in the high-gain, low-gain and EN-low states at the three corners, written to `records/strong.csv` with the crossings in `records/strong_summary.csv` |
-| `make im3-lowgain` | the low-gain mode's two-tone record at the three corners, written to `records/im3_lowgain.csv` beside the phasor fit of the lowgain_fit bench |
-| `make datasheet` | writes `doc/datasheet.md` and its plots under `doc/` from the last `signoff run` of both configurations and `records/im3.csv` |
+| `make datasheet` | writes `doc/datasheet.md` and its plots under `doc/` from the last `signoff run` of both configurations, the model's committed band parameters and the records |
 
 `make datasheet` stops with a message, and writes nothing, when a run, a data
 file or a plot it needs is missing or garbled, or when a tracked input of the
