@@ -226,7 +226,7 @@ the top level of the phasor fit (-4 dBm). The bias is off in this mode, so
 the record of one 200 ns beat period starts after 50 ns. The deck is
 ``records/im3_lowgain.sp``, which ``records/im3_lowgain.toml`` adds to the
 cells and corners of ``signoff/echtr.toml``. The same file holds the
-record's own phasor fit, the bench im3_phasor (``records/im3_phasor.sp``,
+record's own phasor fit, the bench im3_phasor (``benches/lowgain_fit.sp``,
 the four levels from -16 to -4 dBm of the low-gain fit), so the record
 needs no bench of the sign-off configuration. ``tcl/im3_lowgain_record.tcl``
 writes both intercepts to ``records/im3_lowgain.csv``. Both run on the

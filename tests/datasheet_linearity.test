@@ -218,7 +218,12 @@ test lowgain-2.3 {a level file too many fails} -body {
     write_lowgain $folder 0.25 -177.0 0.05283 -282.5
     write_text [file join $folder lowgain_0.5.dat] ""
     ::echtr::datasheet::lowgain_results [file join $scratch extra] {tt_1v8_27} {}
-} -returnCodes error -match glob -result {*holds 5 lowgain_<EMF>.dat files for 4 levels fitted}
+} -returnCodes error -match glob -result {*no line "gain_db_5 = ..."}
+
+test lowgain-2.5 {more levels fitted than level files fails} -body {
+    write_lowgain [lowgain_folder over tt_1v8_27] 0.25 -177.0 0.05283 -282.5 levels_fitted 6
+    ::echtr::datasheet::lowgain_results [file join $scratch over] {tt_1v8_27} {}
+} -returnCodes error -match glob -result {*holds 4 lowgain_<EMF>.dat files for 6 levels fitted}
 
 test lowgain-2.4 {a level's figures missing fails} -body {
     write_lowgain [lowgain_folder short tt_1v8_27] 0.25 -177.0 0.05283 -282.5 levels_fitted 5

@@ -199,15 +199,17 @@ proc ::echtr::datasheet::lowgain_results {build corners rows} {
             error "$folder: levels_fitted of $count is not a count of two or more"
         }
         set count [expr {int($count)}]
+        # The fit leaves out levels beyond its cubic range from the top.
         set files [::echtr::level_files $folder lowgain_ 2]
-        if {[llength $files] != $count} {
+        if {[llength $files] < $count} {
             error "$folder holds [llength $files] lowgain_<EMF>.dat files for $count levels fitted"
         }
         set names {}
-        for {set index 1} {$index <= $count} {incr index} {
+        for {set index 1} {$index <= [llength $files]} {incr index} {
             lappend names gain_db_$index phase_deg_$index
         }
         set level_figures [read_bench $folder $names]
+        set files [lrange $files 0 [expr {$count - 1}]]
 
         set levels {}
         set index 0
