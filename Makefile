@@ -80,22 +80,26 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 
-# The model bench fits every corner from the extracted core and writes its
-# parameters into build/model. Stale parameters are cleared first, so a
+MODEL_BENCHES := model model_lowgain model_settle
+MODEL_FILES   := echtr_high.svh echtr_low.svh echtr_settle.svh
+MODEL_JOBS    ?= 3
+
+# The model benches fit every corner from the extracted core and write their
+# parameter files into build/model. Stale files are cleared first, so a
 # corner that fails leaves none behind.
 model-fit: build/layout/lna_core.gds
 	rm -rf build/model
-	$(SIGNOFF) sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) -j 3 -D level_jobs=3
-	@for corner in $(CORNERS); do \
-	  built=build/model/$$corner/echtr_corner.svh; \
-	  test -s $$built || { echo "make model-fit: the bench wrote no $$built" >&2; exit 1; }; \
-	done
+	$(SIGNOFF) sim $(CONFIG) $(MODEL_BENCHES) --corner $(subst $(space),$(comma),$(CORNERS)) -j $(MODEL_JOBS) -D level_jobs=3
+	@for corner in $(CORNERS); do for file in $(MODEL_FILES); do \
+	  built=build/model/$$corner/$$file; \
+	  test -s $$built || { echo "make model-fit: the benches wrote no $$built" >&2; exit 1; }; \
+	done; done
 
 model: model-fit
-	@set -e; for corner in $(CORNERS); do \
+	@set -e; for corner in $(CORNERS); do for file in $(MODEL_FILES); do \
 	  mkdir -p model/corners/$$corner; \
-	  cp build/model/$$corner/echtr_corner.svh model/corners/$$corner/echtr_corner.svh; \
-	done
+	  cp build/model/$$corner/$$file model/corners/$$corner/$$file; \
+	done; done
 	@set -e; for corner in $(CORNERS); do \
 	  echo "== model at $$corner"; \
 	  verilator --lint-only -Wall -Imodel/corners/$$corner model/echtr.sv; \

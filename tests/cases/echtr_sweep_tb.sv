@@ -1,26 +1,37 @@
 //------------------------------------------------------------------------------
-// echtr_sweep_tb.sv    Large-signal sweep of the ECHTR model
+// echtr_sweep_tb.sv    Tone level sweep of the ECHTR model
 //------------------------------------------------------------------------------
 
 `timescale 1ps / 1fs
 
 module echtr_sweep_tb;
 
-    localparam real PI       = 3.14159265358979323846;
-    localparam real FREQ     = 2.44e9;
-    localparam real PEAK     = 2.0;
-    localparam int  STEPS    = 4001;
-    localparam int  DISABLED = 1000;
+    localparam real PI      = 3.14159265358979323846;
+    localparam real FREQ    = 2.44e9;
+    localparam real STEP    = 10e-12;
+    localparam int  STEP_PS = 10;
+    localparam int  LEAD    = 1000;
+    localparam int  RECORD  = 2500;
+    localparam int  LEVELS  = 20;
+    localparam real FIRST   = -38.0;
+    localparam real SPACING = 3.0;
 
     real    rfin;
     logic   en;
+    logic   lowgain;
     real    mix_diff;
+
+    real    amplitude;
+    int     en_level;
+    int     lowgain_level;
+    int     index;
     string  path;
     integer file;
 
     echtr dut (
         .rfin     (rfin),
         .en       (en),
+        .lowgain  (lowgain),
         .mix_diff (mix_diff)
     );
 
@@ -28,30 +39,34 @@ module echtr_sweep_tb;
         if (!$value$plusargs("samples=%s", path)) begin
             $fatal(1, "echtr_sweep_tb: +samples=FILE is required");
         end
+        if (!$value$plusargs("en=%d", en_level)) begin
+            en_level = 1;
+        end
+        if (!$value$plusargs("lowgain=%d", lowgain_level)) begin
+            lowgain_level = 0;
+        end
         file = $fopen(path, "w");
         if (file == 0) begin
             $fatal(1, "echtr_sweep_tb: cannot write %s", path);
         end
-        $fwrite(file, "en rfin mix_diff\n");
+        en = en_level[0];
+        lowgain = lowgain_level[0];
+        $fwrite(file, "dbm time mix_diff\n");
 
-        // ramp from -2 V to +2 V at the pin, enabled
-        en = 1'b1;
-        for (int index = 0; index < STEPS; index++) begin
-            rfin = PEAK * (2.0 * index / (STEPS - 1) - 1.0);
-            #5;
-            $fwrite(file, "1 %.17e %.17e\n", rfin, mix_diff);
-            #5;
+        // each level from -38 to +19 dBm available, 25 ns recorded after 10 ns
+        index = 0;
+        for (int level = 0; level < LEVELS; level++) begin
+            amplitude = $sqrt(0.1 * $pow(10.0, 0.1 * (FIRST + SPACING * level)));
+            for (int sample = 0; sample < LEAD + RECORD; sample++) begin
+                rfin = amplitude * $sin(2.0 * PI * FREQ * index * STEP);
+                #(STEP_PS / 2);
+                if (sample >= LEAD) begin
+                    $fwrite(file, "%.1f %.12e %.15e\n", FIRST + SPACING * level, index * STEP, mix_diff);
+                end
+                #(STEP_PS / 2);
+                index++;
+            end
         end
-
-        // 2 V tone, disabled
-        en = 1'b0;
-        for (int index = 0; index < DISABLED; index++) begin
-            rfin = PEAK * $sin(2.0 * PI * FREQ * index * 10e-12);
-            #5;
-            $fwrite(file, "0 %.17e %.17e\n", rfin, mix_diff);
-            #5;
-        end
-
         $fclose(file);
         $finish;
     end
