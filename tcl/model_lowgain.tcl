@@ -88,7 +88,7 @@ proc ::echtr::lowgain::tone_gain_db {samples freq amplitude} {
 
 proc ::echtr::lowgain::single_tone {folders work freq amplitude plusargs} {
     set samples [::echtr::model::simulate $folders $work $amplitude "" \
-        [concat [list +tone1=$freq +tone2=0] $plusargs]]
+        [concat [list +tone1=$freq +tone2=0 +start=$::echtr::model::record_start] $plusargs]]
     tone_gain_db $samples $freq $amplitude
 }
 
@@ -153,7 +153,10 @@ proc ::echtr::lowgain::bench {settings} {
     # high-gain and settling files.
     set folders [list $folder [file join $::echtr::model::root model corners $corner]]
     set amplitude [::echtr::model::pin_amplitude [dict get $settings tone-dbm]]
-    set samples [::echtr::model::simulate $folders $folder $amplitude "" {+lowgain=1}]
+    # The record starts once the band's own transient has died away, since
+    # it leaks into third-order products 54 dB under the tones.
+    set samples [::echtr::model::simulate $folders $folder $amplitude "" \
+        [list +lowgain=1 +start=$::echtr::model::record_start]]
     set model [::echtr::model::two_tone $samples $amplitude]
     set gain_model [dict get $model gain_db]
 
