@@ -25,8 +25,7 @@ module echtr (
     localparam real MIN_SPACE = 0.4e-12;
     localparam int  HISTORY   = 512;
 
-    // Power gain of a high-pass times a low-pass at the carrier, so that each
-    // band is scaled to 0 dB there.
+    // band scales to 0 dB at the carrier
     function automatic real band_scale(input real hp_freq, input real hp_q,
                                        input real lp_freq, input real lp_q);
         real x = (CARRIER / hp_freq) * (CARRIER / hp_freq);

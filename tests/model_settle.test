@@ -199,7 +199,7 @@ test transistor-2.2 {a garbled startup file fails} -body {
 #------------------------------------------------------------------------------
 
 # A rising edge ends within 1 % of tau ln(50), since the low-gain response
-# is 28 dB under the high-gain one. A falling edge ends sooner, because the
+# is 27 dB under the high-gain one. A falling edge ends sooner, because the
 # two responses differ in phase, and EN falling takes the time constant of
 # LOWGAIN rising.
 test edges-1.1 {each edge settles with its own time constant} {
