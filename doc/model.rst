@@ -243,8 +243,9 @@ about 5 s.
 8.1 Model bench
 ~~~~~~~~~~~~~~~
 
-The model bench is the command bench ``model`` of ``signoff/echtr.toml``.
-It writes its decks into the run folder, each with signoff's header and
+The model bench is the command bench ``model`` of ``signoff/echtr.toml``,
+which runs ``tcl/model_bench.tcl``. Its parameter files and Icarus runs are
+in ``tcl/model_run.tcl``, which the settling bench shares. It writes its decks into the run folder, each with signoff's header and
 netlist (lna_core extracted), the top level of ``circuits/echtr.spice``,
 ``benches/environment.spice`` and the body of a bench deck.
 
