@@ -262,9 +262,9 @@ as well and gave R10 to R15. The table below holds one row for each.
 The signed-off design, the low-gain mode's plan and the input protection's
 plan were reviewed in turn (ECHTR design review of the architecture,
 sections 5 to 7), which gave the findings D1 to D5, G1 to G5 and P1 to P4.
-The low-gain mode answers D1, G1 to G5 and P2. D2 to D5, P1, P3 and P4 stand
-open, because the protection, the ground plan, the real windings and the
-two-mode model they need are not built. The figures below are from
+The low-gain mode answers D1, G1 to G5 and P2, and the two-mode model
+answers D5. D2 to D4, P1, P3 and P4 stand open, because the protection, the
+ground plan and the real windings they need are not built. The figures below are from
 ``signoff sim signoff/echtr.toml BENCH --corner C`` on the extracted core at
 the three corners at commits 945c9d4 to 4efa736, unless a row names another
 run. The table below holds one row for each finding.
@@ -299,11 +299,14 @@ run. The table below holds one row for each finding.
 |     | windings' fixed series loss.  |          | whose loss follows frequency,  | worst) runs with the fixed     |
 |     |                               |          | and a mu record to 40 GHz.     | loss only.                     |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
-| D5  | The model misleads an         | serious  | Not built. The model has no    | Open. Its missing parts stand  |
-|     | integrator: full gain the     |          | low-gain mode, band or         | in signoff/pending as          |
-|     | instant en rises, a silent    |          | settling yet.                  | model_lowgain_port,            |
-|     | 0.0 on an unknown en, and a   |          |                                | model_lowgain_rows and         |
-|     | flat response.                |          |                                | model_lowgain_fault.           |
+| D5  | The model misleads an         | serious  | The model has both modes, a    | Rows model_band,               |
+|     | integrator: full gain the     |          | band-pass ahead of each mode's | model_band_lowgain,            |
+|     | instant en rises, a silent    |          | limiter, a settling envelope   | model_settle and               |
+|     | 0.0 on an unknown en, and a   |          | for each edge, and an error    | model_gain_off, and            |
+|     | flat response.                |          | with NaN on an unknown en or   | tests/model_modes.test and     |
+|     |                               |          | lowgain (ECHTR real-number     | tests/model_settle.test (DC,   |
+|     |                               |          | model).                        | 1.2 and 6.3 GHz, each edge, en |
+|     |                               |          |                                | and lowgain unknown).          |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
 | G1  | The gate clamp takes the      | serious  | ENB drives both the header and | Row current_lowgain (0.008 uA  |
 |     | holding loop's current if the |          | the clamp, so the bias is off  | at tt_1v8_27). The mode bench  |
@@ -329,11 +332,11 @@ run. The table below holds one row for each finding.
 |     |                               |          | switch's gate.                 | never settles, missing and     |
 |     |                               |          |                                | unparsed data).                |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
-| G4  | The model fault would push CI | serious  | The low-gain fit is a bench of | The CI time of the clean-clone |
-|     | past 30 minutes.              |          | its own with four levels of 24 | run (ECHTR datasheet, section  |
-|     |                               |          |                                | 12). The                       |
-|     |                               |          | ns, about 2.3 minutes a corner | model's low-gain fault is not  |
-|     |                               |          | on the extraction.             | built yet (signoff/pending).   |
+| G4  | The model fault would push CI | serious  | The low-gain model bench fits  | The CI time of the clean-clone |
+|     | past 30 minutes.              |          | four levels of 24 ns, about    | run (ECHTR datasheet, section  |
+|     |                               |          | 2.5 minutes a corner on the    | 12). The fault clamp_rail_slip |
+|     |                               |          | extraction, and the clamp      | fails row iip3_lowgain at      |
+|     |                               |          | fault reruns it alone.         | every corner.                  |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
 | G5  | The low-gain budget assumed a | serious  | The budget follows the detuned | Rows gain_lowgain (-13.5 dB    |
 |     | resonant tank, while the      |          | tank, and a row bounds the low | worst, at least -18) and       |

@@ -369,3 +369,53 @@ scripts before commit 2b321e0.
    tt_1v8_27. Gear integration removes it, and the settling times agree
    within about 1 ns for steps of 0.2 and 2 ns (``signoff sim
    signoff/echtr.toml mode --schematic`` at the three corners).
+
+7 Two-mode model
+----------------
+
+Each note gives a failure met while the model gained its low-gain mode, band
+and settling. The figures come from ``signoff sim signoff/echtr.toml
+lowgain_fit`` and ``model_lowgain`` on the extracted core at the three
+corners (tt_1v8_27, ss_1v62_m40, ff_1v98_85), on scratch copies between
+commits a7502d5 and 248c20c, and from ``/tmp/s/band.toml``, a scratch
+configuration that adds benches/band.sp to the sign-off cells.
+
+1. **The fit refused every clamp slip that mattered.** A slip in the gate
+   clamp changes the low-gain IIP3 only if it leaves M1's gate above 0 V,
+   because the clamp carries no current while the bias is off. The
+   transistors' phasor fit then failed its own cubic-range checks instead
+   of reading a low figure, which would have crashed the model bench:
+
+   ==============================  =====================  ==========================================
+   Slip                            Gate (mV)              Fit (dBm)
+   ==============================  =====================  ==========================================
+   Clamp source on VRAIL           344, 491, 178          refused at every corner (term 49 to 148 %)
+   Clamp source on REPLICA         142, 306, 46           16.07, 12.92, refused at ff_1v98_85
+   Clamp source on NBIAS           89, 244, 9             17.16, 15.87, 16.72
+   Clamp gate on its drain         35, 52, 7              17.79, 19.29, 16.83
+   ==============================  =====================  ==========================================
+
+   M1's current grows exponentially with the gate swing, so its
+   third-order term passes 10 % of the linear one at the top levels long
+   before the low levels leave the cubic range. The fit now leaves out
+   levels whose term passes 10 % from the top, down to two, and the clean
+   core still fits all four levels. With the clamp's source on VRAIL the
+   model bench then reads 6.33, 2.16 and 9.27 dBm on two or three levels,
+   and that slip is the planted fault clamp_rail_slip.
+
+2. **The model's two-tone record read its own start.** The first low-gain
+   model bench recorded from time zero and read the model's IIP3 as 19.46,
+   18.81 and 21.56 dBm against a fit of 18.23, 19.64 and 17.13 dBm. The
+   band's start transient rings at its high-pass corner near 1.7 GHz for a
+   few nanoseconds, and at -10 dBm the third-order products lie 54 dB under
+   the tones, where that ringing leaks in. The record now starts after
+   50 ns, and the model reads 18.27, 19.67 and 17.31 dBm.
+
+3. **A symmetric band-pass cannot follow the high-gain band.** On the
+   extracted core the high-gain gain is 2.7 dB down at 1.2 GHz and 11.7 dB
+   down at 6.3 GHz at tt_1v8_27, and the best second-order band-pass missed
+   one of the two by 1.2 to 1.8 dB with its Q at the edge of the search, so
+   its peak sat at 1.75 GHz. The band is now a second-order high-pass times
+   a second-order low-pass, each with its own corner and Q. The low-gain
+   band needs the same form, because the detuned tank peaks 8 dB over the
+   in-band gain near 1.6 GHz and again near 7 GHz.

@@ -25,7 +25,6 @@ namespace eval ::echtr::datasheet {
         noise_lowgain   low
         strong          low
         lowgain_current low
-        lowgain_fit     low
         model_lowgain   low
         mode            change
         states          change
