@@ -411,11 +411,12 @@ configuration that adds benches/band.sp to the sign-off cells.
    the tones, where that ringing leaks in. The record now starts after
    50 ns, and the model reads 18.27, 19.67 and 17.31 dBm.
 
-3. **A symmetric band-pass cannot follow the high-gain band.** On the
-   extracted core the high-gain gain is 2.7 dB down at 1.2 GHz and 11.7 dB
-   down at 6.3 GHz at tt_1v8_27, and the best second-order band-pass missed
-   one of the two by 1.2 to 1.8 dB with its Q at the edge of the search, so
-   its peak sat at 1.75 GHz. The band is now a second-order high-pass times
+3. **A symmetric band-pass cannot follow the high-gain band.** In the sp
+   bench's S21 of the clean-clone run at f22c0b5 the high-gain gain is
+   within 0.4 dB of its in-band value at 1.2 GHz and 14 to 16 dB down at
+   6.3 GHz. The best second-order band-pass through those two points missed
+   one of them by 0.4 to 1.8 dB only with its Q at the edge of the search
+   (10), which put a sharp peak at 1.75 GHz. The band is now a second-order high-pass times
    a second-order low-pass, each with its own corner and Q. The low-gain
    band needs the same form, because the detuned tank peaks 8 dB over the
    in-band gain near 1.6 GHz and again near 7 GHz.
