@@ -190,13 +190,7 @@ proc ::echtr::model::setting {name} {
 
 proc ::echtr::model::parse_options {arguments} {
     variable options
-    dict map {name value} [::echtr::parse_flags $options $arguments] {
-        if {$name eq "include"} {
-            set value
-        } else {
-            ::echtr::parse_number $value --$name
-        }
-    }
+    ::echtr::model::bench_options $options $arguments
 }
 
 # Sweep of a band.sp data file as frequencies and gains.
@@ -325,17 +319,9 @@ proc ::echtr::model::bench {settings} {
 # Entry point
 #------------------------------------------------------------------------------
 
-# Figures are printed only once every one of them is known, so a run that
-# fails anywhere prints none.
 proc ::echtr::model::main {arguments} {
-    if {[catch {
-        set figures [bench [parse_options $arguments]]
-    } message]} {
-        puts stderr "model_bench.tcl: $message"
-        return 1
-    }
-    ::echtr::print_figures $figures
-    return 0
+    variable options
+    ::echtr::model::bench_main model_bench.tcl $options ::echtr::model::bench $arguments
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

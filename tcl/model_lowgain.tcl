@@ -172,22 +172,12 @@ proc ::echtr::lowgain::level_figures {levels} {
 
 proc ::echtr::lowgain::parse_options {arguments} {
     variable options
-    dict map {name value} [::echtr::parse_flags $options $arguments] {
-        ::echtr::parse_number $value --$name
-    }
+    ::echtr::model::bench_options $options $arguments
 }
 
-# Figures are printed only once every one of them is known, so a run that
-# fails anywhere prints none.
 proc ::echtr::lowgain::main {arguments} {
-    if {[catch {
-        set figures [bench [parse_options $arguments]]
-    } message]} {
-        puts stderr "model_lowgain.tcl: $message"
-        return 1
-    }
-    ::echtr::print_figures $figures
-    return 0
+    variable options
+    ::echtr::model::bench_main model_lowgain.tcl $options ::echtr::lowgain::bench $arguments
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

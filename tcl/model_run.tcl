@@ -185,3 +185,30 @@ proc ::echtr::model::available_dbm {emf} {
     expr {10.0 * log10($amplitude ** 2 / (2.0 * $::echtr::r_reference) / 1e-3)}
 }
 
+#------------------------------------------------------------------------------
+# Command benches
+#------------------------------------------------------------------------------
+
+# Options of a model bench, each a number but --include, which is a folder.
+proc ::echtr::model::bench_options {options arguments} {
+    dict map {name value} [::echtr::parse_flags $options $arguments] {
+        if {$name eq "include"} {
+            set value
+        } else {
+            ::echtr::parse_number $value --$name
+        }
+    }
+}
+
+# Figures are printed only once every one of them is known, so a run that
+# fails anywhere prints none.
+proc ::echtr::model::bench_main {script options bench arguments} {
+    if {[catch {
+        set figures [$bench [bench_options $options $arguments]]
+    } message]} {
+        puts stderr "$script: $message"
+        return 1
+    }
+    ::echtr::print_figures $figures
+    return 0
+}

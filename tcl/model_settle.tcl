@@ -219,13 +219,7 @@ proc ::echtr::settle::transistor_settles {settings} {
 
 proc ::echtr::settle::parse_options {arguments} {
     variable options
-    dict map {name value} [::echtr::parse_flags $options $arguments] {
-        if {$name eq "include"} {
-            set value
-        } else {
-            ::echtr::parse_number $value --$name
-        }
-    }
+    ::echtr::model::bench_options $options $arguments
 }
 
 # Each time constant is the transistors' settling over ln(1 / tolerance),
@@ -285,17 +279,9 @@ proc ::echtr::settle::bench {settings} {
 # Entry point
 #------------------------------------------------------------------------------
 
-# Figures are printed only once every one of them is known, so a run that
-# fails anywhere prints none.
 proc ::echtr::settle::main {arguments} {
-    if {[catch {
-        set figures [bench [parse_options $arguments]]
-    } message]} {
-        puts stderr "model_settle.tcl: $message"
-        return 1
-    }
-    ::echtr::print_figures $figures
-    return 0
+    variable options
+    ::echtr::model::bench_main model_settle.tcl $options ::echtr::settle::bench $arguments
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
