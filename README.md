@@ -165,11 +165,10 @@ every check that failed is listed in `signoff/pending`.
 
 `signoff/pending` holds every row that is not met yet and every part that is
 not built yet, including those recorded as out of reach after analysis and
-recorded attempts, and `make check` prints it. It lists the following.
+recorded attempts, and `make check` prints it. It lists one item.
 
 | key | reason |
 |---|---|
-| `fault_model_figure` | out of reach: planted circuit fault that moves a figure of the model, not built; no slip found takes the model's IIP3 under -10 dBm with a clean fit; best -9.93 dBm at tt_1v8_27, with CT drawn as a MOS varactor (cap_var_lvt, 122 units of 5 x 1 um, well on DRN) on a hand-edited extraction (ECHTR design failures, section 5) |
 | `netlist_label` | tool: signoff calls every row of `signoff/echtr.toml` "on the schematic", although lna_core is simulated from its extraction |
 
 M1's gate resistance is in neither the kit's model nor the capacitance-only
@@ -182,8 +181,8 @@ schematic.
 
 ECHTR design review holds the review table, with the test or run that covers
 each finding, and the DC sweep of M1 against its replica. ECHTR design
-failures holds each failure met, with its cause and fix, and the search for
-the model's planted slip. ECHTR crossings records the runs outside CI at the
+failures holds each failure met, with its cause and fix, and the searches for
+the model's planted slip in each mode. ECHTR crossings records the runs outside CI at the
 crossings of the ranges, mu against the windings' Q, the holding loop's gain
 and the two-tone intermodulation. ECHTR real-number model describes the
 model, its use at each corner and its model bench. All four are under
