@@ -324,9 +324,10 @@ The committed ``echtr_high.svh`` and ``echtr_settle.svh`` files were written
 on the extracted core by the benches and model of commit 1e85fab. The model
 bench ran the three corners side by side with each corner's levels in one
 deck, in 10 min 52 s, and the settling bench ran one corner at a time in
-65 s. The low-gain files of that run were typed from the low-gain phasor
-fit, since the low-gain bench was not yet there. The model bench gave the
-figures below.
+65 s. The committed ``echtr_low.svh`` files were written by
+``tcl/model_lowgain.tcl`` (bench ``model_lowgain``) on the extracted core,
+with the bench of commit 248c20c and the writer of commit 23dc38e. The
+model bench gave the figures below.
 
 ===========  ======  =======  =========  ========  =========  ==============  ==============  =========
 Corner       a1      a3       IIP3,      IIP3,     Gain       1.2 GHz,        6.3 GHz,        Band
@@ -381,7 +382,3 @@ test. The tests cover the following.
 - The band fit gives back filters of known parameters and fails on a
   garbled or flat sweep, and the settling measurement reads known
   exponentials and fails on garbled records.
-
-The committed corners have no low-gain file until the low-gain bench
-writes one, so the lint of the committed corners takes the typed low-gain
-files of ``tests/cases/model_low/`` where none is committed.
