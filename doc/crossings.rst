@@ -244,8 +244,12 @@ The table below gives the record of ``make im3-lowgain``, the target that
 ran the low-gain mode before ``make im3`` took it over, on the extracted
 core at commit 4348fe0. It took 594 s on three jobs, and its phasor fit was
 then the lowgain_fit bench of ``signoff/echtr.toml``. The angle is that of
-a3 against a1 in the phasor fit. ``records/im3_model.csv`` has not been
-written yet, since no sign-off run holds the low-gain model bench.
+a3 against a1 in the phasor fit. ``records/im3_model.csv`` was written by
+``tcl/im3_model.tcl`` from the sign-off run of ``.ci/run`` at commit
+6dd609d and the committed transistor records of both modes. The records
+themselves come from the earlier runs named in this section on the same
+circuit, since the whole of ``make im3`` was not run again. No corner of
+either mode differs from its record by more than 0.5 dB.
 
 ===========  ===========  ==========  =========  ==========  ==========  ==========
 Corner       Mean         Larger      Two-tone   Phasor      a3 angle    Difference

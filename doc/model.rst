@@ -338,6 +338,24 @@ ss_1v62_m40  5.1726  -36.499  2.76 dBm   2.79 dBm  0.055 dB   11.94 / 12.42   1.
 ff_1v98_85   5.9519  -16.484  6.83 dBm   6.83 dBm  0.022 dB   11.81 / 11.97   3.48 / 4.18     0.70 dB
 ===========  ======  =======  =========  ========  =========  ==============  ==============  =========
 
+The low-gain model bench of the sign-off run of ``.ci/run`` at commit
+6dd609d gave the figures below. Its parameter files matched the committed
+ones at every corner. The angle is that of a3 against a1 in the phasor fit,
+and the gains are in dB.
+
+===========  ======  ======  ======  =========  =========  ========  ===============  =============  =======
+Corner       a1      a3      a3      IIP3,      IIP3,      Gain      1.2 GHz,         6.3 GHz,       Band
+                             angle   fit        model      error     model / .ac      model / .ac    error
+===========  ======  ======  ======  =========  =========  ========  ===============  =============  =======
+tt_1v8_27    0.2455  0.0492  -105.5  18.23 dBm  18.27 dBm  0.083 dB  -18.51 / -17.72  -7.29 / -6.90  0.79 dB
+ss_1v62_m40  0.2106  0.0305  -135.8  19.64 dBm  19.67 dBm  0.082 dB  -17.96 / -16.92  -7.36 / -6.85  1.05 dB
+ff_1v98_85   0.2821  0.0729  -45.7   17.12 dBm  17.31 dBm  0.059 dB  -18.87 / -18.38  -7.50 / -7.13  0.49 dB
+===========  ======  ======  ======  =========  =========  ========  ===============  =============  =======
+
+With en low the model's gain came within 0.06, 0.05 and 0.08 dB of the
+transistors' bypass gain at tt_1v8_27, ss_1v62_m40 and ff_1v98_85 (row
+model_gain_off).
+
 The settling bench gave the figures below, in microseconds.
 
 ===========  ================  ================  ================  ========  =====

@@ -86,8 +86,10 @@ circuit, so M1's gate is protected whenever the bias is off.
 ## 3 Results
 
 The table below is `build/signoff/echtr/spec/table.md` as written by
-`signoff run signoff/echtr.toml` in the run of `.ci/run` at commit f22c0b5 on
-a clean clone, which ended SIGNOFF PASS.
+`signoff run signoff/echtr.toml` in the run of `.ci/run` at commit 6dd609d on
+a clean clone with an empty HOME, which ended SIGNOFF PASS. Every row
+simulates the drawn core from its Magic extraction, although the tool labels
+each one "on the schematic" (section 5).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -96,15 +98,15 @@ a clean clone, which ended SIGNOFF PASS.
 | S11, worst from 2.40 to 2.48 GHz (transistors) | at most -8 | -14.096 | dB | ff_1v98_85 | -26.599 | -14.096 | met on the schematic |
 | Supply rejection at 2.44 GHz referred to the input (transistors) | at least 25 | 42.381 | dB | ff_1v98_85 | 42.381 | 45.372 | met on the schematic |
 | Gain change from 1.62 to 1.98 V, with bias mismatch (transistors) | at most 1 | 0.38231 | dB | ss_1v62_m40 sample 4 | 0.23389 | 0.38231 | met on the schematic |
-| IIP3, tones at 2.440 and 2.445 GHz (model) | at least -10 | 2.7721 | dBm | ss_1v62_m40 | 2.7721 | 6.8286 | met on the schematic |
+| IIP3, tones at 2.440 and 2.445 GHz (model) | at least -10 | 2.7932 | dBm | ss_1v62_m40 | 2.7932 | 6.8276 | met on the schematic |
 | Stability factor mu, least from 0.1 to 10 GHz (transistors) | at least 1 | 1.0695 |  | ss_1v62_m40 | 1.0695 | 1.072 | met on the schematic |
 | Bias settling after a 10 us supply ramp ends (transistors) | at most 2 | 0 | us | tt_1v8_27 | 0 | 0 | met on the schematic |
-| Model gain against transistor gain at 2.44 GHz | at most 1 | 0.030522 | dB | ff_1v98_85 | 0.028101 | 0.030522 | met on the schematic |
+| Model gain against transistor gain at 2.44 GHz | at most 1 | 0.054558 | dB | ss_1v62_m40 | 0.022151 | 0.054558 | met on the schematic |
 | Whole circuit in transient, enabled from off, tone at 2.44 GHz (transistors) | at least 8 | 14.252 | dB | ss_1v62_m40 | 14.252 | 15.487 | met on the schematic |
 | Supply power, enabled (transistors) | at most 12 | 9.2072 | mW | tt_1v8_27 | 9.2072 | 9.2072 | met on the schematic |
 | Whole circuit in transient at the typical corner (transistors) | at least 8 | 14.989 | dB | tt_1v8_27 | 14.989 | 14.989 | met on the schematic |
 | Noise figure at 2.44 GHz, stretch | at most 3.5 | 1.8283 | dB | tt_1v8_27 | 1.8283 | 1.8283 | met on the schematic (stretch) |
-| IIP3 at 2.44 GHz, stretch (model) | at least -5 | 5.442 | dBm | tt_1v8_27 | 5.442 | 5.442 | met on the schematic (stretch) |
+| IIP3 at 2.44 GHz, stretch (model) | at least -5 | 5.4528 | dBm | tt_1v8_27 | 5.4528 | 5.4528 | met on the schematic (stretch) |
 | Gain at 1.62 V, with bias mismatch (transistors) | at least 8 | 13.837 | dB | ss_1v62_m40 sample 4 | 13.837 | 15.349 | met on the schematic |
 | Gain at 1.98 V, with bias mismatch (transistors) | at least 8 | 14.219 | dB | ss_1v62_m40 sample 4 | 14.219 | 15.669 | met on the schematic |
 | Supply current with EN low (transistors) | at most 5 | 0.66127 | uA | ff_1v98_85 | 0.56285 | 0.66127 | met on the schematic |
@@ -129,6 +131,12 @@ a clean clone, which ended SIGNOFF PASS.
 | Supply current with EN low and LOWGAIN high (transistors) | at most 5 | 0.14402 | uA | ff_1v98_85 | 0.0027124 | 0.14402 | met on the schematic |
 | Windows of the EN and LOWGAIN sequence, from a power-up with LOWGAIN high, that end in the wrong state (transistors) | at most 0 | 0 |  | tt_1v8_27 | 0 | 0 | met on the schematic |
 | Low-gain IIP3 from the single-tone phasor fit (transistors) | at least 10 | 17.125 | dBm | ff_1v98_85 | 17.125 | 19.635 | met on the schematic |
+| Low-gain IIP3, tones at 2.440 and 2.445 GHz (model) | at least 10 | 17.305 | dBm | ff_1v98_85 | 17.305 | 19.666 | met on the schematic |
+| Low-gain model gain against transistor gain at 2.44 GHz | at most 1 | 0.08273 | dB | tt_1v8_27 | 0.059355 | 0.08273 | met on the schematic |
+| Low-gain model gain at 1.2 and 6.3 GHz, worse error against the transistors' .ac (model against transistors) | at most 3 | 1.0479 | dB | ss_1v62_m40 | 0.48675 | 1.0479 | met on the schematic |
+| Model gain with EN low against transistor gain at 2.44 GHz (model against transistors) | at most 1 | 0.07785 | dB | ff_1v98_85 | 0.051696 | 0.07785 | met on the schematic |
+| High-gain gain at 1.2 and 6.3 GHz, the worse of the two (model against transistors) | at most 3 | 0.70304 | dB | ss_1v62_m40 | 0.67373 | 0.70304 | met on the schematic |
+| Settling after EN rises and LOWGAIN rises or falls, the worst edge (model against transistors) | at most 30 | 8.7221 | % | ss_1v62_m40 | 5.3376 | 8.7221 | met on the schematic |
 
 ## 4 Use
 
