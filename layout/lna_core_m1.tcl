@@ -78,6 +78,31 @@ foreach y [list $row_a $row_b] {
     }
 }
 
+# Bars at both ends. At L = 0.15 um the generator contacts each finger at one
+# end only, even fingers at the bottom and odd ones at the top, so a poly bar
+# joins every end and each bare end gets a licon and mcon of its own under the
+# strap. The bar keeps 0.075 um off the diffusion and the licons 0.19 um, as
+# the generator's own pads do.
+set bar_x [expr {24.5 * $pitch + 0.165}]
+foreach y [list $row_a $row_b] {
+    foreach side {1 -1} {
+        set bar_y1 [expr {$y + $side * 2.575}]
+        set bar_y2 [expr {$y + $side * 2.94}]
+        set cut_y1 [expr {$y + $side * 2.69}]
+        set cut_y2 [expr {$y + $side * 2.86}]
+        lna_core::rect poly   -$bar_x [expr {min($bar_y1, $bar_y2)}] \
+            $bar_x [expr {max($bar_y1, $bar_y2)}]
+        lna_core::rect locali -$bar_x [expr {min($cut_y1, $cut_y2)}] \
+            $bar_x [expr {max($cut_y1, $cut_y2)}]
+        for {set j [expr {$side > 0 ? 0 : 1}]} {$j < 50} {incr j 2} {
+            set x [expr {($j - 24.5) * $pitch}]
+            lna_core::stack {pc mcon} [expr {$x - 0.085}] \
+                [expr {min($cut_y1, $cut_y2)}] [expr {$x + 0.085}] \
+                [expr {max($cut_y1, $cut_y2)}]
+        }
+    }
+}
+
 # trunk to the CB band and RB
 lna_core::rect metal2 -16.6 -3.16 -15.0 10.16
 lna_core::stack {via2 via3} -16.5 2.0 -15.1 5.0
