@@ -168,60 +168,11 @@ load lna_core -silent
 box values 0 0 0 0
 
 #------------------------------------------------------------------------------
-# M1 and its dummies
+# M1
 #------------------------------------------------------------------------------
 
-# Two rows of 50 fingers. Fingers sit on a 0.48 um pitch, so column k of a
-# row (k = 0 to 50) is centred at (k - 25) * 0.48 um. Even columns are SRC
-# and odd ones DRN, so both row ends are source.
-foreach {name y} [list XM1A $row_a XM1B $row_b] {
-    lna_core::device sky130_fd_pr__nfet_01v8 $name 0 0 $y \
-        {w 5 l 0.15 nf 50 guard 0}
-    lna_core::device sky130_fd_pr__nfet_01v8 ${name}_DW 0 -$dummy_x $y \
-        {w 5 l 0.15 nf 1 guard 0}
-    lna_core::device sky130_fd_pr__nfet_01v8 ${name}_DE 0 $dummy_x $y \
-        {w 5 l 0.15 nf 1 guard 0}
-}
-
-# column vias
-foreach y [list $row_a $row_b] {
-    for {set k 0} {$k <= 50} {incr k} {
-        set x [expr {($k - 25) * $pitch}]
-        set x1 [expr {$x - 0.13}]
-        set x2 [expr {$x + 0.13}]
-        if {$k % 2 == 0} {
-            lna_core::rect via1 $x1 [expr {$y - $bar_edge + 0.1}] $x2 [expr {$y - 0.3}]
-        } else {
-            lna_core::rect via1 $x1 [expr {$y + 0.3}] $x2 [expr {$y + $bar_edge - 0.1}]
-        }
-    }
-}
-
-# Drain and source bars. The stage draws up to 6.8 mA (ff_1v98_85), and the
-# kit's technology LEF allows an average of 2.8 mA/um on metal1 and metal2 and
-# 6.8 mA/um on metal3 and metal4 at a junction temperature of 90 C. Every wire
-# of M1's current is sized for 7 mA against those figures: 3.5 mA a row over
-# 1.7 um of metal2 is 2.1 mA/um.
-foreach y [list $row_a $row_b] {
-    lna_core::rect metal2 -12.3 [expr {$y + 0.2}] 18.0 [expr {$y + $bar_edge}]
-    lna_core::rect metal2 -12.3 [expr {$y - $bar_edge}] 22.0 [expr {$y - 0.2}]
-}
-
-# Gate pads alternate between the top and bottom of the fingers, so every
-# row has a strap on both sides, joined on metal2 at the west.
-foreach y [list $row_a $row_b] {
-    foreach {y1 y2} [list [expr {$y + 2.66}] [expr {$y + 3.16}] \
-                          [expr {$y - 3.16}] [expr {$y - 2.66}]] {
-        lna_core::rect metal1 -12.0 $y1 12.0 $y2
-        lna_core::rect via1   -11.9 $y1 11.9 $y2
-        lna_core::rect metal2 -16.6 $y1 12.0 $y2
-    }
-}
-
-# dummies tied to the ring
-foreach y [list $row_a $row_b] {
-    lna_core::rect metal1 -13.9 [expr {$y - 2.89}] -12.445 [expr {$y + 2.89}]
-    lna_core::rect metal1 12.445 [expr {$y - 2.89}] 13.9 [expr {$y + 2.89}]
+if {[catch {source [file join $layout_folder lna_core_m1.tcl]} message]} {
+    lna_core::fail "lna_core_m1.tcl: $message"
 }
 
 #------------------------------------------------------------------------------
@@ -290,14 +241,6 @@ lna_core::rect metal3 -19.75 -16.0 2.2 -15.2
 lna_core::rect locali -18.6 -7.0 -13.9 -6.5
 
 #------------------------------------------------------------------------------
-# Gate trunk
-#------------------------------------------------------------------------------
-
-lna_core::rect metal2 -16.6 -3.16 -15.0 10.16
-lna_core::stack {via2 via3} -16.5 2.0 -15.1 5.0
-lna_core::rect metal3 -16.6 1.9 -15.0 5.1
-
-#------------------------------------------------------------------------------
 # CB
 #------------------------------------------------------------------------------
 
@@ -328,18 +271,6 @@ lna_core::rect metal4 [expr {$cb_west - 2.0}] $rfg_south \
     [expr {$cb_west - 0.5}] $rfg_north
 
 #------------------------------------------------------------------------------
-# Drain and source trunks
-#------------------------------------------------------------------------------
-
-# 7 mA over 3 um of metal3 (2.3 mA/um), about 30 via2 cuts a row
-lna_core::rect metal3 15.0 [expr {$row_b + 0.2}] 18.0 [expr {$row_a + $bar_edge}]
-lna_core::rect metal3 19.0 -4.0 22.0 [expr {$row_a - 0.2}]
-foreach y [list $row_a $row_b] {
-    lna_core::rect via2 15.2 [expr {$y + 0.3}] 17.8 [expr {$y + $bar_edge - 0.1}]
-    lna_core::rect via2 19.2 [expr {$y - $bar_edge + 0.1}] 21.8 [expr {$y - 0.3}]
-}
-
-#------------------------------------------------------------------------------
 # CT
 #------------------------------------------------------------------------------
 
@@ -363,94 +294,10 @@ lna_core::rect metal4 [expr {$ct_x + 12.0}] [expr {$ct_y - 11.0}] \
 # Bypass and termination
 #------------------------------------------------------------------------------
 
-# Both switches have their gate pads strapped on metal1 above and below the
-# fingers, joined outside the ring and dropped to the ENB lane.
-proc lna_core::switch {name x y join_x1 join_x2 enb_y1} {
-    lna_core::device sky130_fd_pr__nfet_01v8 $name 0 $x $y {w 5 l 0.15 nf 4}
-    set top_x1    [expr {min($join_x1, $x - 0.5)}]
-    set top_x2    [expr {max($join_x2, $x + 0.9)}]
-    set bottom_x1 [expr {min($join_x1, $x - 1.0)}]
-    set bottom_x2 [expr {max($join_x2, $x + 0.4)}]
-    lna_core::rect metal1 $top_x1    [expr {$y + 2.66}] $top_x2    [expr {$y + 2.89}]
-    lna_core::rect metal1 $bottom_x1 [expr {$y - 2.89}] $bottom_x2 [expr {$y - 2.66}]
-    lna_core::rect metal1 $join_x1 $enb_y1 $join_x2 [expr {$y + 2.89}]
-    lna_core::rect via1 [expr {$join_x1 + 0.07}] [expr {$enb_y1 + 0.04}] \
-        [expr {$join_x2 - 0.07}] [expr {$enb_y1 + 0.36}]
+if {[catch {source [file join $layout_folder lna_core_bypass.tcl]} message]} {
+    lna_core::fail "lna_core_bypass.tcl: $message"
 }
 
-# source columns at one level and drain columns at another
-proc lna_core::columns {x level offsets} {
-    foreach offset $offsets {
-        set column [expr {$x + $offset}]
-        lna_core::rect via1 [expr {$column - 0.13}] [expr {$level - 0.16}] \
-            [expr {$column + 0.13}] [expr {$level + 0.16}]
-    }
-}
-
-# ENB lane from the bias trunk east to both switches
-lassign [lna_core::port_box $bias_ports ENB $bias_x $bias_y] enb_x1 y1 enb_x2 y2
-lna_core::rect metal3 $enb_x1 [expr {$y2 - 0.5}] $enb_x2 [expr {$enb_y2 + 0.1}]
-lna_core::rect via2   [expr {$enb_x1 + 0.1}] [expr {$enb_y1 + 0.04}] \
-    [expr {$enb_x2 - 0.1}] [expr {$enb_y2 - 0.04}]
-lna_core::rect metal2 $enb_x1 $enb_y1 [expr {$bypass_x + 2.45}] $enb_y2
-
-# RFG from the south strip of CB, along the lane to CTERM and RBYP
-# The turn stands 0.4 um clear of CB's top plate, as wide metal4 must.
-lna_core::rect metal4 $cb_east $rfg_south [expr {$cb_east + 1.4}] \
-    [expr {$rfg_south + 0.5}]
-lna_core::rect metal4 [expr {$cb_east + 0.4}] $rfg_south \
-    [expr {$cb_east + 1.4}] $rfg_y2
-lna_core::rect metal4 [expr {$cb_east + 0.4}] $rfg_y1 [expr {$rbyp_x + 1.5}] $rfg_y2
-
-# termination switch, source to the M1 ring, drain to CTERM's bottom plate
-lna_core::switch XTERM $term_x $term_y [expr {$term_x - 2.4}] \
-    [expr {$term_x - 2.0}] $enb_y1
-set level [expr {$term_y + 1.6}]
-lna_core::columns $term_x $level {-0.96 0 0.96}
-lna_core::rect via1   [expr {$ring_x + $ring_w / 2 - 0.13}] [expr {$level - 0.16}] \
-    [expr {$ring_x + $ring_w / 2 + 0.13}] [expr {$level + 0.16}]
-lna_core::rect metal2 [expr {$ring_x + 0.05}] [expr {$level - 0.2}] \
-    [expr {$term_x + 1.11}] [expr {$level + 0.2}]
-set level [expr {$term_y - 1.6}]
-lna_core::columns $term_x $level {-0.48 0.48}
-# via2 kept 0.1 um clear of the capacitor's top plate
-lna_core::rect metal2 [expr {$term_x - 0.63}] [expr {$level - 0.2}] \
-    [expr {$cterm_x - 7.0}] [expr {$level + 0.2}]
-lna_core::rect via2   [expr {$cterm_x - 7.7}] [expr {$level - 0.16}] \
-    [expr {$cterm_x - 7.1}] [expr {$level + 0.16}]
-lna_core::rect metal3 [expr {$cterm_x - 7.8}] [expr {$level - 0.3}] \
-    [expr {$cterm_x - 6.8}] [expr {$level + 0.3}]
-
-# CTERM, top plate on RFG
-lna_core::device sky130_fd_pr__cap_mim_m3_1 XCTERM 0 $cterm_x $cterm_y \
-    {w 12 l 12}
-lna_core::rect metal4 [expr {$cterm_x - 2.2}] $rfg_y1 [expr {$cterm_x + 1.8}] \
-    [expr {$cterm_y - 5.5}]
-
-# RBYP, RFG at the south end and BYP at the north
-lna_core::device sky130_fd_pr__res_generic_po XRBYP 0 $rbyp_x $rbyp_y {w 3 l 9}
-lna_core::via_stack [expr {$rbyp_x - 1.2}] $rfg_y1 [expr {$rbyp_x + 1.2}] \
-    [expr {$rbyp_y - 4.9}]
-
-# bypass switch, source up to SRC, drain across to RBYP
-lna_core::switch XBYPASS $bypass_x $bypass_y [expr {$bypass_x + 2.05}] \
-    [expr {$bypass_x + 2.45}] $enb_y1
-set level [expr {$bypass_y + 1.6}]
-lna_core::columns $bypass_x $level {-0.96 0 0.96}
-lna_core::rect metal2 [expr {$bypass_x - 1.15}] [expr {$level - 0.2}] \
-    [expr {$bypass_x + 1.15}] [expr {$level + 0.2}]
-lna_core::rect via2   [expr {$bypass_x - 1.05}] [expr {$level - 0.16}] \
-    [expr {$bypass_x + 1.05}] [expr {$level + 0.16}]
-lna_core::rect metal3 [expr {$bypass_x - 1.15}] [expr {$level - 0.2}] \
-    [expr {$bypass_x + 1.15}] -3.9
-set level [expr {$bypass_y - 1.6}]
-lna_core::columns $bypass_x $level {-0.48 0.48}
-lna_core::rect metal2 [expr {$rbyp_x}] [expr {$level - 0.2}] \
-    [expr {$bypass_x + 0.63}] [expr {$level + 0.2}]
-lna_core::rect metal2 $rbyp_x [expr {$level - 0.2}] [expr {$rbyp_x + 1.0}] \
-    [expr {$rbyp_y + 6.0}]
-lna_core::rect via1   [expr {$rbyp_x + 0.1}] [expr {$rbyp_y + 5.1}] \
-    [expr {$rbyp_x + 0.9}] [expr {$rbyp_y + 5.9}]
 
 #------------------------------------------------------------------------------
 # Supply filter
