@@ -7,7 +7,13 @@ ECHTR sp_lowgain: two-port S-parameters in the low-gain mode
 
 .include environment.spice
 
-.csparam rsource = 1.916
+* sweep end, raised only by the mu record
+.param sweep_stop = 10e9
+.csparam stop_hz = {sweep_stop}
+
+* source winding's DC resistance at 27 C and its temperature coefficient
+.csparam rsource    = {winding_loss ? 1.916*ladder_dc : 1.916*8/winding_q}
+.csparam rsource_tc = {winding_loss*aluminium}
 .csparam vmode = {vdd}
 
 VSUP VSUP   0 {vdd}
@@ -22,15 +28,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* high-gain mode
+* high-gain mode, read through the source winding at the run's temperature
 op
-let m1 = v(xdut.src)/rsource
+let resistance = rsource*(1 + rsource_tc*(@r.xdut.xt1.rs[temp] - 27))
+set rsource_hot = "$&resistance"
+let m1 = v(xdut.src)/$rsource_hot
 set m1_high = "$&m1"
 
 * low-gain mode
 alter vmod dc = $&vmode
 op
-let m1 = v(xdut.src)/rsource
+let m1 = v(xdut.src)/$rsource_hot
 let drop = v(xdut.xcore.vddb) - v(xdut.xcore.enb)
 set m1_low = "$&m1"
 set gate_drop = "$&drop"
@@ -40,7 +48,7 @@ else
   let m1_low_ua = $m1_low*1e6
   let gate_drop_v = $gate_drop
   print m1_low_ua gate_drop_v
-  sp dec 40 1e8 1e10
+  sp dec 40 1e8 $&stop_hz
   wrdata sp.dat S_1_1 S_2_1 S_1_2 S_2_2
 end
 .endc
