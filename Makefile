@@ -130,7 +130,7 @@ CROSSINGS   := ss_1v98_m40,ff_1v62_85,ss_1v62_m40_rclow,ff_1v98_85_rchigh,ss_1v6
 Q_SWEEP     := ss_1v62_m40_q6p5,ss_1v62_m40,ss_1v62_m40_q10p8,ss_1v62_m40_q16,ss_1v62_m40_q20
 IM3_CORNERS := tt_1v8_27,ss_1v62_m40,ff_1v98_85
 
-.PHONY: crossings loopgain im3 strong
+.PHONY: crossings loopgain im3 strong mu-record
 
 # The crossings fail the target on any missed row, after both runs. The Q
 # sweep goes past aluminium's range on purpose, to find where mu falls
@@ -185,4 +185,19 @@ strong:
 	  "written by make strong on the $(if $(STRONG_VIEW),schematic,extracted core)" \
 	  $(STRONG_LEVELS) $(CORNERS) || status=1; \
 	echo "strong: $$(( $$(date +%s) - start )) s on $(RECORD_JOBS) jobs"; \
+	exit $$status
+
+# Both modes' S-parameters to 40 GHz with skin-effect windings. MU_CIRCUIT
+# names the circuit in the record, whose rows under other names are kept. A
+# corner or mode without a figure fails the target once the record is written.
+MU_CIRCUIT ?= damped
+
+mu-record:
+	@status=0; start=$$(date +%s); \
+	$(SIGNOFF) sim records/mu_record.toml mu_record mu_record_lowgain \
+	  --corner $(IM3_CORNERS) --samples 0 -j $(RECORD_JOBS) \
+	  --at winding_loss=1 --at sweep_stop=40e9 --out build/mu_record || status=1; \
+	tclsh tcl/mu_record.tcl build/mu_record records/mu_record.csv $(MU_CIRCUIT) \
+	  $$(git describe --always --dirty) $(CORNERS) || status=1; \
+	echo "mu-record: $$(( $$(date +%s) - start )) s on $(RECORD_JOBS) jobs"; \
 	exit $$status
