@@ -35,6 +35,17 @@ proc ::echtr::mu_record::kept_rows {path circuit} {
     return $rows
 }
 
+# A run's folder is named after its corner, followed by the parameters that
+# --at set, so exactly one folder must match.
+proc ::echtr::mu_record::run_folder {run_folder bench corner} {
+    set parent [file join $run_folder spec $bench]
+    set found [glob -nocomplain -types d -directory $parent $corner ${corner}_*]
+    if {[llength $found] != 1} {
+        error "[llength $found] runs of $bench at $corner under $parent, where the record needs one"
+    }
+    lindex $found 0
+}
+
 # Writes the record and returns 1 when any corner or mode lacks a figure. A
 # run without figures keeps its row with empty fields, so the record shows
 # the miss.
@@ -55,8 +66,8 @@ proc ::echtr::mu_record::write {run_folder path circuit commit corners} {
     foreach corner $corners {
         foreach {mode bench} $benches {
             set values [lrepeat [llength $names] ""]
-            set log [file join $run_folder spec $bench $corner post.log]
             if {[catch {
+                set log [file join [run_folder $run_folder $bench $corner] post.log]
                 set figures [::echtr::log_figures $log]
                 ::echtr::record::require $figures $names $log
                 set values [lmap name $names {dict get $figures $name}]

@@ -96,6 +96,15 @@ test mu_record-1.2 {rows of another circuit stay, rows of the same one are repla
     list $code [lrange $lines 2 end]
 } -result {0 {undamped,abc1234,tt_1v8_27,high,0.9800,0.750,0.9800,0.750 undamped,abc1234,tt_1v8_27,low,1.0500,10.000,1.2000,0.500 damped,def5679,tt_1v8_27,high,1.0400,10.000,1.0600,0.800 damped,def5679,tt_1v8_27,low,1.0500,10.000,1.2000,0.500}}
 
+test mu_record-1.3 {a run folder named with its --at parameters is found} -body {
+    set folder [new_run at]
+    set path [file join $folder mu.csv]
+    write_sp $folder mu_record ff_1v98_85_sweep_stop_40e9_winding_loss_1 1.0576 0.1 1.0715 0.59566
+    write_sp $folder mu_record_lowgain ff_1v98_85_sweep_stop_40e9_winding_loss_1 1.059 0.1 1.1022 0.31623
+    lassign [run_record $folder $path undamped abc ff_1v98_85] code lines
+    list $code [lrange $lines 2 end]
+} -result {0 {undamped,abc,ff_1v98_85,high,1.0576,0.100,1.0715,0.596 undamped,abc,ff_1v98_85,low,1.0590,0.100,1.1022,0.316}}
+
 #------------------------------------------------------------------------------
 # Missing and garbled runs
 #------------------------------------------------------------------------------
@@ -105,7 +114,7 @@ test mu_record-2.1 {missing low-gain run fails and keeps an empty row} -body {
     set path [file join $folder mu.csv]
     write_sp $folder mu_record tt_1v8_27 1.05 10 1.1 0.7
     lassign [run_record $folder $path damped abc tt_1v8_27] code lines error_text
-    list $code [lindex $lines end] [string match {mu_record_lowgain tt_1v8_27: cannot read*} $error_text]
+    list $code [lindex $lines end] [string match {mu_record_lowgain tt_1v8_27: 0 runs of*} $error_text]
 } -result {1 damped,abc,tt_1v8_27,low,,,, 1}
 
 test mu_record-2.2 {garbled figure fails} -body {
@@ -137,6 +146,16 @@ test mu_record-2.4 {garbled earlier record fails} -body {
     write_sp $folder mu_record_lowgain tt_1v8_27 1.09 10 1.3 1.5
     lassign [run_record $folder $path damped abc tt_1v8_27] code lines error_text
     list $code [string match {*has 5 fields where the record has 8*} $error_text]
+} -result {1 1}
+
+test mu_record-2.5a {two runs of one corner fail} -body {
+    set folder [new_run two_runs]
+    set path [file join $folder mu.csv]
+    write_sp $folder mu_record tt_1v8_27_winding_loss_1 1.05 10 1.1 0.7
+    write_sp $folder mu_record tt_1v8_27_winding_loss_0 1.07 10 1.2 0.7
+    write_sp $folder mu_record_lowgain tt_1v8_27 1.09 10 1.3 1.5
+    lassign [run_record $folder $path damped abc tt_1v8_27] code lines error_text
+    list $code [string match {mu_record tt_1v8_27: 2 runs of*} $error_text]
 } -result {1 1}
 
 test mu_record-2.5 {circuit name of two words fails} -body {
