@@ -46,4 +46,11 @@ XRBYP     RFG BYP sky130_fd_pr__res_generic_po w=3 l=9                          
 XBYPASS   BYP ENB SRC VSS sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74   $ 38 ohm on at 1.8 V of drive
 XCTERM    RFG TERM sky130_fd_pr__cap_mim_m3_1 w=12 l=12                                                 $ 0.3 pF, cancels LG with M1 off
 XTERM     TERM ENB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74   $ same as XBYPASS
+
+* Input damping. With the source near an open (+j200 ohm at 0.71 GHz) the
+* input network rings at 0.8 GHz, where RFG reads 2.5 kohm on the schematic
+* at ss_1v62_m40 with skin-effect windings, against 92 ohm at 2.44 GHz. A
+* resistor of that order to VSS damps the mode for about 0.2 dB of gain and
+* NF. RFG sits at 0 V, so it carries no current.
+XRDAMP RFG VSS VSS sky130_fd_pr__res_high_po w=0.69 l=6                                            $ 3.4 kohm, 1.3 times RFG's peak, NF against mu below 1.5 GHz
 .ends lna_core

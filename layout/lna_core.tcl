@@ -529,6 +529,7 @@ lna_core::rect metal3 $en_x1 $south $en_x2 [expr {$y2 - 0.5}]
 lassign [lna_core::port_box $bias_ports LOWGAIN $bias_x $bias_y] low_x1 y1 low_x2 y2
 lna_core::rect metal3 $low_x1 $south $low_x2 [expr {$y2 - 0.5}]
 
+if {[catch {source [file join $layout_folder lna_core_damp.tcl]} message]} { lna_core::fail "lna_core_damp.tcl: $message" }
 #------------------------------------------------------------------------------
 # Ports
 #------------------------------------------------------------------------------
