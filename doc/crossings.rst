@@ -315,11 +315,69 @@ the schematic the same target gave high-gain crossings 1.9 to 3.7 dB lower
 than these and low-gain crossings within 0.1 dB of them, and took 348 s on
 two jobs.
 
-7 Not run
+7 Stability with skin-effect windings
+-------------------------------------
+
+Every sign-off row sees windings whose loss is a fixed series resistor. With
+``winding_loss = 1`` each winding instead has a series resistor and four
+R-L sections whose resistance follows the square root of frequency within
+-0.50 % and +1.09 % from 0.1 to 40 GHz, with Q of 8 at 2.44 GHz, 0.155 of
+that resistance at DC, and aluminium's 0.39 %/K from 27 C. Self and mutual
+inductance are exact at 2.44 GHz at every temperature, and the windings read
+10 % more inductance at 0.75 GHz. The rows ``mu_real_windings`` and
+``mu_real_windings_lowgain`` run the sp benches this way at every corner.
+The source winding's DC resistance falls from 1.916 to 0.297 ohm, so M1
+draws 5.86 mA in place of 5.12 mA at tt_1v8_27.
+
+Below the band this loss is that of a fixed winding of Q near 14 at 27 C and
+near 19 at -40 C, and mu fell to 0.965 at 0.71 GHz at ss_1v62_m40. With the
+source termination that is most nearly unstable there (+j202 ohm, from the
+S-parameters at 0.71 GHz) the input network rings at 0.82 GHz with a Q near
+12, and on the schematic RFG and M1's gate read 2.5 and 2.0 kohm against 92 and 85 ohm at
+2.44 GHz, while SRC, DRN and VDDF show no peak. RDAMP, 3.4 kohm of
+res_high_po from RFG to VSS in the drawn core, damps that mode. RFG sits at
+0 V, so RDAMP carries no current and moves no bias. Loss in series with
+CT, or across VDDF, left the mode in place. A resistor in series with the
+drain winding or the balun primary, bypassed by about 11 pF, damped it with
+under 0.1 dB of gain, but it carries M1's current and would move M1's drain
+by 70 to 140 mV against the replica's 50 mV row.
+
+The table below is ``records/mu_record.csv``, written by ``make
+mu-record`` at commits 01aa82d (before RDAMP) and 8088ccc (with it), which
+sweeps both sp benches to 40 GHz. Each run took 5 s on two jobs. The band
+columns are the least mu from 0.3 to 1.5 GHz.
+
+===========  =========  ================  ================  ================
+Corner       Mode       Before RDAMP      With RDAMP        With RDAMP, 0.3
+                                                            to 1.5 GHz
+===========  =========  ================  ================  ================
+tt_1v8_27    high-gain  1.018, 0.67 GHz   1.048, 0.10 GHz   1.075, 0.32 GHz
+tt_1v8_27    low-gain   1.048, 0.10 GHz   1.048, 0.10 GHz   1.083, 0.32 GHz
+ss_1v62_m40  high-gain  0.965, 0.71 GHz   1.035, 0.10 GHz   1.040, 0.63 GHz
+ss_1v62_m40  low-gain   1.035, 0.10 GHz   1.035, 0.10 GHz   1.061, 0.32 GHz
+ff_1v98_85   high-gain  1.058, 0.10 GHz   1.059, 0.10 GHz   1.097, 0.32 GHz
+ff_1v98_85   low-gain   1.059, 0.10 GHz   1.059, 0.10 GHz   1.102, 0.32 GHz
+===========  =========  ================  ================  ================
+
+No minimum lies above 10 GHz. The least mu now lies at the sweep's lowest
+frequency in every case, where it does not depend on RDAMP. With RDAMP the
+Q sweep of section 3 (``signoff sim records/crossings.toml sp`` at the five
+Q corners, at commit 8088ccc) gives 1.085, 1.070, 1.051, 1.029 and 1.017
+for Q of 6.5, 8, 10.8, 16 and 20, each at 10 GHz, and its least mu from 0.3
+to 1.5 GHz at 0.71 GHz is 1.042 at Q of 20. RDAMP costs 0.16 to 0.18 dB of
+gain and raises the noise figure by 0.15 to 0.23 dB at the three corners.
+
+The pad capacitance at RFIN was raised from 100 to 160 fF in a copy of the
+bench environment, and both sp benches gave the same mu at every corner to
+the printed digits, with either winding model. A lossless element at port 1
+cannot move mu, which measures the distance to the unstable loads.
+
+8 Not run
 ---------
 
 The crossings and the two-tone record hold no mismatch samples. The
 function, tran, supply, power, bias and loop benches were not run at the
 crossings, and the two-tone record was not run there either. The holding loop's
 record of section 4 ran on a copy of the schematic, since the loop can't be
-broken inside the extracted core.
+broken inside the extracted core. With skin-effect windings only the sp
+benches were run, and neither mismatch nor the crossing corners.
