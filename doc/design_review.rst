@@ -195,15 +195,15 @@ as well and gave R10 to R15. The table below holds one row for each.
 |     |                               |          | (ECHTR design failures,        |                                |
 |     |                               |          | section 3).                    |                                |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
-| C5  | No gate resistance anywhere,  | minor    | An estimate from the drawn     | tclsh                          |
-|     | since rgatemod is 0 and the   |          | fingers and the poly sheet and | records/gate_resistance.tcl at |
-|     | extraction is capacitance     |          | contact resistance, run once   | commit d8ed847: 1.813 dB rose  |
-|     | only.                         |          | in a copy of the noise bench.  | to 2.288 dB at tt_1v8_27 on    |
-|     |                               |          | The generator contacts each    | the schematic (+0.48 dB), far  |
-|     |                               |          | 0.15 um finger at one end      | under the 4.5 dB row.          |
-|     |                               |          | only, so the estimate is 7.0   |                                |
-|     |                               |          | ohm and not the plan's 1.3     |                                |
-|     |                               |          | ohm.                           |                                |
+| C5  | No gate resistance anywhere,  | minor    | M1's fingers are contacted at  | tclsh                          |
+|     | since rgatemod is 0 and the   |          | both ends by hand-drawn poly   | records/gate_resistance.tcl at |
+|     | extraction is capacitance     |          | bars, since the generator      | commit 7a6a3f1: 2.92 ohm (8.04 |
+|     | only.                         |          | alternates the contacts at L = | ohm at one end), NF at         |
+|     |                               |          | 0.15 um. The estimate counts   | tt_1v8_27 on the extraction    |
+|     |                               |          | poly, contacts, necks and      | 1.84 dB without it, 1.99 dB    |
+|     |                               |          | straps.                        | with it and 2.25 dB at one     |
+|     |                               |          |                                | end.                           |
+|     |                               |          |                                | tests/gate_resistance.test.    |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
 | C6  | mu's minimum below the band   | minor    | The crossings record states    | ECHTR crossings, section 3: on |
 |     | falls as the windings' Q      |          | the Q for which stability is   | the extracted core mu below    |
@@ -295,9 +295,13 @@ run. The table below holds one row for each finding.
 |     |                               |          | beside the PSR row need a      |                                |
 |     |                               |          | ground plan.                   |                                |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
-| D4  | Stability rests on the        | moderate | Not built. A winding model     | Open. Row mu_lowgain (1.095    |
-|     | windings' fixed series loss.  |          | whose loss follows frequency,  | worst) runs with the fixed     |
-|     |                               |          | and a mu record to 40 GHz.     | loss only.                     |
+| D4  | Stability rests on the        | moderate | A winding model whose loss     | Rows mu_real_windings and      |
+|     | windings' fixed series loss.  |          | follows the square root of     | mu_real_windings_lowgain at    |
+|     |                               |          | frequency and aluminium's      | every corner, and make mu-     |
+|     |                               |          | temperature coefficient,       | record to 40 GHz (ECHTR        |
+|     |                               |          | selected by winding_loss, and  | crossings, section 7).         |
+|     |                               |          | RDAMP (3.4 kohm from RFG to    |                                |
+|     |                               |          | VSS).                          |                                |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
 | D5  | The model misleads an         | serious  | The model has both modes, a    | Rows model_band,               |
 |     | integrator: full gain the     |          | band-pass ahead of each mode's | model_band_lowgain,            |
@@ -361,9 +365,14 @@ run. The table below holds one row for each finding.
 | P3  | A capacitance row cannot fail | serious  | Not built. It comes with the   | Open.                          |
 |     | for a broken protection.      |          | protection block.              |                                |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
-| P4  | Stability with real windings  | serious  | Not built. The damping and a   | Open.                          |
-|     | is not shown at the cold      |          | winding model that follows     |                                |
-|     | corner.                       |          | frequency and temperature.     |                                |
+| P4  | Stability with real windings  | serious  | RDAMP damps the input          | Rows mu_real_windings and      |
+|     | is not shown at the cold      |          | network's mode near 0.75 GHz   | mu_real_windings_lowgain       |
+|     | corner.                       |          | at RFG, where it reads 2.5     | (1.035 worst at ss_1v62_m40 in |
+|     |                               |          | kohm against 92 ohm in band,   | signoff sim at commit 8088ccc, |
+|     |                               |          | for about 0.2 dB of gain and   | 0.965 at 0.71 GHz without      |
+|     |                               |          | NF.                            | RDAMP),                        |
+|     |                               |          |                                | tests/winding_ladder.test and  |
+|     |                               |          |                                | make mu-record.                |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
 
 7 Found while the low-gain mode was built

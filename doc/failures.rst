@@ -420,3 +420,47 @@ configuration that adds benches/band.sp to the sign-off cells.
    a second-order low-pass, each with its own corner and Q. The low-gain
    band needs the same form, because the detuned tank peaks 8 dB over the
    in-band gain near 1.6 GHz and again near 7 GHz.
+
+8 Protection, windings and gate
+-------------------------------
+
+The notes below were met while the input protection, the skin-effect
+windings with their damping and M1's gate bars were built. The layout
+checks are ``signoff run signoff/lna_core.toml --only drc,lvs`` and the
+figures are ``signoff sim signoff/echtr.toml BENCH --corner C`` on the
+extracted core, on the circuits of commits 7787c29 to f009dce unless a note
+names another run.
+
+1. **Gate resistance counted short.** The estimate of section 3, note 7,
+   held only the finger poly and the contacts. The neck from the diffusion
+   to each contact (about 58 ohm an end) and the straps (0.49 ohm) take the
+   one-end figure to 8.04 ohm, not 7.0. ``records/gate_resistance.tcl``
+   now prints every part, and a unit test gives back the old figure with
+   the neck and straps set to zero. With both ends contacted the estimate
+   is 2.92 ohm.
+2. **Gate bars add gate-drain coupling.** The bars and their local
+   interconnect strip raised M1's extracted gate-drain coupling from 14.4 to
+   16.5 fF, which cost 0.08 dB of gain and 0.67 dB of S11 at tt_1v8_27.
+   Moving the bar 0.04 um further out saved only 0.09 fF, while moving the
+   contacts out would add about 0.2 ohm, so the bars stay 0.075 um off the
+   diffusion.
+3. **A temperature-dependent inductor can't be coupled.** An inductor whose
+   value used ``temper`` broke ngspice's K statement ("coupling to
+   non-existent inductor"). The winding ladder's elements carry tc1 instead,
+   and an uncoupled piece with a negative coefficient keeps self and mutual
+   inductance exact at 2.44 GHz at every temperature.
+4. **A parameter set by a row must appear in the deck.** signoff refuses a
+   row's ``at`` parameter that its deck never uses, so ``benches/sp.sp``
+   reads ``{winding_loss}`` into a parameter that its log prints.
+5. **M1's current read through a fixed resistor.** The low-gain benches read
+   M1's current as v(SRC) over 1.916 ohm, the fixed source winding at Q of
+   8, which the skin-effect windings (0.297 ohm at DC) and the crossings'
+   other Q values do not have. The deck now divides by the winding's own DC
+   resistance at the run's temperature.
+6. **The drain path is no place for damping.** A resistor in series with
+   the drain winding, bypassed by about 11 pF, damped the 0.75 GHz mode for
+   under 0.1 dB of gain, but it carries M1's current and would move M1's
+   drain by 70 to 140 mV against the replica, past the 50 mV of row
+   replica_drain. A resistor in series with CT and an RC across VDDF did not
+   damp the mode. The mode lives at RFG, which reads 2.5 kohm at 0.82 GHz
+   against 92 ohm at 2.44 GHz, so RDAMP (3.4 kohm) goes from RFG to VSS.

@@ -19,6 +19,9 @@ namespace eval ::echtr::datasheet {
         lowgain_record  records/im3_lowgain.csv
         strong          records/strong.csv
         strong_summary  records/strong_summary.csv
+        esd_sweep       records/esd_sweep.csv
+        mu_record       records/mu_record.csv
+        gate_record     records/gate_resistance.csv
         crossings       doc/crossings.rst
         model           model/corners
         template        tcl/datasheet.md.in
@@ -44,7 +47,7 @@ namespace eval ::echtr::datasheet {
     }
 }
 
-foreach part {files config rows linearity model ratings text plots plot_run plot_fit} {
+foreach part {files config rows linearity model ratings protection text plots plot_run plot_fit} {
     source [file join $::echtr::datasheet::code datasheet $part.tcl]
 }
 unset part
@@ -113,6 +116,7 @@ proc ::echtr::datasheet::make {options} {
     # configurations and runs
     set echtr_config [read_config [file join $root signoff echtr.toml] $root]
     set core_config [read_config [file join $root signoff lna_core.toml] $root]
+    set esd_config [read_config [file join $root signoff esd_rfin.toml] $root]
     set corners [lmap entry [entries $echtr_config corner] {dict get $entry name}]
     if {$typical ni $corners} {
         error "signoff/echtr.toml has no corner $typical"
@@ -149,6 +153,13 @@ proc ::echtr::datasheet::make {options} {
         error "[dict get $options strong] and [dict get $options strong_summary] were committed apart, so they are not of one run"
     }
     set q_sweep [read_q_sweep [dict get $path crossings]]
+    set esd_sweep [read_esd_sweep [dict get $path esd_sweep] $corners]
+    set mu_record [read_mu_record [dict get $path mu_record] $corners]
+    set gate_record [read_gate_record [dict get $path gate_record] $corners]
+    foreach name {esd_sweep mu_record gate_record} {
+        dict set commits $name [record_commit [dict get $options $name]]
+    }
+    lassign [protection_table $esd_sweep $corners $esd_config] protection_table protection_verdict clamp_misses
 
     # comparisons
     lassign [iip3_table $model $record $corners] iip3_table high_misses
@@ -206,7 +217,15 @@ proc ::echtr::datasheet::make {options} {
         MODEL                  [model_table $model $corners] \
         LOWGAIN_MODEL          [lowgain_model_table $lowgain $corners] \
         SETTLE                 [settle_table $settle $corners] \
-        STABILITY_Q            [stability_text $q_sweep]]
+        STABILITY_Q            [stability_text $q_sweep] \
+        ESD_NOTE               [dict get $esd_sweep note] \
+        ESD_COMMIT             [dict get $commits esd_sweep] \
+        PROTECTION             $protection_table \
+        PROTECTION_VERDICT     $protection_verdict \
+        MU_COMMIT              [dict get $commits mu_record] \
+        WINDINGS               [winding_table $echtr_rows $mu_record $corners] \
+        GATE_COMMIT            [dict get $commits gate_record] \
+        GATE                   [gate_table $gate_record $corners $typical]]
 
     set open {}
     foreach name {echtr lna_core} {
@@ -214,6 +233,9 @@ proc ::echtr::datasheet::make {options} {
     }
     foreach place $misses {
         lappend open "- The model's or the fit's IIP3 lies more than 1 dB from the two-tone record at $place."
+    }
+    if {[llength $clamp_misses] > 0} {
+        lappend open "- The protection string's voltage at +1 mA (row clamp_string of `signoff/esd_rfin.toml`) misses its limit at [join_places $clamp_misses] in the record of make esd-sweep (section 3.2)."
     }
     if {[llength $open] == 0} {
         lappend open "- Every check of both sign-off runs passed, and every IIP3 lies within 1 dB of the two-tone record in both modes."

@@ -11,7 +11,9 @@ transconductor pair. A constant-gm beta multiplier with start-up biases the
 stage through a replica, two RC filters make the stage and bias rails from the
 digital rail, and EN turns the amplifier off. LOWGAIN selects a low-gain
 mode for strong signals, in which M1 is off and a switched resistor carries
-the input around it into the transformer's source winding.
+the input around it into the transformer's source winding. A diode to VSS
+and a string of two diodes to VSS protect the pin, and a resistor from the
+gate inductor's end to VSS damps the input network below the band.
 
 ## 1 Block diagram
 
@@ -25,27 +27,35 @@ the input around it into the transformer's source winding.
  EN, LOWGAIN ──[mode logic]── ENB  │ VBIAS              │
                                [RB 5.2 kohm]            │
  RFIN ──[LG 4.6 nH]─ RFG ──[CB 5 pF]── G ───┴──── M1 gate    M1 drain
-                      │ │                    M1 source ── SRC ── T1 source winding ── VSS
-                      │ └──[RBYP 148 ohm]──[bypass switch, ENB]──┘
-                      └──[CTERM 0.3 pF]──[termination switch, ENB]── VSS
+   │                  │ │ │                  M1 source ── SRC ── T1 source winding ── VSS
+ esd_rfin             │ │ └──[RBYP 148 ohm]──[bypass switch, ENB]──┘
+ (diode to VSS,       │ └──[CTERM 0.3 pF]──[termination switch, ENB]── VSS
+  string of two)      └──[RDAMP 3.4 kohm]── VSS
  T2 secondary: MIXP, MIXN, centre tap MIXCT ──> mixer_gm (next stage)
 ```
 
 The blocks are hand-written SPICE subcircuits under `circuits/`, one a file.
 The inductors and transformers are lumped models with Q of 8 at 2.44 GHz and
-a coupling of 0.7. Every bench under `benches/` shares the environment of
-`benches/environment.spice`: a 50 ohm source with 100 fF of pad, the supply
+a coupling of 0.7, whose loss is a fixed series resistor unless
+`winding_loss = 1` selects a loss that follows the square root of frequency
+and aluminium's temperature coefficient. Every bench under `benches/` shares the environment of
+`benches/environment.spice`: a 50 ohm source with 40 fF of pad, the supply
 through 0.5 ohm and 1 nH, the mixer on its own supply, and EN from a
 sky130_fd_sc_hd buffer.
 
 ## 2 Drawn core
 
-The core lna_core (M1, its replica, CB, RB, CT, the low-gain bypass and
-termination, the bias with its mode logic and the supply filter) is drawn by
-three Magic Tcl scripts under `layout/`, which place the kit's device
+The core lna_core (M1, its replica, CB, RB, CT, RDAMP, the low-gain bypass
+and termination, the bias with its mode logic and the supply filter) is
+drawn by Magic Tcl scripts under `layout/`, which place the kit's device
 generators and draw every wire. `layout/lna_core.tcl` places `bias_cgm.tcl`
-and `supply_filter.tcl` as subcells. The windings stay lumped outside the core
-and meet it at labelled ports on its edge. The picture below shows the drawn
+and `supply_filter.tcl` as subcells and draws M1 (`lna_core_m1.tcl`), the
+bypass and termination (`lna_core_bypass.tcl`) and RDAMP
+(`lna_core_damp.tcl`) into the top cell. M1's fingers are contacted at both
+ends by hand-drawn poly bars. The protection esd_rfin is a second drawn
+block with its own script, `layout/esd_rfin.tcl`, and its own sign-off
+configuration, `signoff/esd_rfin.toml`. The windings stay lumped outside the
+core and meet it at labelled ports on its edge. The picture below shows the drawn
 core, 199 by 280 um (55,657 um2 in `signoff run signoff/lna_core.toml --only
 drc,lvs` at commit 2b321e0, against 52,531 um2 before the low-gain mode), with
 the supply filter's MIM array at the north, CB at the west, M1 in two rows of
@@ -147,12 +157,14 @@ The commands below cover normal use. Each bench target takes CORNER
 |---|---|
 | `make sp` | runs the ac and sp benches (gain, S11 and mu from 0.1 to 10 GHz) |
 | `make noise`, `make tran`, `make psr` | run the noise, single-tone and supply rejection benches |
-| `make layout` | builds the drawn core from `layout/lna_core.tcl` into `build/layout/lna_core.gds` |
+| `make layout` | builds the drawn core and the protection from `layout/lna_core.tcl` and `layout/esd_rfin.tcl` into `build/layout/lna_core.gds` and `build/layout/esd_rfin.gds` |
 | `make drc`, `make lvs` | build the layout, then run that check of `signoff/lna_core.toml` |
 | `make pex` | builds and extracts the core, then runs ac, sp and noise on the extraction |
 | `make check` | runs the Tcl tests, builds the layout, fits the model at the three corners (`make model-fit`), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 | `make model` | fits the model at the three corners, renews `model/corners/`, then lints and compiles the model |
 | `make crossings`, `make loopgain` | the records outside CI (ECHTR crossings, and the holding loop's gain) |
+| `make mu-record` | mu of both modes to 40 GHz with skin-effect windings at the three corners, written to `records/mu_record.csv` |
+| `make esd-sweep` | the DC sweep of RFIN on the extracted protection at the three corners, written to `records/esd_sweep.csv` with both clamps at 1 and 10 mA and the leakage |
 | `make im3` | the two-tone records of both modes on the transistors at the three corners, written to `records/im3.csv` and `records/im3_lowgain.csv` beside each mode's own fit, and to `records/im3_model.csv` beside the model's intercepts of the last `signoff run` (`RECORD_JOBS`, default 2) |
 | `make strong` | the strong-signal record from -20 to +10 dBm in the high-gain, low-gain and EN-low states at the three corners, written to `records/strong.csv` with the crossings in `records/strong_summary.csv` |
 | `make datasheet` | writes `doc/datasheet.md` and its plots under `doc/` from the last `signoff run` of both configurations, the model's committed band parameters and the records |
@@ -181,9 +193,9 @@ recorded attempts, and `make check` prints it. It lists one item.
 
 M1's gate resistance is in neither the kit's model nor the capacitance-only
 extraction, so no row sees it. `tclsh records/gate_resistance.tcl`, run at
-commit d8ed847, estimates 7.0 ohm from the drawn fingers, which raised the
-noise figure at tt_1v8_27 from 1.81 dB to 2.29 dB in a copy of the
-schematic.
+commit 7a6a3f1, estimates 2.92 ohm with both ends of the fingers contacted
+(8.04 ohm with one), which raised the noise figure at tt_1v8_27 on the
+extracted core from 1.84 dB to 1.99 dB (2.25 dB with one end).
 
 ## 6 Documents
 
