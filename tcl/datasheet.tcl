@@ -116,12 +116,12 @@ proc ::echtr::datasheet::make {options} {
     # configurations and runs
     set echtr_config [read_config [file join $root signoff echtr.toml] $root]
     set core_config [read_config [file join $root signoff lna_core.toml] $root]
-    set esd_config [read_config [file join $root signoff esd_rfin.toml] $root]
     set corners [lmap entry [entries $echtr_config corner] {dict get $entry name}]
     if {$typical ni $corners} {
         error "signoff/echtr.toml has no corner $typical"
     }
     set runs [read_runs $build]
+    set esd_config [read_config [file join $root signoff esd_rfin.toml] $root]
     set commit [git rev-parse --short=7 HEAD]
 
     # rows
