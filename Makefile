@@ -43,6 +43,8 @@ layout:
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl </dev/null
 	@test -s build/layout/lna_core.gds || { echo "make layout: no lna_core.gds was written" >&2; exit 1; }
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/esd_rfin.tcl </dev/null
+	@test -s build/layout/esd_rfin.gds || { echo "make layout: no esd_rfin.gds was written" >&2; exit 1; }
 
 drc: layout
 	$(SIGNOFF) run $(CORE) --only drc
@@ -107,7 +109,7 @@ model: model-fit
 	    model/echtr.sv model/echtr_tb.sv; \
 	done
 
-build/layout/lna_core.gds:
+build/layout/lna_core.gds build/layout/esd_rfin.gds:
 	$(MAKE) layout
 
 #------------------------------------------------------------------------------
@@ -130,7 +132,7 @@ CROSSINGS   := ss_1v98_m40,ff_1v62_85,ss_1v62_m40_rclow,ff_1v98_85_rchigh,ss_1v6
 Q_SWEEP     := ss_1v62_m40_q6p5,ss_1v62_m40,ss_1v62_m40_q10p8,ss_1v62_m40_q16,ss_1v62_m40_q20
 IM3_CORNERS := tt_1v8_27,ss_1v62_m40,ff_1v98_85
 
-.PHONY: crossings loopgain im3 strong
+.PHONY: crossings loopgain im3 strong esd-sweep
 
 # The crossings fail the target on any missed row, after both runs. The Q
 # sweep goes past aluminium's range on purpose, to find where mu falls
@@ -185,4 +187,16 @@ strong:
 	  "written by make strong on the $(if $(STRONG_VIEW),schematic,extracted core)" \
 	  $(STRONG_LEVELS) $(CORNERS) || status=1; \
 	echo "strong: $$(( $$(date +%s) - start )) s on $(RECORD_JOBS) jobs"; \
+	exit $$status
+
+# The protection's DC sweep on its extraction at the three corners. A corner
+# without its figures fails the target once the record is written.
+esd-sweep: build/layout/esd_rfin.gds
+	@status=0; start=$$(date +%s); \
+	rm -rf build/esd_sweep; \
+	$(SIGNOFF) sim records/esd_sweep.toml esd_sweep --corner $(subst $(space),$(comma),$(CORNERS)) \
+	  -j $(RECORD_JOBS) --out build/esd_sweep || status=1; \
+	tclsh tcl/esd_record.tcl build/esd_sweep records/esd_sweep.csv \
+	  "written by make esd-sweep on the extracted esd_rfin" $(CORNERS) || status=1; \
+	echo "esd-sweep: $$(( $$(date +%s) - start )) s on $(RECORD_JOBS) jobs"; \
 	exit $$status
