@@ -7,9 +7,9 @@ source [file join [file dirname [file normalize [info script]]] run.tcl]
 namespace eval ::echtr::esd_record {
     variable bench   esd_sweep
     variable figures {upper_1ma_v upper_10ma_v lower_1ma_v lower_10ma_v
-                      leak_minus_pa leak_0v_pa leak_plus_pa}
+                      leak_minus_pa leak_0v_pa leak_plus_pa rail_v rail_ma}
     variable header  {corner temp_c upper_1ma_v upper_10ma_v lower_1ma_v lower_10ma_v
-                      leak_minus_0v2_pa leak_0v_pa leak_plus_0v2_pa}
+                      leak_minus_0v2_pa leak_0v_pa leak_plus_0v2_pa rail_v rail_ma}
 }
 
 # One corner's figures in the order of the record. The temperature is the
@@ -46,9 +46,9 @@ proc ::echtr::esd_record::write {folder path note corners} {
             set failed 1
             continue
         }
-        lassign $row name temp upper_1 upper_10 lower_1 lower_10 minus zero plus
-        lappend lines [format "%s,%d,%.4f,%.4f,%.4f,%.4f,%.4g,%.4g,%.4g" \
-            $name $temp $upper_1 $upper_10 $lower_1 $lower_10 $minus $zero $plus]
+        lassign $row name temp upper_1 upper_10 lower_1 lower_10 minus zero plus rail rail_ma
+        lappend lines [format "%s,%d,%.4f,%.4f,%.4f,%.4f,%.4g,%.4g,%.4g,%.3f,%.4g" \
+            $name $temp $upper_1 $upper_10 $lower_1 $lower_10 $minus $zero $plus $rail $rail_ma]
     }
     set channel [open $path w]
     puts $channel [join $lines \n]

@@ -40,7 +40,8 @@ proc write_log {folder corner figures} {
 proc good_figures {upper lower} {
     list upper_1ma_v $upper upper_10ma_v [expr {$upper + 0.3}] \
         lower_1ma_v $lower lower_10ma_v [expr {$lower - 0.1}] \
-        leak_0v_pa 0.0 leak_plus_pa 2.5e-01 leak_minus_pa -1.25e+00
+        leak_0v_pa 0.0 leak_plus_pa 2.5e-01 leak_minus_pa -1.25e+00 \
+        rail_v 1.8 rail_ma 12.5
 }
 
 # Runs the record and returns its exit status and the lines it wrote.
@@ -77,9 +78,9 @@ test esd-1.1 {figures land in their own columns, corner by corner} -body {
     lassign [run_record $folder tt_1v8_27 ss_1v62_m40] code lines
     list $code [lrange $lines 0 1] [lindex $lines 2] [lindex $lines 3]
 } -result [list 0 \
-    [list "# test record" "corner,temp_c,upper_1ma_v,upper_10ma_v,lower_1ma_v,lower_10ma_v,leak_minus_0v2_pa,leak_0v_pa,leak_plus_0v2_pa"] \
-    "tt_1v8_27,27,1.2500,1.5500,-0.7600,-0.8600,-1.25,0,0.25" \
-    "ss_1v62_m40,-40,1.4100,1.7100,-0.8600,-0.9600,-1.25,0,0.25"]
+    [list "# test record" "corner,temp_c,upper_1ma_v,upper_10ma_v,lower_1ma_v,lower_10ma_v,leak_minus_0v2_pa,leak_0v_pa,leak_plus_0v2_pa,rail_v,rail_ma"] \
+    "tt_1v8_27,27,1.2500,1.5500,-0.7600,-0.8600,-1.25,0,0.25,1.800,12.5" \
+    "ss_1v62_m40,-40,1.4100,1.7100,-0.8600,-0.9600,-1.25,0,0.25,1.800,12.5"]
 
 test esd-1.2 {a corner's temperature comes from its name, not its order} -body {
     set folder [new_run order]
@@ -95,7 +96,7 @@ test esd-2.1 {a missing figure fails and keeps an empty row} -body {
     write_log $folder ff_1v98_85 [lrange [good_figures 1.05 -0.61] 0 end-2]
     lassign [run_record $folder tt_1v8_27 ff_1v98_85] code lines
     list $code [lindex $lines end]
-} -result {1 ff_1v98_85,,,,,,,,}
+} -result {1 ff_1v98_85,,,,,,,,,,}
 
 test esd-2.2 {a garbled figure fails} -body {
     set folder [new_run garbled]
@@ -108,7 +109,7 @@ test esd-2.3 {a corner without a log fails} -body {
     write_log $folder tt_1v8_27 [good_figures 1.25 -0.76]
     lassign [run_record $folder tt_1v8_27 ss_1v62_m40] code lines
     list $code [lindex $lines end]
-} -result {1 ss_1v62_m40,,,,,,,,}
+} -result {1 ss_1v62_m40,,,,,,,,,,}
 
 test esd-2.4 {a missing run folder fails} -body {
     lindex [run_record [file join $scratch absent] tt_1v8_27] 0
