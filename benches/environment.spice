@@ -10,7 +10,7 @@
 * device under test
 XDUT RFIN EN LOWGAIN VDD 0 MIXP MIXN MIXCT echtr
 
-* pad, the protection being part of ECHTR
+* pad alone, since esd_rfin is part of ECHTR
 CPAD RFIN 0 40f
 
 * package and bond wire

@@ -42,7 +42,7 @@ namespace eval esd_rfin {
     # metal3 buses, south and north edges
     variable bus_y {RFIN {15.0 18.0} MID {19.0 21.0} VSS {22.0 25.0}}
     variable west  -5.0
-    variable east  [expr {2 * 12.0 + 5.0}]
+    variable east  [expr {2 * $spacing + 5.0}]
 }
 
 proc esd_rfin::stripe {x k} {
@@ -144,7 +144,8 @@ gds write esd_rfin.gds
 # junctions hold it that the matrix is singular. The benches therefore get
 # this extraction with rs_int=0 on those diodes, as the kit's own ESD diode
 # wrappers pass it. Magic also gives the middle's n-well its area capacitance
-# alone, so the kit's 582 aF/um of well edge is added at MID.
+# alone, so the kit's 582 aF/um of well edge is added at MID (XDP1's n-well
+# is 8.36 x 26.38 um).
 namespace eval esd_rfin {
     variable well_edge_um   69.5
     variable edge_af_per_um 582
