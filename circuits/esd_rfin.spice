@@ -12,10 +12,10 @@
 * junction's edge, and the narrowest stripe that holds a contact row gives
 * the most edge for the least capacitance at the pin.
 *
-* The kit's diode series resistance comes out near 1e-11 ohm in ngspice. It
-* makes the matrix singular at the string's floating middle, and its time
-* constant near 1e-24 s stops a transient, so every diode passes rs_int=0,
-* as the kit's own ESD diode wrappers do.
+* ngspice finds no operating point for a string of the kit's pd2nw diodes,
+* whose series resistance comes out near 1e-11 ohm and makes the matrix
+* singular at the floating middle. Both pass rs_int=0, as the kit's own ESD
+* diode wrappers do.
 *
 * The first string diode's n-well also meets the substrate, with 582 aF/um
 * of edge on the kit's card. The kit has no device for that junction, so it
@@ -25,7 +25,7 @@
 .subckt esd_rfin RFIN VSS
 
 * negative discharges, anode VSS first
-XDN   VSS  RFIN  sky130_fd_pr__diode_pw2nd_05v5  area=50 perim=204 rs_int=0    $ 204 um of edge in 4 x 0.5 x 25 um, 75 fF at 0 V
+XDN   VSS  RFIN  sky130_fd_pr__diode_pw2nd_05v5  area=50 perim=204             $ 204 um of edge in 4 x 0.5 x 25 um, 75 fF at 0 V
 
 * positive discharges, anode first in each
 XDP1  RFIN MID   sky130_fd_pr__diode_pd2nw_05v5  area=50 perim=204 rs_int=0    $ same edge as XDN, 57 fF at 0 V, its n-well is MID

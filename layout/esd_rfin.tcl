@@ -138,12 +138,12 @@ gds write esd_rfin.gds
 # Extraction for the benches
 #------------------------------------------------------------------------------
 
-# The kit's diode series resistance comes out near 1e-11 ohm in ngspice. On
-# the string's floating middle that makes the matrix singular, so no
-# operating point is found, and on every diode it gives the inner node a
-# time constant near 1e-24 s, which stops a transient with the signal at
-# RFIN. The benches therefore get this extraction with rs_int=0 on every
-# diode, as the kit's own ESD diode wrappers pass it. Magic also gives the middle's n-well its area capacitance
+# ngspice cannot find an operating point for a string of the kit's pd2nw
+# diodes. Their series resistance comes out near 1e-11 ohm, which ties the
+# floating middle to each diode's inner node so much harder than the
+# junctions hold it that the matrix is singular. The benches therefore get
+# this extraction with rs_int=0 on those diodes, as the kit's own ESD diode
+# wrappers pass it. Magic also gives the middle's n-well its area capacitance
 # alone, so the kit's 582 aF/um of well edge is added at MID (XDP1's n-well
 # is 8.36 x 26.38 um).
 namespace eval esd_rfin {
@@ -170,7 +170,7 @@ close $channel
 set kept {}
 set stripes 0
 foreach line $lines {
-    if {[regexp {sky130_fd_pr__diode_(pd2nw|pw2nd)_05v5 } $line]} {
+    if {[regexp {sky130_fd_pr__diode_pd2nw_05v5 } $line]} {
         append line " rs_int=0"
         incr stripes
     }
@@ -182,8 +182,8 @@ foreach line $lines {
     }
     lappend kept $line
 }
-if {$stripes != 12} {
-    puts stderr "esd_rfin.tcl: $stripes diode stripes in the extraction, 12 expected"
+if {$stripes != 8} {
+    puts stderr "esd_rfin.tcl: $stripes pd2nw stripes in the extraction, 8 expected"
     exit 1
 }
 set channel [open esd_rfin.spice w]
