@@ -8,11 +8,11 @@
 
 namespace eval esd_rfin {}
 
-proc esd_rfin::device {device name x parameters} {
+proc esd_rfin::device {device name x parameters {y 0}} {
     set parameters [magic::gencell_defaults $device sky130 $parameters]
     set parameters [sky130::${device}_check $parameters]
     set cell [magic::gencell_makecell sky130::$device {*}$parameters]
-    select cell [getcell $cell 0 child 0 0 parent ${x}um 0um]
+    select cell [getcell $cell 0 child 0 0 parent ${x}um ${y}um]
     identify $name
 }
 
@@ -30,14 +30,16 @@ proc esd_rfin::name_net {name layer x1 y1 x2 y2} {
 # Floor plan
 #------------------------------------------------------------------------------
 
-# Every diode is four 0.5 x 25 um stripes on a 2.16 um pitch, each stripe in
-# its own contacted ring, and the pd2nw ones inside a substrate guard ring.
-# The stripes and the rings rise on metal2 to one metal3 bus each, north of
-# the diodes.
+# Each string diode is four 0.5 x 25 um stripes on a 2.16 um pitch, each
+# stripe in its own contacted ring inside a substrate guard ring. The lower
+# diode is one 0.5 x 101.5 um stripe with the same 204 um of edge, hanging
+# south from the string's top edge. The stripes and the rings rise on metal2
+# to one metal3 bus each, north of the diodes.
 namespace eval esd_rfin {
     variable pitch      2.16
     variable spacing   12.0
     variable parameters {w 0.5 l 25 nx 4 viagl 96 viagr 96 viagt 70 viagb 70}
+    variable length   101.5
 
     # metal3 buses, south and north edges
     variable bus_y {RFIN {15.0 18.0} MID {19.0 21.0} VSS {22.0 25.0}}
@@ -77,6 +79,18 @@ proc esd_rfin::wire {x stripe_net ring_net} {
     }
 }
 
+# One stripe to the stripe net, its ring's top to the ring net through a
+# metal1 bar that reaches west of the ring for its riser
+proc esd_rfin::wire_single {x length stripe_net ring_net} {
+    set south [expr {12.5 - $length}]
+    rect via1 [expr {$x - 0.13}] [expr {$south + 0.2}] [expr {$x + 0.13}] 12.3
+    riser $stripe_net [expr {$x - 0.22}] $south [expr {$x + 0.22}]
+
+    rect metal1 [expr {$x - 2.22}] 12.78 [expr {$x + 0.55}] 13.10
+    rect via1   [expr {$x - 2.13}] 12.81 [expr {$x - 1.87}] 13.07
+    riser $ring_net [expr {$x - 2.22}] 12.78 [expr {$x - 1.78}]
+}
+
 # pd2nw guard ring to VSS at both corners
 proc esd_rfin::guard {x} {
     foreach centre [list [expr {$x - 4.35}] [expr {$x + 4.35}]] {
@@ -93,9 +107,14 @@ box values 0 0 0 0
 # Diodes
 #------------------------------------------------------------------------------
 
-# XDN, n+ stripes on RFIN in p-tap rings on VSS
-esd_rfin::device sky130_fd_pr__diode_pw2nd_05v5 XDN 0 $esd_rfin::parameters
-esd_rfin::wire 0 RFIN VSS
+# XDN, n+ stripe on RFIN in a p-tap ring on VSS. The native diode stands in
+# for pw2nd_05v5, whose card stops ngspice 45 in the transient. It is one
+# stripe because Magic's extraction from GDS leaves every native diode but
+# one on a net as a floating node, which fails LVS.
+set length $esd_rfin::length
+esd_rfin::device sky130_fd_pr__diode_pw2nd_05v5_nvt XDN 0 \
+    [dict replace $esd_rfin::parameters nx 1 l $length] [expr {12.5 - $length / 2}]
+esd_rfin::wire_single 0 $length RFIN VSS
 
 # XDP1, p+ stripes on RFIN, its n-well and rings on MID
 set x $esd_rfin::spacing
