@@ -10,8 +10,8 @@
 * device under test
 XDUT RFIN EN LOWGAIN VDD 0 MIXP MIXN MIXCT echtr
 
-* pad and ESD
-CPAD RFIN 0 100f
+* pad alone, since esd_rfin is part of ECHTR
+CPAD RFIN 0 40f
 
 * package and bond wire
 RPKG VSUP VPKG 0.5
