@@ -263,8 +263,9 @@ The signed-off design, the low-gain mode's plan and the input protection's
 plan were reviewed in turn (ECHTR design review of the architecture,
 sections 5 to 7), which gave the findings D1 to D5, G1 to G5 and P1 to P4.
 The low-gain mode answers D1, G1 to G5 and P2, and the two-mode model
-answers D5. D2 to D4, P1, P3 and P4 stand open, because the protection, the
-ground plan and the real windings they need are not built. The figures below are from
+answers D5. The protection answers D2 and P3, and the skin-effect windings
+with RDAMP answer D4 and P4. D3 and P1 stand open, because the ground plan
+they need is not built. The figures below are from
 ``signoff sim signoff/echtr.toml BENCH --corner C`` on the extracted core at
 the three corners at commits 945c9d4 to 4efa736, unless a row names another
 run. The table below holds one row for each finding.
@@ -286,9 +287,12 @@ run. The table below holds one row for each finding.
 |     |                               |          |                                | high-gain mode at -14.1 dBm    |
 |     |                               |          |                                | there.                         |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
-| D2  | RFIN has no protection and no | serious  | Not built. The protection      | Open. The benches still lump   |
-|     | DC path.                      |          | block at RFIN comes with the   | 100 fF at the pin.             |
-|     |                               |          | input protection work.         |                                |
+| D2  | RFIN has no protection and no | serious  | The block esd_rfin at RFIN, a  | signoff/esd_rfin.toml (DRC,    |
+|     | DC path.                      |          | diode to VSS and a string of   | LVS, row clamp_string, fault   |
+|     |                               |          | two diodes to VSS, drawn by    | string_link_missing), every    |
+|     |                               |          | its own script, with the       | row of signoff/echtr.toml on   |
+|     |                               |          | bench's capacitance at RFIN    | its extraction, and make esd-  |
+|     |                               |          | cut to the pad's 40 fF.        | sweep.                         |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
 | D3  | Every bench has an ideal      | serious  | Not built. The ground's bond   | Open, with P1.                 |
 |     | ground.                       |          | and a ground-ripple figure     |                                |
@@ -362,8 +366,14 @@ run. The table below holds one row for each finding.
 |     |                               |          |                                | alike with the low-gain mode   |
 |     |                               |          |                                | at every level and corner.     |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
-| P3  | A capacitance row cannot fail | serious  | Not built. It comes with the   | Open.                          |
-|     | for a broken protection.      |          | protection block.              |                                |
+| P3  | A capacitance row cannot fail | serious  | The row is the string's        | Row clamp_string, which stands |
+|     | for a broken protection.      |          | voltage at +1 mA on the        | open in the pending list       |
+|     |                               |          | extraction. The first string   | (1.620 and 1.958 V at          |
+|     |                               |          | diode's well junction is added | tt_1v8_27 and ss_1v62_m40      |
+|     |                               |          | to the project's own           | against 1.6 V), LVS, and the   |
+|     |                               |          | extraction at MID, and the pin | fault string_link_missing,     |
+|     |                               |          | order stands beside each       | which fails LVS.               |
+|     |                               |          | diode.                         |                                |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
 | P4  | Stability with real windings  | serious  | RDAMP damps the input          | Rows mu_real_windings and      |
 |     | is not shown at the cold      |          | network's mode near 0.75 GHz   | mu_real_windings_lowgain       |

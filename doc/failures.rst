@@ -428,8 +428,8 @@ The notes below were met while the input protection, the skin-effect
 windings with their damping and M1's gate bars were built. The layout
 checks are ``signoff run signoff/lna_core.toml --only drc,lvs`` and the
 figures are ``signoff sim signoff/echtr.toml BENCH --corner C`` on the
-extracted core, on the circuits of commits 7787c29 to f009dce unless a note
-names another run.
+extracted core, on the circuits of commits 7787c29 to f009dce (notes 1 to
+6) and 493bb17 to 1bf1c4f (notes 7 to 10), unless a note names another run.
 
 1. **Gate resistance counted short.** The estimate of section 3, note 7,
    held only the finger poly and the contacts. The neck from the diffusion
@@ -464,3 +464,44 @@ names another run.
    replica_drain. A resistor in series with CT and an RC across VDDF did not
    damp the mode. The mode lives at RFG, which reads 2.5 kohm at 0.82 GHz
    against 92 ohm at 2.44 GHz, so RDAMP (3.4 kohm) goes from RFG to VSS.
+7. **No operating point for the diode string.** The kit's pd2nw card gives
+   the diodes a series resistance near 1e-11 ohm, which made the matrix
+   singular at the string's floating middle, and a DC sweep stepping to
+   -1 mA through the string ran for minutes. Both string diodes now pass
+   rs_int=0, as the kit's own ESD diode wrappers do.
+8. **ngspice 45 stops on the p-well diode.** With diode_pw2nd_05v5 at RFIN
+   the low-gain model bench stopped with too small a timestep at its two top
+   levels at every corner. One diode behind 50 ohm, 40 fF, 4.6 nH and 50 ohm
+   with a 0.8 V sine at 2.44 GHz stops the same way near 0.2 ns, as the pin
+   passes -0.1 V, and the lvt and 11v0 cards stop alike, while the same
+   diode with a perimeter of 1 um runs. The sidewall terms of those cards
+   are the likely cause, but the root cause was not found. ngspice's
+   integration and tolerance options (gear, reltol, gmin, rshunt, itl4,
+   trtol, xmu) did not help. The lower diode is now the native
+   diode_pw2nd_05v5_nvt, which runs, clamps about 0.18 V less hard
+   (-0.93 V at -1 mA at tt_1v8_27) and adds 13 fF less at the pin.
+9. **Native diodes float in Magic's extraction from GDS.** With the native
+   diode in four stripes, Magic 8.3.629 left all but one of them on a
+   floating net when it extracted the GDS, so LVS saw four diodes against
+   one. A metal2 strap across the stripes did not help. The native diode is
+   now one 0.5 by 101.5 um stripe, which grows the block's bounding box from
+   1917 to 7552 um2.
+10. **The diode string's clamp is out of reach.** The row clamp_string wants
+    1.0 to 1.6 V across the string at +1 mA, but the kit's pd2nw card is in
+    high injection above a few microamperes, and each diode drops 0.81 V at
+    27 C and 0.98 V at -40 C at 1 mA. The drawn string (four 0.5 by 25 um
+    stripes a diode) reads 1.620, 1.958 and 1.303 V at tt_1v8_27,
+    ss_1v62_m40 and ff_1v98_85 (``make esd-sweep``). Copies with twice and
+    four times the string read 1.583, 1.932 and 1.257 V and 1.529, 1.889
+    and 1.193 V on the schematic, while S11 at ss_1v62_m40 rose from -26.4
+    to -21.6 dB and the NF by 0.04 dB. Each doubling buys about 47 mV at
+    ss_1v62_m40, so meeting it there would need about 200 times the string,
+    several pF at RFIN. The drawn size stays, and the row stands in the
+    pending list with its figures.
+11. **The well junction can't stand in the schematic.** The first string
+    diode's n-well meets the substrate with 582 aF/um of edge on the kit's
+    card, which Magic does not extract. The kit has no device for that
+    junction, and signoff's LVS refuses a schematic element without a drawn
+    counterpart, so ``layout/esd_rfin.tcl`` adds it (40.45 fF at MID) to the
+    extraction that the benches simulate, and the pending list holds the
+    item.

@@ -122,6 +122,9 @@ proc ::echtr::datasheet::make {options} {
     }
     set runs [read_runs $build]
     set esd_config [read_config [file join $root signoff esd_rfin.toml] $root]
+    set esd_report_path [file join $build esd_rfin report.json]
+    set esd_report [read_report $esd_report_path]
+    check_inputs $esd_report_path [dict get $esd_report inputs]
     set commit [git rev-parse --short=7 HEAD]
 
     # rows
@@ -201,6 +204,8 @@ proc ::echtr::datasheet::make {options} {
         ECHTR_VERDICT          "SIGNOFF [dict get $verdicts echtr]" \
         CORE_VERDICT           "SIGNOFF [dict get $verdicts lna_core]" \
         CORE_AREA              [format %.0f [core_area [dict get $runs lna_core]]] \
+        ESD_AREA               [format %.0f [core_area $esd_report esd_rfin]] \
+        ESD_VERDICT            "SIGNOFF [dict get $esd_report verdict]" \
         CORNERS                [corners_table $echtr_config] \
         MODES                  [modes_table $echtr_rows $lowgain $corners $typical] \
         RATINGS                [dict get $rating ratings] \
@@ -231,6 +236,7 @@ proc ::echtr::datasheet::make {options} {
     foreach name {echtr lna_core} {
         lappend open {*}[open_items [dict get $runs $name] signoff/$name.toml]
     }
+    lappend open {*}[open_items $esd_report signoff/esd_rfin.toml]
     foreach place $misses {
         lappend open "- The model's or the fit's IIP3 lies more than 1 dB from the two-tone record at $place."
     }

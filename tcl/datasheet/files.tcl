@@ -180,14 +180,14 @@ proc ::echtr::datasheet::read_report {path} {
     return $report
 }
 
-proc ::echtr::datasheet::core_area {report} {
+proc ::echtr::datasheet::core_area {report {cell lna_core}} {
     set figures [dict get $report figures]
-    if {![dict exists $figures lna_core.area_um2]} {
-        error "the lna_core report holds no lna_core.area_um2"
+    if {![dict exists $figures $cell.area_um2]} {
+        error "the $cell report holds no $cell.area_um2"
     }
-    set area [::echtr::parse_number [dict get $figures lna_core.area_um2] lna_core.area_um2]
+    set area [::echtr::parse_number [dict get $figures $cell.area_um2] $cell.area_um2]
     if {!($area > 0)} {
-        error "lna_core.area_um2 of $area is not an area"
+        error "$cell.area_um2 of $area is not an area"
     }
     return $area
 }

@@ -86,14 +86,18 @@ proc ::echtr::datasheet::protection_table {sweep corners config} {
         if {![within $spec $upper]} {
             lappend missed $corner
         }
+        # a matched source puts half its EMF on the pin
+        set lower [dict get $row lower_1ma_v]
+        set available [expr {10 * log10((2 * $lower) ** 2 / (8 * 50.0) / 1e-3)}]
         lappend cells [list $corner [format %.0f [dict get $row temp_c]] \
             [format %.3f $upper] [format %.3f [dict get $row upper_10ma_v]] \
             [format %.3f [dict get $row lower_1ma_v]] [format %.3f [dict get $row lower_10ma_v]] \
             [format %.3g [expr {[dict get $row leak_minus_0v2_pa] / 1e3}]] \
-            [format %.3g [expr {[dict get $row leak_plus_0v2_pa] / 1e3}]]]
+            [format %.3g [expr {[dict get $row leak_plus_0v2_pa] / 1e3}]] [format %+.1f $available]]
     }
     set table [markdown_table {Corner {Temperature (C)} {String, +1 mA (V)} {String, +10 mA (V)}
-        {Lower diode, -1 mA (V)} {Lower diode, -10 mA (V)} {Leakage at -0.2 V (nA)} {Leakage at +0.2 V (nA)}} $cells]
+        {Lower diode, -1 mA (V)} {Lower diode, -10 mA (V)} {Leakage at -0.2 V (nA)} {Leakage at +0.2 V (nA)}
+        {Available input for -1 mA, matched (dBm)}} $cells]
     set limit [limit_text $spec]
     if {[llength $missed] == 0} {
         set verdict "The string's voltage at +1 mA meets the row clamp_string ($limit V) at every corner."
