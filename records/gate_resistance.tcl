@@ -180,6 +180,12 @@ proc gate_resistance::copy {folder ohm extracted} {
     }
     write_text $config $text
 
+    # other drawn cells keep their built layout and extraction
+    foreach {line path} [regexp -all -inline -line {^(?:layout|extracted)\s*=\s*"(build/[^"]+)"$} $text] {
+        file mkdir [file join $folder [file dirname $path]]
+        file copy -force [file join $root $path] [file join $folder $path]
+    }
+
     set schematic [read_text [file join $folder circuits lna_core.spice]]
     set netlist   [read_text $extracted]
     if {$ohm ne ""} {
