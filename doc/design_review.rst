@@ -196,13 +196,13 @@ as well and gave R10 to R15. The table below holds one row for each.
 |     |                               |          | section 3).                    |                                |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
 | C5  | No gate resistance anywhere,  | minor    | M1's fingers are contacted at  | tclsh                          |
-|     | since rgatemod is 0 and the   |          | both ends by hand-drawn poly   | records/gate_resistance.tcl at |
-|     | extraction is capacitance     |          | bars, since the generator      | commit 7a6a3f1: 2.92 ohm (8.04 |
-|     | only.                         |          | alternates the contacts at L = | ohm at one end), NF at         |
-|     |                               |          | 0.15 um. The estimate counts   | tt_1v8_27 on the extraction    |
-|     |                               |          | poly, contacts, necks and      | 1.84 dB without it, 1.99 dB    |
-|     |                               |          | straps.                        | with it and 2.25 dB at one     |
-|     |                               |          |                                | end.                           |
+|     | since rgatemod is 0 and the   |          | both ends by hand-drawn poly   | records/gate_resistance.tcl on |
+|     | extraction is capacitance     |          | bars, since the generator      | the circuit of commit d12cb90: |
+|     | only.                         |          | alternates the contacts at L = | 2.92 ohm (8.04 ohm at one      |
+|     |                               |          | 0.15 um. The estimate counts   | end), NF at tt_1v8_27 on the   |
+|     |                               |          | poly, contacts, necks and      | extraction 2.05 dB without it, |
+|     |                               |          | straps.                        | 2.21 dB with it and 2.48 dB at |
+|     |                               |          |                                | one end.                       |
 |     |                               |          |                                | tests/gate_resistance.test.    |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
 | C6  | mu's minimum below the band   | minor    | The crossings record states    | ECHTR crossings, section 3: on |

@@ -192,10 +192,11 @@ recorded attempts, and `make check` prints it. It lists one item.
 | `netlist_label` | tool: signoff calls every row of `signoff/echtr.toml` "on the schematic", although lna_core is simulated from its extraction |
 
 M1's gate resistance is in neither the kit's model nor the capacitance-only
-extraction, so no row sees it. `tclsh records/gate_resistance.tcl`, run at
-commit 7a6a3f1, estimates 2.92 ohm with both ends of the fingers contacted
-(8.04 ohm with one), which raised the noise figure at tt_1v8_27 on the
-extracted core from 1.84 dB to 1.99 dB (2.25 dB with one end).
+extraction, so no row sees it. `tclsh records/gate_resistance.tcl`, run on
+the circuit of commit d12cb90 (record committed at 6f73786), estimates
+2.92 ohm with both ends of the fingers contacted (8.04 ohm with one), which
+raised the noise figure at tt_1v8_27 on the extracted core from 2.05 dB to
+2.21 dB (2.48 dB with one end).
 
 ## 6 Documents
 
