@@ -169,50 +169,50 @@ the benches of ``signoff/echtr.toml``. The same target runs the tran bench
 at each corner, and ``tcl/im3_record.tcl`` writes both results to
 ``records/im3.csv`` and ``records/im3_fit.csv``.
 
-The table below gives the record of ``make im3`` at commit 55e8e10, which
-took 2264 s on two jobs (the tran bench 364 to 479 s a corner, the
-two-tone deck 768 to 998 s a corner). Output amplitudes are of v(MIXP) -
-v(MIXN).
+The table below gives the record of ``make im3`` on the circuits of commit
+191ffd9, with M1's gate bars, RDAMP and the protection, committed at
+d11582a. Both modes took 1187 s together on six jobs. The run at commit
+55e8e10, before those changes, took 2264 s for the high-gain mode on two
+jobs and read intercepts 0.2 to 0.4 dB higher. Output amplitudes are of
+v(MIXP) - v(MIXN).
 
 ===========  =============  ==========  ===========  ===========  ==========  =========
 Corner       Available per  Input per   Mean         Larger       Intercept   Product
              tone           tone        fundamental  product                  slope
 ===========  =============  ==========  ===========  ===========  ==========  =========
-tt_1v8_27    -25 dBm        17.785 mV   101.1 mV     98.7 uV      5.11 dBm    2.97
-tt_1v8_27    -20 dBm        31.625 mV   178.8 mV     544.2 uV     5.17 dBm
-ss_1v62_m40  -25 dBm        17.785 mV   92.6 mV      168.3 uV     2.40 dBm    2.76
-ss_1v62_m40  -20 dBm        31.625 mV   163.2 mV     825.2 uV     2.96 dBm
-ff_1v98_85   -25 dBm        17.785 mV   107.6 mV     79.4 uV      6.33 dBm    2.98
-ff_1v98_85   -20 dBm        31.625 mV   190.5 mV     440.7 uV     6.36 dBm
+tt_1v8_27    -25 dBm        17.785 mV   97.1 mV      99.5 uV      4.90 dBm    2.92
+tt_1v8_27    -20 dBm        31.625 mV   171.8 mV     534.3 uV     5.08 dBm
+ss_1v62_m40  -25 dBm        17.785 mV   89.0 mV      178.7 uV     1.97 dBm    2.83
+ss_1v62_m40  -20 dBm        31.625 mV   156.8 mV     909.0 uV     2.37 dBm
+ff_1v98_85   -25 dBm        17.785 mV   102.9 mV     69.8 uV      6.69 dBm    3.03
+ff_1v98_85   -20 dBm        31.625 mV   182.3 mV     399.3 uV     6.60 dBm
 ===========  =============  ==========  ===========  ===========  ==========  =========
 
 The product slope is the rise of the larger product in dB over the rise of
-the tones from -25 to -20 dBm, which is 3 for a pure third-order term. The
-products below and above the tones differ by 2 to 4 %.
+the tones from -25 to -20 dBm, which is 3 for a pure third-order term.
 
 The next table sets each corner's intercept, the lower of its two levels,
-beside the single-tone fit of the tran bench in the same run. The fit there
-is the fifth-order fit of the model bench, applied by ``tcl/post.tcl tran``
-at commit 54faf44 to the level files of the run at 55e8e10, after which
-``tcl/im3_record.tcl`` wrote ``records/im3_fit.csv`` again.
+beside the single-tone fit of the tran bench in the same run, the
+fifth-order fit of the model bench.
 
 ===========  =========  ===========  ==========  ==========
 Corner       Two-tone   Single-tone  Fit error   Difference
                         fit
 ===========  =========  ===========  ==========  ==========
-tt_1v8_27    5.11 dBm   5.23 dBm     0.0004 %    -0.12 dB
-ss_1v62_m40  2.40 dBm   2.86 dBm     0.0002 %    -0.46 dB
-ff_1v98_85   6.33 dBm   6.49 dBm     0.0007 %    -0.16 dB
+tt_1v8_27    4.90 dBm   5.35 dBm     0.0003 %    -0.45 dB
+ss_1v62_m40  1.97 dBm   2.69 dBm     0.0002 %    -0.72 dB
+ff_1v98_85   6.60 dBm   6.81 dBm     0.0005 %    -0.22 dB
 ===========  =========  ===========  ==========  ==========
 
-The record agrees with the fit within 0.5 dB at every corner. The same run
+The record agrees with the fit within 0.75 dB at every corner. In the run
+at commit 55e8e10 the difference was 0.46 dB at ss_1v62_m40, and the same run
 fitted by a bare cubic, as the tran bench did first, gave 5.65, 4.31 and
 6.53 dBm, so the record lay 1.91 dB under it at ss_1v62_m40. There a term of
 fifth or higher order with the opposite sign to the third-order one grows at
 the fit's two highest levels (-16 and -12 dBm), and the cubic absorbed it as
 a smaller a3, with a fit error of 0.051 % against at most 0.009 % at the
 other corners. The fifth-order term takes it up, and the fit error falls to
-0.0002 to 0.0007 %. The record's lower slope at ss_1v62_m40 (2.76) and its
+0.0002 to 0.0007 %. The record's lower slope at ss_1v62_m40 (2.83) and its
 lower intercept at -25 dBm come from the same opposing term. Longer
 settling was ruled out on the schematic at ss_1v62_m40, where 600 ns of
 settling and two beat periods moved the intercept by under 0.01 dB.
@@ -240,29 +240,26 @@ miss with its cause, the larger of the model's distance from the fit and the
 fit's distance from the record, and does not fail the target. A corner
 without a figure does.
 
-The table below gives the record of ``make im3-lowgain``, the target that
-ran the low-gain mode before ``make im3`` took it over, on the extracted
-core at commit 4348fe0. It took 594 s on three jobs, and its phasor fit was
-then the lowgain_fit bench of ``signoff/echtr.toml``. The angle is that of
-a3 against a1 in the phasor fit. ``records/im3_model.csv`` was written by
-``tcl/im3_model.tcl`` from the sign-off run of ``.ci/run`` at commit
-6dd609d and the committed transistor records of both modes. The records
-themselves come from the earlier runs named in this section on the same
-circuit, since the whole of ``make im3`` was not run again. No corner of
-either mode differs from its record by more than 0.5 dB.
+The table below gives the low-gain record of the same run of ``make im3``.
+The angle is that of a3 against a1 in the phasor fit. The target then wrote
+``records/im3_model.csv`` from the sign-off run of ``.ci/run`` at commit
+191ffd9, on the same circuits. The model lies within 0.75 dB of the record
+at every corner of both modes, and furthest at ss_1v62_m40 in the high-gain
+mode (+0.75 dB, of which the fit accounts for +0.72 dB).
 
 ===========  ===========  ==========  =========  ==========  ==========  ==========
 Corner       Mean         Larger      Two-tone   Phasor      a3 angle    Difference
              fundamental  product                fit
 ===========  ===========  ==========  =========  ==========  ==========  ==========
-tt_1v8_27    24.5 mV      36.9 uV     18.22 dBm  18.23 dBm   -105.5 deg  -0.01 dB
-ss_1v62_m40  21.0 mV      22.4 uV     19.72 dBm  19.64 dBm   -135.8 deg  0.09 dB
-ff_1v98_85   28.3 mV      55.6 uV     17.07 dBm  17.13 dBm   -45.7 deg   -0.05 dB
+tt_1v8_27    24.1 mV      34.6 uV     18.43 dBm  18.46 dBm   -105.6 deg  -0.03 dB
+ss_1v62_m40  20.7 mV      21.5 uV     19.83 dBm  19.80 dBm   -135.8 deg  0.02 dB
+ff_1v98_85   27.7 mV      50.9 uV     17.37 dBm  17.43 dBm   -48.4 deg   -0.06 dB
 ===========  ===========  ==========  =========  ==========  ==========  ==========
 
 On the schematic at commit 63ed240 the same target read 17.06, 19.30 and
 15.55 dBm on two tones against 17.11, 19.28 and 15.59 dBm from the fit, in
-155 s on two jobs. The record agrees with the phasor fit within 0.1 dB at every corner. The
+155 s on two jobs. The record agrees with the phasor fit within 0.1 dB at
+every corner. The
 third-order term lies near quadrature to the linear one at tt_1v8_27 and
 ss_1v62_m40, where it turns the gain's phase and barely moves its magnitude.
 On the schematic a cubic fitted to the magnitudes of the same four levels
@@ -294,30 +291,34 @@ interpolated linearly between the two levels around it. The margin covers a
 signal strength reading a few dB low.
 
 The table below gives the summary of ``make strong`` on the extracted core
-at commit 4efa736, which took 1359 s on three jobs.
+with the protection and RDAMP, on the circuits of commit d12cb90 (the record
+is committed at 191ffd9). It took 1478 s on two jobs, of which the first
+7 minutes ran beside ``make model``. The same target at commit 4efa736,
+before the protection, RDAMP and the gate bars, read between 0.1 and 0.3 dB
+lower at every crossing.
 
 ===========  ==============  ==============  ==============  ===========  ==========
 Corner       M1 at 2.2 V,    M1 at 2.2 V,    M1 at 2.2 V,    High-gain    Leave the
              high gain       low gain        EN low          1 dB         high gain
                                                              compression
 ===========  ==============  ==============  ==============  ===========  ==========
-tt_1v8_27    -7.3 dBm        +0.3 dBm        +0.3 dBm        -2.4 dBm     -10.3 dBm
-ss_1v62_m40  -1.6 dBm        +3.4 dBm        +3.4 dBm        -2.4 dBm     -5.4 dBm
-ff_1v98_85   -11.1 dBm       -4.6 dBm        -4.6 dBm        -2.7 dBm     -14.1 dBm
+tt_1v8_27    -7.1 dBm        +0.5 dBm        +0.5 dBm        -2.2 dBm     -10.1 dBm
+ss_1v62_m40  -1.3 dBm        +3.6 dBm        +3.6 dBm        -2.2 dBm     -5.2 dBm
+ff_1v98_85   -10.8 dBm       -4.4 dBm        -4.4 dBm        -2.6 dBm     -13.8 dBm
 ===========  ==============  ==============  ==============  ===========  ==========
 
 In the high-gain mode M1's stress, not its compression, sets the level to
 leave it at every corner, and the fast corner sets the lowest one, at
--14.1 dBm. The low-gain mode and EN low read alike at every level, because
+-13.8 dBm. The low-gain mode and EN low read alike at every level, because
 both turn the bias off and the bypass on. There the largest peak is Vgd,
-since the drain sits at the rail, and at -10 dBm it is 1.92, 1.75 and 2.10 V
+since the drain sits at the rail, and at -10 dBm it is 1.92, 1.74 and 2.09 V
 at the three corners. The low-gain gain stays within 0.1 dB of its
 small-signal value up to 0 dBm at tt_1v8_27, +2 dBm at ss_1v62_m40 and
 -4 dBm at ff_1v98_85. Above that, M1's gate swings past its threshold, M1
 conducts on each cycle, and the gain rises, by up to 16 dB at +10 dBm. On
 the schematic the same target gave high-gain crossings 1.9 to 3.7 dB lower
-than these and low-gain crossings within 0.1 dB of them, and took 348 s on
-two jobs.
+than those of commit 4efa736 and low-gain crossings within 0.1 dB of them,
+and took 348 s on two jobs.
 
 7 Stability with skin-effect windings
 -------------------------------------

@@ -273,19 +273,19 @@ run. The table below holds one row for each finding.
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
 | ID  | Failing case                  | Severity | Fix                            | Covered by                     |
 +=====+===============================+==========+================================+================================+
-| D1  | A strong input overstresses   | serious  | The low-gain mode. LOWGAIN     | Rows stress_lowgain (2.10 V    |
+| D1  | A strong input overstresses   | serious  | The low-gain mode. LOWGAIN     | Rows stress_lowgain (2.09 V    |
 |     | M1. At 0 dBm the drain        |          | turns the bias off through the | worst, ff_1v98_85) and         |
-|     | reaches 2.87 V with \|Vgd\|   |          | header, clamps M1's gate and   | compression_lowgain (0.021 dB  |
-|     | at 2.52 V, and the drain      |          | switches RBYP (148 ohm) and    | worst). make strong on the     |
-|     | passes 1.98 V near -13 dBm.   |          | CTERM (0.3 pF) in at RFG.      | extracted core (ECHTR          |
+|     | reaches 2.87 V with \|Vgd\|   |          | header, clamps M1's gate and   | compression_lowgain (0.019 dB  |
+|     | at 2.52 V, and the drain      |          | switches RBYP (148 ohm) and    | worst) in the run of .ci/run   |
+|     | passes 1.98 V near -13 dBm.   |          | CTERM (0.3 pF) in at RFG.      | at commit 191ffd9. make strong |
+|     |                               |          |                                | on the extracted core (ECHTR   |
 |     |                               |          |                                | crossings, section 6): M1's    |
-|     |                               |          |                                | peak reaches 2.2 V at -11.1    |
+|     |                               |          |                                | peak reaches 2.2 V at -10.8    |
 |     |                               |          |                                | dBm in the high-gain mode and  |
-|     |                               |          |                                | -4.6 dBm in the low-gain mode  |
+|     |                               |          |                                | -4.4 dBm in the low-gain mode  |
 |     |                               |          |                                | at ff_1v98_85, and a gain      |
-|     |                               |          |                                | control should leave the       |
-|     |                               |          |                                | high-gain mode at -14.1 dBm    |
-|     |                               |          |                                | there.                         |
+|     |                               |          |                                | control should leave the high- |
+|     |                               |          |                                | gain mode at -13.8 dBm there.  |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
 | D2  | RFIN has no protection and no | serious  | The block esd_rfin at RFIN, a  | signoff/esd_rfin.toml (DRC,    |
 |     | DC path.                      |          | diode to VSS and a string of   | LVS, row clamp_string, fault   |
@@ -378,9 +378,10 @@ run. The table below holds one row for each finding.
 | P4  | Stability with real windings  | serious  | RDAMP damps the input          | Rows mu_real_windings and      |
 |     | is not shown at the cold      |          | network's mode near 0.75 GHz   | mu_real_windings_lowgain       |
 |     | corner.                       |          | at RFG, where it reads 2.5     | (1.035 worst at ss_1v62_m40 in |
-|     |                               |          | kohm against 92 ohm in band,   | signoff sim at commit 8088ccc, |
-|     |                               |          | for about 0.2 dB of gain and   | 0.965 at 0.71 GHz without      |
-|     |                               |          | NF.                            | RDAMP),                        |
+|     |                               |          | kohm against 92 ohm in band,   | the run of .ci/run at commit   |
+|     |                               |          | for about 0.2 dB of gain and   | 191ffd9, against 0.965 at 0.71 |
+|     |                               |          | NF.                            | GHz without RDAMP at commit    |
+|     |                               |          |                                | 01aa82d),                      |
 |     |                               |          |                                | tests/winding_ladder.test and  |
 |     |                               |          |                                | make mu-record.                |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+

@@ -320,36 +320,32 @@ en_fall_model_us             us     Model's settling after en falls
 9 Status
 --------
 
-The committed ``echtr_high.svh`` and ``echtr_settle.svh`` files were written
-on the extracted core by the benches and model of commit 1e85fab. The model
-bench ran the three corners side by side with each corner's levels in one
-deck, in 10 min 52 s, and the settling bench ran one corner at a time in
-65 s. The committed ``echtr_low.svh`` files were written by
-``tcl/model_lowgain.tcl`` (bench ``model_lowgain``) on the extracted core,
-with the bench of commit 248c20c and the writer of commit 23dc38e. The
-model bench gave the figures below.
+The committed parameter files were written by ``make model`` at commit
+3baac5a on the extracted core with M1's gate bars, RDAMP and the
+protection, in 7 min 31 s with the three benches of every corner on three
+jobs, while ``make strong`` ran beside it on two. The sign-off run of ``.ci/run`` at commit 191ffd9 fitted them again
+and matched them at every corner, and its high-gain model bench gave the
+figures below, with the gains in dB.
 
-===========  ======  =======  =========  ========  =========  ==============  ==============  =========
-Corner       a1      a3       IIP3,      IIP3,     Gain       1.2 GHz,        6.3 GHz,        Band
-                              fit        model     error      model / .ac     model / .ac     error
-===========  ======  =======  =========  ========  =========  ==============  ==============  =========
-tt_1v8_27    5.6220  -21.433  5.44 dBm   5.45 dBm  0.038 dB   11.93 / 12.31   2.62 / 3.29     0.67 dB
-ss_1v62_m40  5.1726  -36.499  2.76 dBm   2.79 dBm  0.055 dB   11.94 / 12.42   1.68 / 2.38     0.70 dB
-ff_1v98_85   5.9519  -16.484  6.83 dBm   6.83 dBm  0.022 dB   11.81 / 11.97   3.48 / 4.18     0.70 dB
-===========  ======  =======  =========  ========  =========  ==============  ==============  =========
+===========  ======  =======  ========  ========  ========  =============  ===========  =======
+Corner       a1      a3       IIP3,     IIP3,     Gain      1.2 GHz,       6.3 GHz,     Band
+                              fit       model     error     model / .ac    model / .ac  error
+===========  ======  =======  ========  ========  ========  =============  ===========  =======
+tt_1v8_27    5.4822  -21.333  5.35 dBm  5.36 dBm  0.034 dB  11.58 / 12.00  2.18 / 3.04  0.86 dB
+ss_1v62_m40  5.0346  -36.141  2.69 dBm  2.72 dBm  0.051 dB  11.57 / 12.11  1.24 / 2.13  0.89 dB
+ff_1v98_85   5.8038  -16.119  6.81 dBm  6.81 dBm  0.018 dB  11.48 / 11.64  3.03 / 3.92  0.89 dB
+===========  ======  =======  ========  ========  ========  =============  ===========  =======
 
-The low-gain model bench of the sign-off run of ``.ci/run`` at commit
-6dd609d gave the figures below. Its parameter files matched the committed
-ones at every corner. The angle is that of a3 against a1 in the phasor fit,
-and the gains are in dB.
+The low-gain model bench of the same run gave the figures below. The angle
+is that of a3 against a1 in the phasor fit.
 
 ===========  ======  ======  ======  =========  =========  ========  ===============  =============  =======
 Corner       a1      a3      a3      IIP3,      IIP3,      Gain      1.2 GHz,         6.3 GHz,       Band
                              angle   fit        model      error     model / .ac      model / .ac    error
 ===========  ======  ======  ======  =========  =========  ========  ===============  =============  =======
-tt_1v8_27    0.2455  0.0492  -105.5  18.23 dBm  18.27 dBm  0.083 dB  -18.51 / -17.72  -7.29 / -6.90  0.79 dB
-ss_1v62_m40  0.2106  0.0305  -135.8  19.64 dBm  19.67 dBm  0.082 dB  -17.96 / -16.92  -7.36 / -6.85  1.05 dB
-ff_1v98_85   0.2821  0.0729  -45.7   17.12 dBm  17.31 dBm  0.059 dB  -18.87 / -18.38  -7.50 / -7.13  0.49 dB
+tt_1v8_27    0.2413  0.0459  -105.6  18.46 dBm  18.50 dBm  0.082 dB  -18.53 / -17.81  -7.18 / -7.05  0.72 dB
+ss_1v62_m40  0.2074  0.0289  -135.8  19.80 dBm  19.83 dBm  0.081 dB  -17.97 / -17.00  -7.19 / -7.01  0.97 dB
+ff_1v98_85   0.2766  0.0666  -48.4   17.43 dBm  17.59 dBm  0.061 dB  -18.91 / -18.48  -7.47 / -7.28  0.43 dB
 ===========  ======  ======  ======  =========  =========  ========  ===============  =============  =======
 
 With en low the model's gain came within 0.06, 0.05 and 0.08 dB of the
@@ -358,17 +354,14 @@ model_gain_off).
 
 The settling bench gave the figures below, in microseconds.
 
-===========  ================  ================  ================  ========  =====
-Corner       En rises,         Lowgain rises,    Lowgain falls,    En falls  Error
-             model / trans.    model / trans.    model / trans.
-===========  ================  ================  ================  ========  =====
-tt_1v8_27    0.2523 / 0.2514   0.0156 / 0.0167   0.2703 / 0.2693   0.0156    7.1 %
-ss_1v62_m40  0.3444 / 0.3430   0.0153 / 0.0168   0.3703 / 0.3688   0.0154    8.7 %
-ff_1v98_85   0.1907 / 0.1901   0.0166 / 0.0175   0.2021 / 0.2014   0.0166    5.3 %
-===========  ================  ================  ================  ========  =====
-
-Each corner of the model bench took 470 to 652 s of wall time with three
-corners side by side, and each corner of the settling bench 20 to 24 s.
+===========  ===============  ===============  ===============  ========  =====
+Corner       En rises,        Lowgain rises,   Lowgain falls,   En falls  Error
+             model / trans.   model / trans.   model / trans.
+===========  ===============  ===============  ===============  ========  =====
+tt_1v8_27    0.2553 / 0.2543  0.0156 / 0.0167  0.2706 / 0.2696  0.0156    6.9 %
+ss_1v62_m40  0.3439 / 0.3425  0.0153 / 0.0168  0.3708 / 0.3694  0.0153    8.6 %
+ff_1v98_85   0.1929 / 0.1923  0.0166 / 0.0176  0.2024 / 0.2018  0.0167    5.2 %
+===========  ===============  ===============  ===============  ========  =====
 
 10 Tests
 --------

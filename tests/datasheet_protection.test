@@ -48,8 +48,8 @@ proc esd_record {name rows {note "# written by make esd-sweep"}} {
 proc clamp_verdict {rows} {
     set config [::echtr::datasheet::read_config [write_text esd.toml $::esd_config] $::scratch]
     set sweep [::echtr::datasheet::read_esd_sweep [esd_record sweep.csv $rows] $::corners]
-    lassign [::echtr::datasheet::protection_table $sweep $::corners $config] table verdict missed
-    return $missed
+    lassign [::echtr::datasheet::protection_table $sweep $::corners $config] table verdict
+    return $verdict
 }
 
 #------------------------------------------------------------------------------
@@ -58,11 +58,11 @@ proc clamp_verdict {rows} {
 
 test protection-1.1 {clamps inside the row's limits leave nothing missed} -body {
     clamp_verdict $esd_rows
-} -result {}
+} -match glob -result {*meets the row clamp_string*at every corner.}
 
 test protection-1.2 {a string over the row's limit is missed at its corner} -body {
     clamp_verdict [string map {1.45,1.62 1.66,1.80} $esd_rows]
-} -result tt_1v8_27
+} -match glob -result {*misses the row clamp_string*at tt_1v8_27,*}
 
 test protection-1.3 {a record without its note fails} -body {
     ::echtr::datasheet::read_esd_sweep [esd_record bare.csv $esd_rows ""] $corners

@@ -104,7 +104,7 @@ proc ::echtr::datasheet::protection_table {sweep corners config} {
     } else {
         set verdict "The string's voltage at +1 mA misses the row clamp_string ($limit V) at [join_places $missed], which section 13 lists."
     }
-    list $table $verdict $missed
+    list $table $verdict
 }
 
 # Least mu with skin-effect windings at each corner and mode, from the rows of

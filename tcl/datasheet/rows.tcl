@@ -49,7 +49,7 @@ proc ::echtr::datasheet::read_values {path} {
         if {![regexp {^\w+$} $name]} {
             error "$path:$line_number: row name \"$name\" is garbled"
         }
-        if {![regexp {^\w+( sample [0-9]+)?$} $where]} {
+        if {![regexp {^\w+( sample [0-9]+)?( \w+=[-\w.+]+)*$} $where]} {
             error "$path:$line_number: \"$where\" names no corner"
         }
         lappend values [dict create row $name where $where \

@@ -96,57 +96,62 @@ circuit, so M1's gate is protected whenever the bias is off.
 ## 3 Results
 
 The table below is `build/signoff/echtr/spec/table.md` as written by
-`signoff run signoff/echtr.toml` in the run of `.ci/run` at commit 6dd609d on
+`signoff run signoff/echtr.toml` in the run of `.ci/run` at commit 191ffd9 on
 a clean clone with an empty HOME, which ended SIGNOFF PASS. Every row
-simulates the drawn core from its Magic extraction, although the tool labels
-each one "on the schematic" (section 5).
+simulates the drawn core and the protection from their extraction,
+although the tool labels each one "on the schematic" (section 5). In the
+same run `signoff/lna_core.toml` ended SIGNOFF PASS and
+`signoff/esd_rfin.toml` SIGNOFF OPEN, only on its row clamp_string, which
+stands in the pending list.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 2.44 GHz, mixer gates over half the source EMF (transistors) | at least 8 | 14.291 | dB | ss_1v62_m40 | 14.291 | 15.518 | met on the schematic |
-| Noise figure at 2.44 GHz from .noise, 50 ohm source (transistors) | at most 4.5 | 1.9672 | dB | ff_1v98_85 | 1.614 | 1.9672 | met on the schematic |
-| S11, worst from 2.40 to 2.48 GHz (transistors) | at most -8 | -14.096 | dB | ff_1v98_85 | -26.599 | -14.096 | met on the schematic |
-| Supply rejection at 2.44 GHz referred to the input (transistors) | at least 25 | 42.381 | dB | ff_1v98_85 | 42.381 | 45.372 | met on the schematic |
-| Gain change from 1.62 to 1.98 V, with bias mismatch (transistors) | at most 1 | 0.38231 | dB | ss_1v62_m40 sample 4 | 0.23389 | 0.38231 | met on the schematic |
-| IIP3, tones at 2.440 and 2.445 GHz (model) | at least -10 | 2.7932 | dBm | ss_1v62_m40 | 2.7932 | 6.8276 | met on the schematic |
-| Stability factor mu, least from 0.1 to 10 GHz (transistors) | at least 1 | 1.0695 |  | ss_1v62_m40 | 1.0695 | 1.072 | met on the schematic |
+| Gain at 2.44 GHz, mixer gates over half the source EMF (transistors) | at least 8 | 14.056 | dB | ss_1v62_m40 | 14.056 | 15.299 | met on the schematic |
+| Noise figure at 2.44 GHz from .noise, 50 ohm source (transistors) | at most 4.5 | 2.23 | dB | ff_1v98_85 | 1.798 | 2.23 | met on the schematic |
+| S11, worst from 2.40 to 2.48 GHz (transistors) | at most -8 | -15.17 | dB | ff_1v98_85 | -26.41 | -15.17 | met on the schematic |
+| Supply rejection at 2.44 GHz referred to the input (transistors) | at least 25 | 42.4 | dB | ff_1v98_85 | 42.4 | 45.368 | met on the schematic |
+| Gain change from 1.62 to 1.98 V, with bias mismatch (transistors) | at most 1 | 0.47254 | dB | ss_1v62_m40 sample 4 | 0.24975 | 0.47254 | met on the schematic |
+| IIP3, tones at 2.440 and 2.445 GHz (model) | at least -10 | 2.7165 | dBm | ss_1v62_m40 | 2.7165 | 6.8136 | met on the schematic |
+| Stability factor mu, least from 0.1 to 10 GHz (transistors) | at least 1 | 1.0704 |  | ss_1v62_m40 | 1.0704 | 1.0728 | met on the schematic |
 | Bias settling after a 10 us supply ramp ends (transistors) | at most 2 | 0 | us | tt_1v8_27 | 0 | 0 | met on the schematic |
-| Model gain against transistor gain at 2.44 GHz | at most 1 | 0.054558 | dB | ss_1v62_m40 | 0.022151 | 0.054558 | met on the schematic |
-| Whole circuit in transient, enabled from off, tone at 2.44 GHz (transistors) | at least 8 | 14.252 | dB | ss_1v62_m40 | 14.252 | 15.487 | met on the schematic |
+| Model gain against transistor gain at 2.44 GHz | at most 1 | 0.051366 | dB | ss_1v62_m40 | 0.018209 | 0.051366 | met on the schematic |
+| Whole circuit in transient, enabled from off, tone at 2.44 GHz (transistors) | at least 8 | 14.018 | dB | ss_1v62_m40 | 14.018 | 15.268 | met on the schematic |
 | Supply power, enabled (transistors) | at most 12 | 9.2072 | mW | tt_1v8_27 | 9.2072 | 9.2072 | met on the schematic |
-| Whole circuit in transient at the typical corner (transistors) | at least 8 | 14.989 | dB | tt_1v8_27 | 14.989 | 14.989 | met on the schematic |
-| Noise figure at 2.44 GHz, stretch | at most 3.5 | 1.8283 | dB | tt_1v8_27 | 1.8283 | 1.8283 | met on the schematic (stretch) |
-| IIP3 at 2.44 GHz, stretch (model) | at least -5 | 5.4528 | dBm | tt_1v8_27 | 5.4528 | 5.4528 | met on the schematic (stretch) |
-| Gain at 1.62 V, with bias mismatch (transistors) | at least 8 | 13.837 | dB | ss_1v62_m40 sample 4 | 13.837 | 15.349 | met on the schematic |
-| Gain at 1.98 V, with bias mismatch (transistors) | at least 8 | 14.219 | dB | ss_1v62_m40 sample 4 | 14.219 | 15.669 | met on the schematic |
-| Supply current with EN low (transistors) | at most 5 | 0.66127 | uA | ff_1v98_85 | 0.56285 | 0.66127 | met on the schematic |
-| Gain after a 50 ns EN low pulse (transistors) | at least 8 | 14.255 | dB | ss_1v62_m40 | 14.255 | 15.486 | met on the schematic |
-| Bias settling after EN rises 2 us after the supply ramp ends (transistors) | at most 2 | 0.34296 | us | ss_1v62_m40 | 0.19013 | 0.34296 | met on the schematic |
-| Bias settling after a late EN, with mismatch (transistors) | at most 2 | 0.35324 | us | ss_1v62_m40 sample 1 | 0.33512 | 0.35324 | met on the schematic |
-| IIP3 from the single-tone third-order fit (transistors) | at least -10 | 2.7636 | dBm | ss_1v62_m40 | 2.7636 | 6.8254 | met on the schematic |
-| Supply current while the S-parameters run, half the typical or more (transistors) | at least 2.6 | 3.5713 | mA | ss_1v62_m40 | 3.5713 | 6.9788 | met on the schematic |
+| Whole circuit in transient at the typical corner (transistors) | at least 8 | 14.77 | dB | tt_1v8_27 | 14.77 | 14.77 | met on the schematic |
+| Noise figure at 2.44 GHz, stretch | at most 3.5 | 2.0512 | dB | tt_1v8_27 | 2.0512 | 2.0512 | met on the schematic (stretch) |
+| IIP3 at 2.44 GHz, stretch (model) | at least -5 | 5.3616 | dBm | tt_1v8_27 | 5.3616 | 5.3616 | met on the schematic (stretch) |
+| Gain at 1.62 V, with bias mismatch (transistors) | at least 8 | 13.527 | dB | ss_1v62_m40 sample 5 | 13.527 | 15.049 | met on the schematic |
+| Gain at 1.98 V, with bias mismatch (transistors) | at least 8 | 13.84 | dB | ss_1v62_m40 sample 5 | 13.84 | 15.36 | met on the schematic |
+| Supply current with EN low (transistors) | at most 5 | 0.66826 | uA | ff_1v98_85 | 0.57047 | 0.66826 | met on the schematic |
+| Gain after a 50 ns EN low pulse (transistors) | at least 8 | 14.02 | dB | ss_1v62_m40 | 14.02 | 15.268 | met on the schematic |
+| Bias settling after EN rises 2 us after the supply ramp ends (transistors) | at most 2 | 0.34254 | us | ss_1v62_m40 | 0.19232 | 0.34254 | met on the schematic |
+| Bias settling after a late EN, with mismatch (transistors) | at most 2 | 0.35828 | us | ss_1v62_m40 sample 4 | 0.33933 | 0.35828 | met on the schematic |
+| IIP3 from the single-tone third-order fit (transistors) | at least -10 | 2.689 | dBm | ss_1v62_m40 | 2.689 | 6.8132 | met on the schematic |
+| Supply current while the S-parameters run, half the typical or more (transistors) | at least 2.6 | 3.5713 | mA | ss_1v62_m40 | 3.5713 | 6.9787 | met on the schematic |
 | Supply current while the power runs, half the typical or more (transistors) | at least 2.6 | 3.5713 | mA | ss_1v62_m40 | 3.5713 | 6.9788 | met on the schematic |
-| M1's drain less the replica's drain, worst of 1.62 V and 1.98 V, with mismatch (transistors) | at most 50 | 39.706 | mV | ff_1v98_85 sample 6 | 11.407 | 39.706 | met on the schematic |
-| Supply power, enabled, with mismatch (transistors) | at most 12 | 10.909 | mW | tt_1v8_27 sample 6 | 8.1065 | 10.909 | met on the schematic |
-| Bias holding loop, VBIAS overshoot after a 1 uA step into the replica's drain (transistors) | at most 16 | 0.011905 | % | ss_1v62_m40 | 0.00094951 | 0.011905 | met on the schematic |
-| Gain in the low-gain mode at 2.44 GHz (transistors) | at least -18 | -13.517 | dB | ss_1v62_m40 | -13.517 | -10.974 | met on the schematic |
-| Gain step at 2.44 GHz, high-gain less low-gain mode (transistors) | at least 15 | 26.492 | dB | ff_1v98_85 | 26.492 | 27.808 | met on the schematic |
-| S11 in the low-gain mode, worst from 2.40 to 2.48 GHz (transistors) | at most -8 | -17.327 | dB | ss_1v62_m40 | -22.969 | -17.327 | met on the schematic |
-| Stability factor mu in the low-gain mode, least from 0.1 to 10 GHz (transistors) | at least 1 | 1.0946 |  | ff_1v98_85 | 1.0946 | 1.1005 | met on the schematic |
-| Noise figure in the low-gain mode at 2.44 GHz, 50 ohm source (transistors) | at most 20 | 16.993 | dB | tt_1v8_27 | 16.895 | 16.993 | met on the schematic |
-| Gain change at -10 dBm from the small-signal gain, either sign, low-gain mode (transistors) | at most 1 | 0.020859 | dB | ss_1v62_m40 | 0.0053501 | 0.020859 | met on the schematic |
-| M1's largest peak Vds, Vgd or Vgs at -10 dBm, low-gain mode (transistors) | at most 2.2 | 2.0977 | V | ff_1v98_85 | 1.7471 | 2.0977 | met on the schematic |
-| Settling into 2 % of the step after LOWGAIN rises or falls, the later edge (transistors) | at most 1 | 0.36884 | us | ss_1v62_m40 | 0.20144 | 0.36884 | met on the schematic |
-| Supply current in the low-gain mode with EN high (transistors) | at most 5 | 0.0079934 | uA | tt_1v8_27 | 0.0079934 | 0.0079934 | met on the schematic |
-| Supply current with EN low and LOWGAIN high (transistors) | at most 5 | 0.14402 | uA | ff_1v98_85 | 0.0027124 | 0.14402 | met on the schematic |
+| M1's drain less the replica's drain, worst of 1.62 V and 1.98 V, with mismatch (transistors) | at most 50 | 38.125 | mV | ff_1v98_85 sample 3 | 10.13 | 38.125 | met on the schematic |
+| Supply power, enabled, with mismatch (transistors) | at most 12 | 9.7823 | mW | tt_1v8_27 sample 2 | 7.9551 | 9.7823 | met on the schematic |
+| Bias holding loop, VBIAS overshoot after a 1 uA step into the replica's drain (transistors) | at most 16 | 0.012025 | % | ss_1v62_m40 | 0.00096771 | 0.012025 | met on the schematic |
+| Gain in the low-gain mode at 2.44 GHz (transistors) | at least -18 | -13.652 | dB | ss_1v62_m40 | -13.652 | -11.147 | met on the schematic |
+| Gain step at 2.44 GHz, high-gain less low-gain mode (transistors) | at least 15 | 26.447 | dB | ff_1v98_85 | 26.447 | 27.707 | met on the schematic |
+| S11 in the low-gain mode, worst from 2.40 to 2.48 GHz (transistors) | at most -8 | -19.089 | dB | ss_1v62_m40 | -25.887 | -19.089 | met on the schematic |
+| Stability factor mu in the low-gain mode, least from 0.1 to 10 GHz (transistors) | at least 1 | 1.0957 |  | ff_1v98_85 | 1.0957 | 1.1013 | met on the schematic |
+| Noise figure in the low-gain mode at 2.44 GHz, 50 ohm source (transistors) | at most 20 | 17.163 | dB | ff_1v98_85 | 17.029 | 17.163 | met on the schematic |
+| Gain change at -10 dBm from the small-signal gain, either sign, low-gain mode (transistors) | at most 1 | 0.01892 | dB | ss_1v62_m40 | 0.0063195 | 0.01892 | met on the schematic |
+| M1's largest peak Vds, Vgd or Vgs at -10 dBm, low-gain mode (transistors) | at most 2.2 | 2.0947 | V | ff_1v98_85 | 1.7445 | 2.0947 | met on the schematic |
+| Settling into 2 % of the step after LOWGAIN rises or falls, the later edge (transistors) | at most 1 | 0.36936 | us | ss_1v62_m40 | 0.20181 | 0.36936 | met on the schematic |
+| Supply current in the low-gain mode with EN high (transistors) | at most 5 | 0.0079907 | uA | tt_1v8_27 | 0.0079907 | 0.0079907 | met on the schematic |
+| Supply current with EN low and LOWGAIN high (transistors) | at most 5 | 0.14403 | uA | ff_1v98_85 | 0.0027122 | 0.14403 | met on the schematic |
 | Windows of the EN and LOWGAIN sequence, from a power-up with LOWGAIN high, that end in the wrong state (transistors) | at most 0 | 0 |  | tt_1v8_27 | 0 | 0 | met on the schematic |
-| Low-gain IIP3 from the single-tone phasor fit (transistors) | at least 10 | 17.125 | dBm | ff_1v98_85 | 17.125 | 19.635 | met on the schematic |
-| Low-gain IIP3, tones at 2.440 and 2.445 GHz (model) | at least 10 | 17.305 | dBm | ff_1v98_85 | 17.305 | 19.666 | met on the schematic |
-| Low-gain model gain against transistor gain at 2.44 GHz | at most 1 | 0.08273 | dB | tt_1v8_27 | 0.059355 | 0.08273 | met on the schematic |
-| Low-gain model gain at 1.2 and 6.3 GHz, worse error against the transistors' .ac (model against transistors) | at most 3 | 1.0479 | dB | ss_1v62_m40 | 0.48675 | 1.0479 | met on the schematic |
-| Model gain with EN low against transistor gain at 2.44 GHz (model against transistors) | at most 1 | 0.07785 | dB | ff_1v98_85 | 0.051696 | 0.07785 | met on the schematic |
-| High-gain gain at 1.2 and 6.3 GHz, the worse of the two (model against transistors) | at most 3 | 0.70304 | dB | ss_1v62_m40 | 0.67373 | 0.70304 | met on the schematic |
-| Settling after EN rises and LOWGAIN rises or falls, the worst edge (model against transistors) | at most 30 | 8.7221 | % | ss_1v62_m40 | 5.3376 | 8.7221 | met on the schematic |
+| Low-gain IIP3 from the single-tone phasor fit (transistors) | at least 10 | 17.431 | dBm | ff_1v98_85 | 17.431 | 19.804 | met on the schematic |
+| Low-gain IIP3, tones at 2.440 and 2.445 GHz (model) | at least 10 | 17.595 | dBm | ff_1v98_85 | 17.595 | 19.834 | met on the schematic |
+| Low-gain model gain against transistor gain at 2.44 GHz | at most 1 | 0.08168 | dB | tt_1v8_27 | 0.061257 | 0.08168 | met on the schematic |
+| Low-gain model gain at 1.2 and 6.3 GHz, worse error against the transistors' .ac (model against transistors) | at most 3 | 0.96736 | dB | ss_1v62_m40 | 0.42764 | 0.96736 | met on the schematic |
+| Model gain with EN low against transistor gain at 2.44 GHz (model against transistors) | at most 1 | 0.076252 | dB | ff_1v98_85 | 0.051772 | 0.076252 | met on the schematic |
+| High-gain gain at 1.2 and 6.3 GHz, the worse of the two (model against transistors) | at most 3 | 0.88948 | dB | ff_1v98_85 | 0.86095 | 0.88948 | met on the schematic |
+| Settling after EN rises and LOWGAIN rises or falls, the worst edge (model against transistors) | at most 30 | 8.5932 | % | ss_1v62_m40 | 5.2209 | 8.5932 | met on the schematic |
+| Stability factor mu with skin-effect windings, least from 0.1 to 10 GHz (transistors) | at least 1 | 1.0349 |  | ss_1v62_m40 winding_loss=1 | 1.0349 | 1.0591 | met on the schematic |
+| Stability factor mu with skin-effect windings in the low-gain mode, least from 0.1 to 10 GHz (transistors) | at least 1 | 1.0352 |  | ss_1v62_m40 winding_loss=1 | 1.0352 | 1.059 | met on the schematic |
 
 ## 4 Use
 
@@ -185,11 +190,13 @@ every check that failed is listed in `signoff/pending`.
 
 `signoff/pending` holds every row that is not met yet and every part that is
 not built yet, including those recorded as out of reach after analysis and
-recorded attempts, and `make check` prints it. It lists one item.
+recorded attempts, and `make check` prints it. It lists three items.
 
 | key | reason |
 |---|---|
 | `netlist_label` | tool: signoff calls every row of `signoff/echtr.toml` "on the schematic", although lna_core is simulated from its extraction |
+| `esd_well_junction` | tool: the first string diode's n-well junction to the substrate cannot stand in the schematic, since signoff's LVS refuses an element without a drawn counterpart, so the protection's own extraction carries it |
+| `esd_rfin:spec:clamp_string` | out of reach: the diode string reads 1.620, 1.958 and 1.303 V at +1 mA against 1.0 to 1.6 V, because the kit's pd2nw card is in high injection at 1 mA (ECHTR design failures, section 8) |
 
 M1's gate resistance is in neither the kit's model nor the capacitance-only
 extraction, so no row sees it. `tclsh records/gate_resistance.tcl`, run on

@@ -69,9 +69,9 @@ The table below gives each state and its gain from run R1 (section 5).
 
 | EN | LOWGAIN | Mode | Bias and M1 gate | Bypass and termination | Gain at 2.44 GHz, typical (corners) |
 |---|---|---|---|---|---|
-| high | low | high-gain | bias on, gate at VBIAS | off | 15.02 dB (14.29 to 15.52) |
-| high | high | low-gain | bias off, gate clamped | on | -12.19 dB (-13.52 to -10.97) |
-| low | either | off | bias off, gate clamped | on | -12.16 dB (-13.50 to -10.94) |
+| high | low | high-gain | bias on, gate at VBIAS | off | 14.80 dB (14.06 to 15.30) |
+| high | high | low-gain | bias off, gate clamped | on | -12.34 dB (-13.65 to -11.15) |
+| low | either | off | bias off, gate clamped | on | -12.31 dB (-13.63 to -11.11) |
 
 ## 3 Absolute maximum ratings
 
@@ -85,13 +85,13 @@ steps.
 
 | Parameter | EN | LOWGAIN | Maximum | Set at |
 |---|---|---|---|---|
-| Input power, high-gain mode | high | low | -11.1 dBm | ff_1v98_85 |
-| Input power, low-gain mode | high | high | -4.6 dBm | ff_1v98_85 |
-| Input power, EN low | low | either | -4.6 dBm | ff_1v98_85 |
+| Input power, high-gain mode | high | low | -10.8 dBm | ff_1v98_85 |
+| Input power, low-gain mode | high | high | -4.4 dBm | ff_1v98_85 |
+| Input power, EN low | low | either | -4.4 dBm | ff_1v98_85 |
 
 The low-gain mode and EN low share a rating, because they are one state of
-the circuit. RFIN has no protection against electrostatic discharge in this
-release, so no discharge rating is given.
+the circuit. The protection at RFIN and its design target are given in
+section 3.2.
 
 ### 3.1 Gain control
 
@@ -105,22 +105,58 @@ gain step between the modes at the control's leave level.
 
 | Corner | M1 at 2.2 V, high gain | M1 at 2.2 V, low gain | M1 at 2.2 V, EN low | High-gain 1 dB compression | Leave the high gain | Gain step at the leave level |
 |---|---|---|---|---|---|---|
-| tt_1v8_27 | -7.3 dBm | +0.3 dBm | +0.3 dBm | -2.4 dBm | -10.3 dBm | 27.09 dB |
-| ss_1v62_m40 | -1.6 dBm | +3.4 dBm | +3.4 dBm | -2.4 dBm | -5.4 dBm | 27.63 dB |
-| ff_1v98_85 | -11.1 dBm | -4.6 dBm | -4.6 dBm | -2.7 dBm | -14.1 dBm | 26.40 dB |
+| tt_1v8_27 | -7.1 dBm | +0.5 dBm | +0.5 dBm | -2.2 dBm | -10.1 dBm | 27.02 dB |
+| ss_1v62_m40 | -1.3 dBm | +3.6 dBm | +3.6 dBm | -2.2 dBm | -5.2 dBm | 27.52 dB |
+| ff_1v98_85 | -10.8 dBm | -4.4 dBm | -4.4 dBm | -2.6 dBm | -13.8 dBm | 26.35 dB |
 
 The control's levels, one for every corner, are given below.
 
 | Level | Input power | Set at |
 |---|---|---|
-| Leave the high-gain mode above | -14.1 dBm | ff_1v98_85 |
-| Return to the high-gain mode below | -15.4 dBm | 1.3 dB of hysteresis |
+| Leave the high-gain mode above | -13.8 dBm | ff_1v98_85 |
+| Return to the high-gain mode below | -15.0 dBm | 1.2 dB of hysteresis |
 
-The return level lies 1.3 dB under the leave level, which is
+The return level lies 1.2 dB under the leave level, which is
 the spread of the gain step over the corners at that level, so that a
 control which refers both modes' readings to the input with one fixed step
 never reads a signal that made it leave the high-gain mode under the return
 level once it is in the low-gain mode.
+
+### 3.2 Input protection
+
+RFIN is protected by the block esd_rfin, drawn beside the core. A diode
+from VSS to RFIN takes negative discharges and a string of two diodes from
+RFIN to VSS takes positive ones, so that no diode reaches VDD, where its
+capacitance would couple the digital rail's ripple into the pin. Every row
+of section 5 simulates the protection from its extraction. The design
+target is 2 kV human-body model. The PDK's models cannot simulate a
+discharge, so this rating is not verified by simulation or by test.
+
+The size of each diode is set by its junction's edge, 204 um in every one.
+The lower diode is the native n+ to p-well diode (diode_pw2nd_05v5_nvt),
+50.75 um2 in one stripe, and each string diode (diode_pd2nw_05v5) is 50 um2
+in four stripes, the first one's n-well feeding the second. The native card
+stands in for diode_pw2nd_05v5, because ngspice 45 stops with too small a
+timestep once that card's junction conducts at 2.44 GHz.
+
+The table below gives the clamp voltages and the leakage of the extracted
+protection at each corner, from the DC sweep of RFIN by `make esd-sweep`
+(records/esd_sweep.csv, written by make esd-sweep on the extracted esd_rfin, committed at dc4f3df). The
+leakage is the current into RFIN, and it is negligible at 0 V, where RFIN
+sits in every state. A matched source puts half its EMF on the pin, and the
+last column gives the available input whose peak drives 1 mA into the lower
+diode.
+
+| Corner | Temperature (C) | String, +1 mA (V) | String, +10 mA (V) | Lower diode, -1 mA (V) | Lower diode, -10 mA (V) | Leakage at -0.2 V (nA) | Leakage at +0.2 V (nA) | Available input for -1 mA, matched (dBm) |
+|---|---|---|---|---|---|---|---|---|
+| tt_1v8_27 | 27 | 1.620 | 1.783 | -0.929 | -1.023 | -0.0177 | 0.00241 | +9.4 |
+| ss_1v62_m40 | -40 | 1.958 | 2.085 | -1.017 | -1.090 | -0.000606 | 0.0006 | +10.1 |
+| ff_1v98_85 | 85 | 1.303 | 1.497 | -0.795 | -0.907 | -4.95 | 1.91 | +8.0 |
+
+The string's voltage at +1 mA misses the row clamp_string (at least 1 and at most 1.6 V) at tt_1v8_27 and ss_1v62_m40, which section 13 lists. The lower diode conducts 1 mA only above the
+ratings of the low-gain mode and EN low in section 3, which M1's stress
+sets, so in the bypass state the protection does not conduct within the
+absolute maximum ratings.
 
 ## 4 Operating conditions
 
@@ -147,7 +183,7 @@ Every bench shares the environment below.
 
 | Element | Bench model |
 |---|---|
-| RF source | 50 ohm, with 100 fF of pad and ESD capacitance at RFIN |
+| RF source | 50 ohm, with 40 fF of pad at RFIN, and the protection esd_rfin from its extraction |
 | Supply | the corner's VDD through 0.5 ohm and 1 nH of package and bond wire |
 | Ground | ideal |
 | Mixer | mixer_gm on its own supply at the corner's VDD, so its current is not counted in ECHTR's power |
@@ -167,11 +203,12 @@ was made. A record is named by the commit that holds it.
 
 | Run | Command | Files | Verdict |
 |---|---|---|---|
-| R1 | `signoff run signoff/echtr.toml` | commit 6dd609d | SIGNOFF PASS |
-| R2 | `signoff run signoff/lna_core.toml` | commit 6dd609d | SIGNOFF PASS |
+| R1 | `signoff run signoff/echtr.toml` | commit 191ffd9 | SIGNOFF PASS |
+| R2 | `signoff run signoff/lna_core.toml` | commit 191ffd9 | SIGNOFF PASS |
 | R3 | high-gain two-tone transistor record, records/im3.csv | committed at 7cf4601 | recorded |
 | R4 | low-gain two-tone transistor record, records/im3_lowgain.csv | committed at 6e1589a | recorded |
-| R5 | `make strong`, records/strong.csv and records/strong_summary.csv | committed at 4348fe0 | recorded |
+| R5 | `make strong`, records/strong.csv and records/strong_summary.csv | committed at 191ffd9 | recorded |
+| R6 | `signoff run signoff/esd_rfin.toml` | commit 191ffd9 | SIGNOFF OPEN |
 
 In R1 the drawn core is simulated from its Magic extraction, while the
 windings, the mixer and the enable buffer stay SPICE. The values.csv of
@@ -196,33 +233,34 @@ given below.
 
 | Parameter | Limit | Typical | Worst | Unit | Worst at | Netlist | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| Gain at 2.44 GHz, mixer gates over half the source EMF (transistors) | at least 8 | 15.02 | 14.29 | dB | ss_1v62_m40 | extracted | R1 | met |
-| Noise figure at 2.44 GHz from .noise, 50 ohm source (transistors) | at most 4.5 | 1.828 | 1.967 | dB | ff_1v98_85 | extracted | R1 | met |
-| S11, worst from 2.40 to 2.48 GHz (transistors) | at most -8 | -19.55 | -14.1 | dB | ff_1v98_85 | extracted | R1 | met |
-| Supply rejection at 2.44 GHz referred to the input (transistors) | at least 25 | 43.89 | 42.38 | dB | ff_1v98_85 | extracted | R1 | met |
-| Gain change from 1.62 to 1.98 V, with bias mismatch (transistors) | at most 1 | 0.2639 | 0.3823 | dB | ss_1v62_m40 sample 4 | extracted | R1 | met |
-| IIP3, tones at 2.440 and 2.445 GHz (model) | at least -10 | 5.453 | 2.793 | dBm | ss_1v62_m40 | model | R1 | met |
-| Stability factor mu, least from 0.1 to 10 GHz (transistors) | at least 1 | 1.07 | 1.069 | none | ss_1v62_m40 | extracted | R1 | met |
+| Gain at 2.44 GHz, mixer gates over half the source EMF (transistors) | at least 8 | 14.8 | 14.06 | dB | ss_1v62_m40 | extracted | R1 | met |
+| Noise figure at 2.44 GHz from .noise, 50 ohm source (transistors) | at most 4.5 | 2.051 | 2.23 | dB | ff_1v98_85 | extracted | R1 | met |
+| S11, worst from 2.40 to 2.48 GHz (transistors) | at most -8 | -21.64 | -15.17 | dB | ff_1v98_85 | extracted | R1 | met |
+| Supply rejection at 2.44 GHz referred to the input (transistors) | at least 25 | 43.9 | 42.4 | dB | ff_1v98_85 | extracted | R1 | met |
+| Gain change from 1.62 to 1.98 V, with bias mismatch (transistors) | at most 1 | 0.2749 | 0.4725 | dB | ss_1v62_m40 sample 4 | extracted | R1 | met |
+| IIP3, tones at 2.440 and 2.445 GHz (model) | at least -10 | 5.362 | 2.717 | dBm | ss_1v62_m40 | model | R1 | met |
+| Stability factor mu, least from 0.1 to 10 GHz (transistors) | at least 1 | 1.071 | 1.07 | none | ss_1v62_m40 | extracted | R1 | met |
 | Bias settling after a 10 us supply ramp ends (transistors) | at most 2 | 0 | 0 | us | tt_1v8_27 | extracted | R1 | met |
-| Model gain against transistor gain at 2.44 GHz | at most 1 | 0.0378 | 0.05456 | dB | ss_1v62_m40 | model | R1 | met |
-| Whole circuit in transient, enabled from off, tone at 2.44 GHz (transistors) | at least 8 | 14.99 | 14.25 | dB | ss_1v62_m40 | extracted | R1 | met |
+| Model gain against transistor gain at 2.44 GHz | at most 1 | 0.03406 | 0.05137 | dB | ss_1v62_m40 | model | R1 | met |
+| Whole circuit in transient, enabled from off, tone at 2.44 GHz (transistors) | at least 8 | 14.77 | 14.02 | dB | ss_1v62_m40 | extracted | R1 | met |
 | Supply power, enabled (transistors) | at most 12 | 9.207 | 9.207 | mW | tt_1v8_27 | extracted | R1 | met |
-| Whole circuit in transient at the typical corner (transistors) | at least 8 | 14.99 | 14.99 | dB | tt_1v8_27 | extracted | R1 | met |
-| Noise figure at 2.44 GHz, stretch | at most 3.5 | 1.828 | 1.828 | dB | tt_1v8_27 | extracted | R1 | met (stretch) |
-| IIP3 at 2.44 GHz, stretch (model) | at least -5 | 5.453 | 5.453 | dBm | tt_1v8_27 | model | R1 | met (stretch) |
-| Gain at 1.62 V, with bias mismatch (transistors) | at least 8 | 14.61 | 13.84 | dB | ss_1v62_m40 sample 4 | extracted | R1 | met |
-| Gain at 1.98 V, with bias mismatch (transistors) | at least 8 | 14.87 | 14.22 | dB | ss_1v62_m40 sample 4 | extracted | R1 | met |
-| Supply current with EN low (transistors) | at most 5 | 0.5629 | 0.6613 | uA | ff_1v98_85 | extracted | R1 | met |
-| Gain after a 50 ns EN low pulse (transistors) | at least 8 | 14.99 | 14.25 | dB | ss_1v62_m40 | extracted | R1 | met |
-| Bias settling after EN rises 2 us after the supply ramp ends (transistors) | at most 2 | 0.2514 | 0.343 | us | ss_1v62_m40 | extracted | R1 | met |
-| Bias settling after a late EN, with mismatch (transistors) | at most 2 | not run | 0.3532 | us | ss_1v62_m40 sample 1 | extracted | R1 | met |
-| IIP3 from the single-tone third-order fit (transistors) | at least -10 | 5.437 | 2.764 | dBm | ss_1v62_m40 | extracted | R1 | met |
+| Whole circuit in transient at the typical corner (transistors) | at least 8 | 14.77 | 14.77 | dB | tt_1v8_27 | extracted | R1 | met |
+| Noise figure at 2.44 GHz, stretch | at most 3.5 | 2.051 | 2.051 | dB | tt_1v8_27 | extracted | R1 | met (stretch) |
+| IIP3 at 2.44 GHz, stretch (model) | at least -5 | 5.362 | 5.362 | dBm | tt_1v8_27 | model | R1 | met (stretch) |
+| Gain at 1.62 V, with bias mismatch (transistors) | at least 8 | 14.33 | 13.53 | dB | ss_1v62_m40 sample 5 | extracted | R1 | met |
+| Gain at 1.98 V, with bias mismatch (transistors) | at least 8 | 14.6 | 13.84 | dB | ss_1v62_m40 sample 5 | extracted | R1 | met |
+| Supply current with EN low (transistors) | at most 5 | 0.5705 | 0.6683 | uA | ff_1v98_85 | extracted | R1 | met |
+| Gain after a 50 ns EN low pulse (transistors) | at least 8 | 14.77 | 14.02 | dB | ss_1v62_m40 | extracted | R1 | met |
+| Bias settling after EN rises 2 us after the supply ramp ends (transistors) | at most 2 | 0.2543 | 0.3425 | us | ss_1v62_m40 | extracted | R1 | met |
+| Bias settling after a late EN, with mismatch (transistors) | at most 2 | not run | 0.3583 | us | ss_1v62_m40 sample 4 | extracted | R1 | met |
+| IIP3 from the single-tone third-order fit (transistors) | at least -10 | 5.348 | 2.689 | dBm | ss_1v62_m40 | extracted | R1 | met |
 | Supply current while the S-parameters run, half the typical or more (transistors) | at least 2.6 | 5.115 | 3.571 | mA | ss_1v62_m40 | extracted | R1 | met |
 | Supply current while the power runs, half the typical or more (transistors) | at least 2.6 | 5.115 | 3.571 | mA | ss_1v62_m40 | extracted | R1 | met |
-| M1's drain less the replica's drain, worst of 1.62 V and 1.98 V, with mismatch (transistors) | at most 50 | 34.53 | 39.71 | mV | ff_1v98_85 sample 6 | extracted | R1 | met |
-| Supply power, enabled, with mismatch (transistors) | at most 12 | 10.91 | 10.91 | mW | tt_1v8_27 sample 6 | extracted | R1 | met |
-| Bias holding loop, VBIAS overshoot after a 1 uA step into the replica's drain (transistors) | at most 16 | 0.004149 | 0.0119 | % | ss_1v62_m40 | extracted | R1 | met |
-| High-gain gain at 1.2 and 6.3 GHz, the worse of the two (model against transistors) | at most 3 | 0.6737 | 0.703 | dB | ss_1v62_m40 | model | R1 | met |
+| M1's drain less the replica's drain, worst of 1.62 V and 1.98 V, with mismatch (transistors) | at most 50 | 33.19 | 38.12 | mV | ff_1v98_85 sample 3 | extracted | R1 | met |
+| Supply power, enabled, with mismatch (transistors) | at most 12 | 9.782 | 9.782 | mW | tt_1v8_27 sample 2 | extracted | R1 | met |
+| Bias holding loop, VBIAS overshoot after a 1 uA step into the replica's drain (transistors) | at most 16 | 0.004207 | 0.01202 | % | ss_1v62_m40 | extracted | R1 | met |
+| High-gain gain at 1.2 and 6.3 GHz, the worse of the two (model against transistors) | at most 3 | 0.861 | 0.8895 | dB | ff_1v98_85 | model | R1 | met |
+| Stability factor mu with skin-effect windings, least from 0.1 to 10 GHz (transistors) | at least 1 | 1.048 | 1.035 | none | ss_1v62_m40 winding_loss=1 | extracted | R1 | met |
 
 ### 5.3 Low-gain mode
 
@@ -233,20 +271,21 @@ current and the switches' gate within 0.1 V of VDDB.
 
 | Parameter | Limit | Typical | Worst | Unit | Worst at | Netlist | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| Gain in the low-gain mode at 2.44 GHz (transistors) | at least -18 | -12.19 | -13.52 | dB | ss_1v62_m40 | extracted | R1 | met |
-| Gain step at 2.44 GHz, high-gain less low-gain mode (transistors) | at least 15 | 27.2 | 26.49 | dB | ff_1v98_85 | extracted | R1 | met |
-| S11 in the low-gain mode, worst from 2.40 to 2.48 GHz (transistors) | at most -8 | -19.96 | -17.33 | dB | ss_1v62_m40 | extracted | R1 | met |
-| Stability factor mu in the low-gain mode, least from 0.1 to 10 GHz (transistors) | at least 1 | 1.098 | 1.095 | none | ff_1v98_85 | extracted | R1 | met |
-| Noise figure in the low-gain mode at 2.44 GHz, 50 ohm source (transistors) | at most 20 | 16.99 | 16.99 | dB | tt_1v8_27 | extracted | R1 | met |
-| Gain change at -10 dBm from the small-signal gain, either sign, low-gain mode (transistors) | at most 1 | 0.01499 | 0.02086 | dB | ss_1v62_m40 | extracted | R1 | met |
-| M1's largest peak Vds, Vgd or Vgs at -10 dBm, low-gain mode (transistors) | at most 2.2 | 1.923 | 2.098 | V | ff_1v98_85 | extracted | R1 | met |
-| Supply current in the low-gain mode with EN high (transistors) | at most 5 | 0.007993 | 0.007993 | uA | tt_1v8_27 | extracted | R1 | met |
-| Supply current with EN low and LOWGAIN high (transistors) | at most 5 | 0.003591 | 0.144 | uA | ff_1v98_85 | extracted | R1 | met |
-| Low-gain IIP3 from the single-tone phasor fit (transistors) | at least 10 | 18.23 | 17.12 | dBm | ff_1v98_85 | extracted | R1 | met |
-| Low-gain IIP3, tones at 2.440 and 2.445 GHz (model) | at least 10 | 18.27 | 17.3 | dBm | ff_1v98_85 | model | R1 | met |
-| Low-gain model gain against transistor gain at 2.44 GHz | at most 1 | 0.08273 | 0.08273 | dB | tt_1v8_27 | model | R1 | met |
-| Low-gain model gain at 1.2 and 6.3 GHz, worse error against the transistors' .ac (model against transistors) | at most 3 | 0.7914 | 1.048 | dB | ss_1v62_m40 | model | R1 | met |
-| Model gain with EN low against transistor gain at 2.44 GHz (model against transistors) | at most 1 | 0.05944 | 0.07785 | dB | ff_1v98_85 | model | R1 | met |
+| Gain in the low-gain mode at 2.44 GHz (transistors) | at least -18 | -12.34 | -13.65 | dB | ss_1v62_m40 | extracted | R1 | met |
+| Gain step at 2.44 GHz, high-gain less low-gain mode (transistors) | at least 15 | 27.14 | 26.45 | dB | ff_1v98_85 | extracted | R1 | met |
+| S11 in the low-gain mode, worst from 2.40 to 2.48 GHz (transistors) | at most -8 | -22.26 | -19.09 | dB | ss_1v62_m40 | extracted | R1 | met |
+| Stability factor mu in the low-gain mode, least from 0.1 to 10 GHz (transistors) | at least 1 | 1.099 | 1.096 | none | ff_1v98_85 | extracted | R1 | met |
+| Noise figure in the low-gain mode at 2.44 GHz, 50 ohm source (transistors) | at most 20 | 17.15 | 17.16 | dB | ff_1v98_85 | extracted | R1 | met |
+| Gain change at -10 dBm from the small-signal gain, either sign, low-gain mode (transistors) | at most 1 | 0.01476 | 0.01892 | dB | ss_1v62_m40 | extracted | R1 | met |
+| M1's largest peak Vds, Vgd or Vgs at -10 dBm, low-gain mode (transistors) | at most 2.2 | 1.92 | 2.095 | V | ff_1v98_85 | extracted | R1 | met |
+| Supply current in the low-gain mode with EN high (transistors) | at most 5 | 0.007991 | 0.007991 | uA | tt_1v8_27 | extracted | R1 | met |
+| Supply current with EN low and LOWGAIN high (transistors) | at most 5 | 0.00359 | 0.144 | uA | ff_1v98_85 | extracted | R1 | met |
+| Low-gain IIP3 from the single-tone phasor fit (transistors) | at least 10 | 18.46 | 17.43 | dBm | ff_1v98_85 | extracted | R1 | met |
+| Low-gain IIP3, tones at 2.440 and 2.445 GHz (model) | at least 10 | 18.5 | 17.59 | dBm | ff_1v98_85 | model | R1 | met |
+| Low-gain model gain against transistor gain at 2.44 GHz | at most 1 | 0.08168 | 0.08168 | dB | tt_1v8_27 | model | R1 | met |
+| Low-gain model gain at 1.2 and 6.3 GHz, worse error against the transistors' .ac (model against transistors) | at most 3 | 0.7236 | 0.9674 | dB | ss_1v62_m40 | model | R1 | met |
+| Model gain with EN low against transistor gain at 2.44 GHz (model against transistors) | at most 1 | 0.05913 | 0.07625 | dB | ff_1v98_85 | model | R1 | met |
+| Stability factor mu with skin-effect windings in the low-gain mode, least from 0.1 to 10 GHz (transistors) | at least 1 | 1.048 | 1.035 | none | ss_1v62_m40 winding_loss=1 | extracted | R1 | met |
 
 ### 5.4 Mode changes
 
@@ -255,9 +294,9 @@ are given below.
 
 | Parameter | Limit | Typical | Worst | Unit | Worst at | Netlist | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| Settling into 2 % of the step after LOWGAIN rises or falls, the later edge (transistors) | at most 1 | 0.2692 | 0.3688 | us | ss_1v62_m40 | extracted | R1 | met |
+| Settling into 2 % of the step after LOWGAIN rises or falls, the later edge (transistors) | at most 1 | 0.2696 | 0.3694 | us | ss_1v62_m40 | extracted | R1 | met |
 | Windows of the EN and LOWGAIN sequence, from a power-up with LOWGAIN high, that end in the wrong state (transistors) | at most 0 | 0 | 0 | none | tt_1v8_27 | extracted | R1 | met |
-| Settling after EN rises and LOWGAIN rises or falls, the worst edge (model against transistors) | at most 30 | 7.068 | 8.722 | % | ss_1v62_m40 | model | R1 | met |
+| Settling after EN rises and LOWGAIN rises or falls, the worst edge (model against transistors) | at most 30 | 6.912 | 8.593 | % | ss_1v62_m40 | model | R1 | met |
 
 ### 5.5 Drawn core
 
@@ -280,9 +319,9 @@ R3, at each corner.
 
 | Corner | Model (dBm) | Single-tone fit (dBm) | Two-tone record (dBm) | Model less record (dB) | Fit less record (dB) | Result |
 |---|---|---|---|---|---|---|
-| tt_1v8_27 | 5.45 | 5.44 | 5.11 | +0.34 | +0.33 | within 1 dB |
-| ss_1v62_m40 | 2.79 | 2.76 | 2.40 | +0.39 | +0.36 | within 1 dB |
-| ff_1v98_85 | 6.83 | 6.83 | 6.33 | +0.50 | +0.50 | within 1 dB |
+| tt_1v8_27 | 5.36 | 5.35 | 5.11 | +0.25 | +0.24 | within 1 dB |
+| ss_1v62_m40 | 2.72 | 2.69 | 2.40 | +0.32 | +0.29 | within 1 dB |
+| ff_1v98_85 | 6.81 | 6.81 | 6.33 | +0.49 | +0.49 | within 1 dB |
 
 The next table does the same for the low-gain mode, with the model's
 two-tone IIP3 beside the phasor fit of the low-gain model bench in R1, the
@@ -290,9 +329,9 @@ angle of a3 against a1 in that fit and the record R4.
 
 | Corner | Model (dBm) | Phasor fit (dBm) | a3 angle (deg) | Two-tone record (dBm) | Model less record (dB) | Fit less record (dB) | Result |
 |---|---|---|---|---|---|---|---|
-| tt_1v8_27 | 18.27 | 18.23 | -105.5 | 18.22 | +0.05 | +0.01 | within 1 dB |
-| ss_1v62_m40 | 19.67 | 19.64 | -135.8 | 19.72 | -0.06 | -0.09 | within 1 dB |
-| ff_1v98_85 | 17.30 | 17.12 | -45.7 | 17.07 | +0.23 | +0.05 | within 1 dB |
+| tt_1v8_27 | 18.50 | 18.46 | -105.6 | 18.22 | +0.28 | +0.24 | within 1 dB |
+| ss_1v62_m40 | 19.83 | 19.80 | -135.8 | 19.72 | +0.11 | +0.08 | within 1 dB |
+| ff_1v98_85 | 17.59 | 17.43 | -48.4 | 17.07 | +0.52 | +0.36 | within 1 dB |
 
 No difference exceeds 1 dB at any corner of either mode.
 
@@ -306,18 +345,18 @@ and 6.3 GHz, where the band-pass must follow the amplifier's band.
 
 | Corner | 2.44 GHz (dB) | 1.2 GHz (dB) | 6.3 GHz (dB) | In-band error (dB) | Band error (dB) |
 |---|---|---|---|---|---|
-| tt_1v8_27 | 14.98 / 15.02 | 11.93 / 12.31 | 2.62 / 3.29 | 0.038 | 0.674 |
-| ss_1v62_m40 | 14.24 / 14.29 | 11.94 / 12.42 | 1.68 / 2.38 | 0.055 | 0.703 |
-| ff_1v98_85 | 15.49 / 15.51 | 11.81 / 11.97 | 3.48 / 4.18 | 0.022 | 0.698 |
+| tt_1v8_27 | 14.76 / 14.80 | 11.58 / 12.00 | 2.18 / 3.04 | 0.034 | 0.861 |
+| ss_1v62_m40 | 14.01 / 14.06 | 11.57 / 12.11 | 1.24 / 2.13 | 0.051 | 0.888 |
+| ff_1v98_85 | 15.27 / 15.29 | 11.48 / 11.64 | 3.03 / 3.92 | 0.018 | 0.889 |
 
 The low-gain model's gain is given below in the same way, with the gain
 while EN is low, where the transistors pass the signal through the bypass.
 
 | Corner | 2.44 GHz (dB) | 1.2 GHz (dB) | 6.3 GHz (dB) | EN low (dB) | In-band error (dB) | Band error (dB) | EN low error (dB) |
 |---|---|---|---|---|---|---|---|
-| tt_1v8_27 | -12.25 / -12.16 | -18.51 / -17.72 | -7.29 / -6.90 | -12.22 / -12.16 | 0.083 | 0.791 | 0.059 |
-| ss_1v62_m40 | -13.58 / -13.50 | -17.96 / -16.92 | -7.36 / -6.85 | -13.55 / -13.50 | 0.082 | 1.048 | 0.052 |
-| ff_1v98_85 | -11.00 / -10.94 | -18.87 / -18.38 | -7.50 / -7.13 | -11.02 / -10.94 | 0.059 | 0.487 | 0.078 |
+| tt_1v8_27 | -12.40 / -12.31 | -18.53 / -17.81 | -7.18 / -7.05 | -12.37 / -12.31 | 0.082 | 0.724 | 0.059 |
+| ss_1v62_m40 | -13.71 / -13.63 | -17.97 / -17.00 | -7.19 / -7.01 | -13.68 / -13.63 | 0.081 | 0.967 | 0.052 |
+| ff_1v98_85 | -11.18 / -11.11 | -18.91 / -18.48 | -7.47 / -7.28 | -11.19 / -11.11 | 0.061 | 0.428 | 0.076 |
 
 The model's gain follows the bias after EN rises and after LOWGAIN rises or
 falls. The table below gives the settling time of the model beside that of
@@ -326,9 +365,50 @@ of the model's settling.
 
 | Corner | EN rises (us) | LOWGAIN rises (us) | LOWGAIN falls (us) | Error (%) |
 |---|---|---|---|---|
-| tt_1v8_27 | 0.252 / 0.251 | 0.016 / 0.017 | 0.270 / 0.269 | 7.1 |
-| ss_1v62_m40 | 0.344 / 0.343 | 0.015 / 0.017 | 0.370 / 0.369 | 8.7 |
-| ff_1v98_85 | 0.191 / 0.190 | 0.017 / 0.018 | 0.202 / 0.201 | 5.3 |
+| tt_1v8_27 | 0.255 / 0.254 | 0.016 / 0.017 | 0.271 / 0.270 | 6.9 |
+| ss_1v62_m40 | 0.344 / 0.343 | 0.015 / 0.017 | 0.371 / 0.369 | 8.6 |
+| ff_1v98_85 | 0.193 / 0.192 | 0.017 / 0.018 | 0.202 / 0.202 | 5.2 |
+
+### 5.8 Stability with skin-effect windings
+
+Every row above sees windings whose loss is a fixed series resistor. A real
+winding's resistance rises with frequency, so its Q is higher below the
+band, and aluminium's resistance falls in the cold. The rows
+mu_real_windings and mu_real_windings_lowgain run the sp benches with
+windings whose resistance follows the square root of frequency (Q of 8 at
+2.44 GHz) and 0.39 %/K from 27 C. RDAMP (3.4 kohm from RFG to VSS) damps the
+input network's mode near 0.75 GHz, for about 0.2 dB of gain and of noise
+figure. The table below gives the least mu from 0.1 to 10 GHz at each corner
+in run R1, beside the circuit without RDAMP in `make mu-record`
+(records/mu_record.csv, committed at 6f73786), which runs to 40 GHz.
+
+| Mode | Corner | Least mu, run R1 | Least mu without RDAMP, mu record |
+|---|---|---|---|
+| high-gain | tt_1v8_27 | 1.048 | 1.018 at 0.67 GHz |
+| high-gain | ss_1v62_m40 | 1.035 | 0.965 at 0.71 GHz |
+| high-gain | ff_1v98_85 | 1.059 | 1.058 at 0.10 GHz |
+| low-gain | tt_1v8_27 | 1.048 | 1.048 at 0.10 GHz |
+| low-gain | ss_1v62_m40 | 1.035 | 1.035 at 0.10 GHz |
+| low-gain | ff_1v98_85 | 1.059 | 1.059 at 0.10 GHz |
+
+### 5.9 Gate resistance
+
+M1's fingers are contacted at both ends by poly bars. The PDK's MOS model
+has no gate resistance and the extraction holds capacitance only, so no row
+of section 5 sees it, and the noise figures there read low by the amount
+below. `tclsh records/gate_resistance.tcl` estimates it from the drawn
+geometry and runs the noise benches on the extracted core with the
+estimate in series with the gate (records/gate_resistance.csv, committed at
+6f73786). The table below gives the noise figure without the gate
+resistance, with both ends contacted as drawn, and with one end contacted,
+as the generator leaves the fingers.
+
+| Mode | Corner | NF, no gate resistance (dB) | NF, both ends contacted (dB) | NF, one end contacted (dB) |
+|---|---|---|---|---|
+| high-gain | tt_1v8_27 | 2.05 | 2.21 (2.92 ohm) | 2.48 (8.04 ohm) |
+| high-gain | ss_1v62_m40 | 1.80 | 1.93 (2.92 ohm) | 2.16 (8.04 ohm) |
+| high-gain | ff_1v98_85 | 2.23 | 2.41 (2.92 ohm) | 2.70 (8.04 ohm) |
+| low-gain | tt_1v8_27 | 17.14 | 17.25 (2.92 ohm) | 17.43 (8.04 ohm) |
 
 ## 6 Typical curves
 
@@ -372,6 +452,11 @@ in two rows of 50 fingers with the replica below, its north-east CT, the
 area east of M1 the bypass and termination, and its south the bias with the
 mode logic under its header. The windings meet the core at labelled ports on
 its edge.
+
+The protection esd_rfin is a second drawn block, placed at the pad. Its
+string of two n-well diodes sits beside the lower diode's single 0.5 by
+101.5 um stripe, so its bounding box is 7552 um2 in run R6, most of it
+the stripe's length.
 
 ![Figure 8](lna_core_layout.png)
 
@@ -446,11 +531,11 @@ The limits below are not seen by any row of section 5.
 
 | Limit | Effect |
 |---|---|
-| M1's gate resistance | Neither the kit's model nor the capacitance-only extraction holds it. `tclsh records/gate_resistance.tcl` at commit d8ed847 estimates 7.0 ohm from the drawn fingers, which raised the NF at tt_1v8_27 from 1.81 dB to 2.29 dB (0.48 dB) in a copy of the schematic. The NF of section 5 reads low by about that much. |
-| Windings' Q | Every winding has Q of 8 at 2.44 GHz in every row. mu has a second minimum near 0.75 GHz that falls as Q rises, and stability is shown for windings of Q up to 10.8, where the least mu from 0.1 to 10 GHz is 1.042 (1.068 at its minimum below the band, ss_1v62_m40, `make crossings` at commit 9303646). With Q of 16 mu falls to 0.990 near 0.75 GHz, so windings of higher Q need more loss or more source feedback below the band (ECHTR crossings, section 3). |
+| M1's gate resistance | Neither the kit's model nor the capacitance-only extraction holds it. With both ends of the fingers contacted it is estimated at 2.92 ohm, and the NF of section 5 reads low by the amount given in section 5.9. |
+| Windings' Q | Every winding has Q of 8 at 2.44 GHz in every row. mu has a second minimum near 0.75 GHz that falls as Q rises, and stability is shown for windings of Q up to 10.8, where the least mu from 0.1 to 10 GHz is 1.042 (1.068 at its minimum below the band, ss_1v62_m40, `make crossings` at commit 9303646). With Q of 16 mu falls to 0.990 near 0.75 GHz, so windings of higher Q need more loss or more source feedback below the band (ECHTR crossings, section 3). That sweep ran before RDAMP was added. With windings whose loss follows frequency and temperature, mu holds at every corner (section 5.8). |
 | Lumped passives | LG, T1 and T2 are lumped inductances with series resistors, end capacitance and a coupling of 0.7, not drawn or field-solved windings. Drawn windings must meet these values, and their substrate loss and coupling to the core are not modelled. |
 | Ground | Every bench has an ideal ground. A ground bond carries the supply filter's ripple current, which the source sees as a signal, so the supply rejection of section 5 holds only with a ground plan that keeps that return off the input's reference. |
-| Input protection | RFIN has no protection against discharge, and the 100 fF at the pin stands for the pad and a protection not yet drawn. |
+| Input protection | The discharge rating of section 3.2 is a design target and is not verified. The substrate current of the forward-biased lower diode is not modelled. |
 | Noise in transient | ngspice's devices are silent in transient, so the noise figure comes from .noise alone. |
 | Mixer | The load is the mixer's transconductor pair, whose drains return to its own supply in place of the switching quad. |
 
@@ -535,9 +620,11 @@ failures, section 4).
 
 The items below are open, skipped or missed.
 
-- Every check of both sign-off runs passed, and every IIP3 lies within 1 dB of the two-tone record in both modes.
+- Item clamp_string of check spec in `signoff run signoff/esd_rfin.toml` is open (1.958447 V (at least 1, at most 1.6) at ss_1v62_m40; 3 values from 1.3035 to 1.9584, 2 outside). It stands in signoff/pending: the diode string reads 1.620, 1.958 and 1.303 V at +1 mA at tt_1v8_27, ss_1v62_m40 and ff_1v98_85 on the extraction (make esd-sweep), against 1.0 to 1.6 V, because the kit's pd2nw card is in high injection at 1 mA; twice and four times the string read 1.583/1.932/1.257 and 1.529/1.889/1.193 V on the schematic, and ss_1v62_m40 would need about 200 times the string, several pF at RFIN, which the input match cannot take.
+- The protection string's voltage at +1 mA (row clamp_string of `signoff/esd_rfin.toml`) misses its limit at tt_1v8_27 and ss_1v62_m40 in the record of make esd-sweep (section 3.2).
 - signoff/pending, netlist_label: tool: signoff's table and values.csv call every row of signoff/echtr.toml "on the schematic", although lna_core is simulated from its Magic extraction; each run's cells.spice reads "lna_core, extracted by Magic", and the spec check's note names only mixer_gm, the kit's buffer and the lumped windings as simulated from SPICE
+- signoff/pending, esd_well_junction: tool: the n-well of esd_rfin's first string diode meets the substrate with 582 aF/um of edge on the kit's card, which Magic does not extract, and signoff's LVS refuses any schematic element without a drawn counterpart (a D element on a kit model becomes a subcircuit call, and the kit has no well-to-substrate device), so the junction cannot stand in circuits/esd_rfin.spice; layout/esd_rfin.tcl adds it (40.45 fF at MID) to the extraction that every bench simulates
 - The mismatch rows hold ten fixed-seed samples, which show no 3-sigma figure and no yield (section 5.1).
 - The crossings hold no mismatch samples and no low-gain rows, and the function, tran, supply, power, bias and loop benches were not run at them (ECHTR crossings, section 7).
 - The holding loop's loop gain was recorded on a copy of the schematic, since the loop cannot be broken inside the extracted core. The rows see the loop only through its overshoot (row loop_overshoot).
-- M1's gate resistance, the ground bond and the input protection are in no row (section 10).
+- M1's gate resistance and the ground bond are in no row, and the protection's discharge rating is not verified (section 10).
