@@ -203,12 +203,12 @@ was made. A record is named by the commit that holds it.
 
 | Run | Command | Files | Verdict |
 |---|---|---|---|
-| R1 | `signoff run signoff/echtr.toml` | commit 191ffd9 | SIGNOFF PASS |
-| R2 | `signoff run signoff/lna_core.toml` | commit 191ffd9 | SIGNOFF PASS |
-| R3 | high-gain two-tone transistor record, records/im3.csv | committed at 7cf4601 | recorded |
-| R4 | low-gain two-tone transistor record, records/im3_lowgain.csv | committed at 6e1589a | recorded |
+| R1 | `signoff run signoff/echtr.toml` | commit d233b83 | SIGNOFF PASS |
+| R2 | `signoff run signoff/lna_core.toml` | commit d233b83 | SIGNOFF PASS |
+| R3 | high-gain two-tone transistor record, records/im3.csv | committed at d11582a | recorded |
+| R4 | low-gain two-tone transistor record, records/im3_lowgain.csv | committed at d11582a | recorded |
 | R5 | `make strong`, records/strong.csv and records/strong_summary.csv | committed at 191ffd9 | recorded |
-| R6 | `signoff run signoff/esd_rfin.toml` | commit 191ffd9 | SIGNOFF OPEN |
+| R6 | `signoff run signoff/esd_rfin.toml` | commit d233b83 | SIGNOFF OPEN |
 
 In R1 the drawn core is simulated from its Magic extraction, while the
 windings, the mixer and the enable buffer stay SPICE. The values.csv of
@@ -319,9 +319,9 @@ R3, at each corner.
 
 | Corner | Model (dBm) | Single-tone fit (dBm) | Two-tone record (dBm) | Model less record (dB) | Fit less record (dB) | Result |
 |---|---|---|---|---|---|---|
-| tt_1v8_27 | 5.36 | 5.35 | 5.11 | +0.25 | +0.24 | within 1 dB |
-| ss_1v62_m40 | 2.72 | 2.69 | 2.40 | +0.32 | +0.29 | within 1 dB |
-| ff_1v98_85 | 6.81 | 6.81 | 6.33 | +0.49 | +0.49 | within 1 dB |
+| tt_1v8_27 | 5.36 | 5.35 | 4.90 | +0.46 | +0.45 | within 1 dB |
+| ss_1v62_m40 | 2.72 | 2.69 | 1.97 | +0.75 | +0.72 | within 1 dB |
+| ff_1v98_85 | 6.81 | 6.81 | 6.60 | +0.22 | +0.22 | within 1 dB |
 
 The next table does the same for the low-gain mode, with the model's
 two-tone IIP3 beside the phasor fit of the low-gain model bench in R1, the
@@ -329,9 +329,9 @@ angle of a3 against a1 in that fit and the record R4.
 
 | Corner | Model (dBm) | Phasor fit (dBm) | a3 angle (deg) | Two-tone record (dBm) | Model less record (dB) | Fit less record (dB) | Result |
 |---|---|---|---|---|---|---|---|
-| tt_1v8_27 | 18.50 | 18.46 | -105.6 | 18.22 | +0.28 | +0.24 | within 1 dB |
-| ss_1v62_m40 | 19.83 | 19.80 | -135.8 | 19.72 | +0.11 | +0.08 | within 1 dB |
-| ff_1v98_85 | 17.59 | 17.43 | -48.4 | 17.07 | +0.52 | +0.36 | within 1 dB |
+| tt_1v8_27 | 18.50 | 18.46 | -105.6 | 18.43 | +0.07 | +0.03 | within 1 dB |
+| ss_1v62_m40 | 19.83 | 19.80 | -135.8 | 19.83 | +0.01 | -0.02 | within 1 dB |
+| ff_1v98_85 | 17.59 | 17.43 | -48.4 | 17.37 | +0.23 | +0.06 | within 1 dB |
 
 No difference exceeds 1 dB at any corner of either mode.
 
@@ -379,8 +379,10 @@ windings whose resistance follows the square root of frequency (Q of 8 at
 2.44 GHz) and 0.39 %/K from 27 C. RDAMP (3.4 kohm from RFG to VSS) damps the
 input network's mode near 0.75 GHz, for about 0.2 dB of gain and of noise
 figure. The table below gives the least mu from 0.1 to 10 GHz at each corner
-in run R1, beside the circuit without RDAMP in `make mu-record`
-(records/mu_record.csv, committed at 6f73786), which runs to 40 GHz.
+in run R1, beside the circuit without RDAMP and without the protection in
+`make mu-record` (records/mu_record.csv, committed at 6f73786), which
+runs to 40 GHz. mu does not change with a lossless network at a port, and
+the protection barely moves it.
 
 | Mode | Corner | Least mu, run R1 | Least mu without RDAMP, mu record |
 |---|---|---|---|
@@ -558,6 +560,15 @@ from that design, and why.
 
 ## 12 Run history
 
+The sign-off run of `.ci/run` at commit 191ffd9 on a clean clone with an
+empty HOME took 23 min 44 s on 8 cores. It ended SIGNOFF PASS for
+`signoff/echtr.toml` (every planted fault caught, and the model's corner
+files rebuilt alike) and for `signoff/lna_core.toml`, and SIGNOFF OPEN for
+`signoff/esd_rfin.toml`, only on the row clamp_string of the pending list.
+It added M1's gate bars, RDAMP with the skin-effect winding rows, and the
+protection at RFIN. The run of `.ci/run` at commit 6dd609d, before those
+changes, ended SIGNOFF PASS for both configurations in 22 min 19 s.
+
 The sign-off run of `.ci/run` at commit f22c0b5 on a clean clone ended
 SIGNOFF PASS for both configurations, and its table of `signoff run
 signoff/echtr.toml` is the results table of ECHTR, section 3. The run at
@@ -621,7 +632,6 @@ failures, section 4).
 The items below are open, skipped or missed.
 
 - Item clamp_string of check spec in `signoff run signoff/esd_rfin.toml` is open (1.958447 V (at least 1, at most 1.6) at ss_1v62_m40; 3 values from 1.3035 to 1.9584, 2 outside). It stands in signoff/pending: the diode string reads 1.620, 1.958 and 1.303 V at +1 mA at tt_1v8_27, ss_1v62_m40 and ff_1v98_85 on the extraction (make esd-sweep), against 1.0 to 1.6 V, because the kit's pd2nw card is in high injection at 1 mA; twice and four times the string read 1.583/1.932/1.257 and 1.529/1.889/1.193 V on the schematic, and ss_1v62_m40 would need about 200 times the string, several pF at RFIN, which the input match cannot take.
-- The protection string's voltage at +1 mA (row clamp_string of `signoff/esd_rfin.toml`) misses its limit at tt_1v8_27 and ss_1v62_m40 in the record of make esd-sweep (section 3.2).
 - signoff/pending, netlist_label: tool: signoff's table and values.csv call every row of signoff/echtr.toml "on the schematic", although lna_core is simulated from its Magic extraction; each run's cells.spice reads "lna_core, extracted by Magic", and the spec check's note names only mixer_gm, the kit's buffer and the lumped windings as simulated from SPICE
 - signoff/pending, esd_well_junction: tool: the n-well of esd_rfin's first string diode meets the substrate with 582 aF/um of edge on the kit's card, which Magic does not extract, and signoff's LVS refuses any schematic element without a drawn counterpart (a D element on a kit model becomes a subcircuit call, and the kit has no well-to-substrate device), so the junction cannot stand in circuits/esd_rfin.spice; layout/esd_rfin.tcl adds it (40.45 fF at MID) to the extraction that every bench simulates
 - The mismatch rows hold ten fixed-seed samples, which show no 3-sigma figure and no yield (section 5.1).
