@@ -79,7 +79,7 @@ module echtr_tb;
             $fatal(1, "echtr_tb: cannot write %s", path);
         end
 
-        // record of 200 ns on a 10 ps grid after the lead-in
+        // record of 200 ns on a 10 ps grid after the settling interval
         // Every tone and third-order product fits whole cycles into the
         // record, so the spectrum needs no window.
         en = en_level[0];
