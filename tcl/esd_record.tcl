@@ -50,28 +50,14 @@ proc ::echtr::esd_record::write {folder path note corners} {
         lappend lines [format "%s,%d,%.4f,%.4f,%.4f,%.4f,%.4g,%.4g,%.4g,%.3f,%.4g" \
             $name $temp $upper_1 $upper_10 $lower_1 $lower_10 $minus $zero $plus $rail $rail_ma]
     }
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    ::echtr::write_record $path $lines
     puts [join [lrange $lines 1 end] \n]
     return $failed
 }
 
 proc ::echtr::esd_record::main {arguments} {
-    if {[llength $arguments] < 4} {
-        puts stderr "usage: tclsh tcl/esd_record.tcl RUN_FOLDER RECORD.csv NOTE CORNER ?CORNER ...?"
-        return 2
-    }
-    lassign $arguments folder path note
-    if {![file isdirectory $folder]} {
-        puts stderr "esd_record.tcl: $folder is not a folder"
-        return 1
-    }
-    if {[catch {write $folder $path $note [lrange $arguments 3 end]} failed]} {
-        puts stderr "esd_record.tcl: $failed"
-        return 1
-    }
-    return $failed
+    ::echtr::record_main esd_record.tcl "RUN_FOLDER RECORD.csv NOTE CORNER ?CORNER ...?" 3 \
+        ::echtr::esd_record::write $arguments
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

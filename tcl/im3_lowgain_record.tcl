@@ -56,37 +56,23 @@ proc ::echtr::lowgain_record::write {run_folder path corners} {
         }
         set fields [list $corner]
         foreach pattern {%.2f %.6g %.6g %.6g %.3f} value $level {
-            lappend fields [::echtr::record::field $pattern $value]
+            lappend fields [::echtr::field $pattern $value]
         }
         foreach pattern {%.3f %.1f %.3f} value $fit {
-            lappend fields [::echtr::record::field $pattern $value]
+            lappend fields [::echtr::field $pattern $value]
         }
-        lappend fields [::echtr::record::field %.3f $difference]
+        lappend fields [::echtr::field %.3f $difference]
         lappend lines [join $fields ,]
     }
 
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    ::echtr::write_record $path $lines
     puts [join $lines \n]
     return $failed
 }
 
 proc ::echtr::lowgain_record::main {arguments} {
-    if {[llength $arguments] < 3} {
-        puts stderr "usage: tclsh tcl/im3_lowgain_record.tcl RUN_FOLDER RECORD.csv CORNER ?CORNER ...?"
-        return 2
-    }
-    lassign $arguments run_folder path
-    if {![file isdirectory $run_folder]} {
-        puts stderr "im3_lowgain_record.tcl: $run_folder is not a folder"
-        return 1
-    }
-    if {[catch {write $run_folder $path [lrange $arguments 2 end]} failed]} {
-        puts stderr "im3_lowgain_record.tcl: $failed"
-        return 1
-    }
-    return $failed
+    ::echtr::record_main im3_lowgain_record.tcl "RUN_FOLDER RECORD.csv CORNER ?CORNER ...?" 2 \
+        ::echtr::lowgain_record::write $arguments
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -164,7 +164,7 @@ proc ::echtr::im3_model::write {run_folder fit_path low_path out_path corners} {
                 set failed 1
             }
 
-            set fields [list $corner $mode [field %.3f $record] [field %.3f $fit] [field %.3f $model]]
+            set fields [list $corner $mode [::echtr::field %.3f $record] [::echtr::field %.3f $fit] [::echtr::field %.3f $model]]
             if {$record ne "" && $fit ne "" && $model ne ""} {
                 set difference [expr {$model - $record}]
                 set result "within 1 dB"
@@ -182,18 +182,9 @@ proc ::echtr::im3_model::write {run_folder fit_path low_path out_path corners} {
         }
     }
 
-    set channel [open $out_path w]
-    puts $channel [join $lines \n]
-    close $channel
+    ::echtr::write_record $out_path $lines
     puts [join $lines \n]
     return $failed
-}
-
-proc ::echtr::im3_model::field {pattern value} {
-    if {$value eq ""} {
-        return ""
-    }
-    format $pattern $value
 }
 
 #------------------------------------------------------------------------------
@@ -201,20 +192,8 @@ proc ::echtr::im3_model::field {pattern value} {
 #------------------------------------------------------------------------------
 
 proc ::echtr::im3_model::main {arguments} {
-    if {[llength $arguments] < 5} {
-        puts stderr "usage: tclsh tcl/im3_model.tcl SIGNOFF_RUN FIT.csv LOWGAIN.csv OUT.csv CORNER ?CORNER ...?"
-        return 2
-    }
-    lassign $arguments run_folder fit_path low_path out_path
-    if {![file isdirectory $run_folder]} {
-        puts stderr "im3_model.tcl: $run_folder is not a folder, so there is no sign-off run to read the model from"
-        return 1
-    }
-    if {[catch {write $run_folder $fit_path $low_path $out_path [lrange $arguments 4 end]} failed]} {
-        puts stderr "im3_model.tcl: $failed"
-        return 1
-    }
-    return $failed
+    ::echtr::record_main im3_model.tcl "SIGNOFF_RUN FIT.csv LOWGAIN.csv OUT.csv CORNER ?CORNER ...?" 4 \
+        ::echtr::im3_model::write $arguments
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

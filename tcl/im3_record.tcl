@@ -50,13 +50,6 @@ proc ::echtr::record::single_tone {path} {
 # Record
 #------------------------------------------------------------------------------
 
-proc ::echtr::record::field {pattern value} {
-    if {$value eq ""} {
-        return ""
-    }
-    format $pattern $value
-}
-
 # Writes both tables and returns 1 when any corner lacks a figure. A corner
 # without figures keeps one row of empty fields, so the record shows the miss.
 proc ::echtr::record::write {run_folder level_path fit_path corners} {
@@ -102,16 +95,13 @@ proc ::echtr::record::write {run_folder level_path fit_path corners} {
                     $corner $difference $bound_db]
             }
         }
-        set fields [list $corner [field %.3f $two_tone] [field %.3f $single] \
-            [field %.4g $fit_error] [field %.3f $difference]]
+        set fields [list $corner [::echtr::field %.3f $two_tone] [::echtr::field %.3f $single] \
+            [::echtr::field %.4g $fit_error] [::echtr::field %.3f $difference]]
         lappend fit_lines [join $fields ,]
     }
 
-    foreach path [list $level_path $fit_path] lines [list $level_lines $fit_lines] {
-        set channel [open $path w]
-        puts $channel [join $lines \n]
-        close $channel
-    }
+    ::echtr::write_record $level_path $level_lines
+    ::echtr::write_record $fit_path $fit_lines
     puts [join $fit_lines \n]
     return $failed
 }
@@ -121,20 +111,8 @@ proc ::echtr::record::write {run_folder level_path fit_path corners} {
 #------------------------------------------------------------------------------
 
 proc ::echtr::record::main {arguments} {
-    if {[llength $arguments] < 4} {
-        puts stderr "usage: tclsh tcl/im3_record.tcl RUN_FOLDER RECORD.csv FIT.csv CORNER ?CORNER ...?"
-        return 2
-    }
-    lassign $arguments run_folder level_path fit_path
-    if {![file isdirectory $run_folder]} {
-        puts stderr "im3_record.tcl: $run_folder is not a folder"
-        return 1
-    }
-    if {[catch {write $run_folder $level_path $fit_path [lrange $arguments 3 end]} failed]} {
-        puts stderr "im3_record.tcl: $failed"
-        return 1
-    }
-    return $failed
+    ::echtr::record_main im3_record.tcl "RUN_FOLDER RECORD.csv FIT.csv CORNER ?CORNER ...?" 3 \
+        ::echtr::record::write $arguments
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

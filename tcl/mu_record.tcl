@@ -77,34 +77,20 @@ proc ::echtr::mu_record::write {run_folder path circuit commit corners} {
             }
             set fields [list $circuit $commit $corner $mode]
             foreach pattern {%.4f %.3f %.4f %.3f} value $values {
-                lappend fields [::echtr::record::field $pattern $value]
+                lappend fields [::echtr::field $pattern $value]
             }
             lappend lines [join $fields ,]
         }
     }
 
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    ::echtr::write_record $path $lines
     puts [join $lines \n]
     return $failed
 }
 
 proc ::echtr::mu_record::main {arguments} {
-    if {[llength $arguments] < 5} {
-        puts stderr "usage: tclsh tcl/mu_record.tcl RUN_FOLDER RECORD.csv CIRCUIT COMMIT CORNER ?CORNER ...?"
-        return 2
-    }
-    lassign $arguments run_folder path circuit commit
-    if {![file isdirectory $run_folder]} {
-        puts stderr "mu_record.tcl: $run_folder is not a folder"
-        return 1
-    }
-    if {[catch {write $run_folder $path $circuit $commit [lrange $arguments 4 end]} failed]} {
-        puts stderr "mu_record.tcl: $failed"
-        return 1
-    }
-    return $failed
+    ::echtr::record_main mu_record.tcl "RUN_FOLDER RECORD.csv CIRCUIT COMMIT CORNER ?CORNER ...?" 4 \
+        ::echtr::mu_record::write $arguments
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

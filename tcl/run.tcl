@@ -72,3 +72,43 @@ proc ::echtr::kind_main {namespace script arguments} {
     ::echtr::print_figures [set ${namespace}::figures]
     return 0
 }
+
+#------------------------------------------------------------------------------
+# Record writers
+#------------------------------------------------------------------------------
+
+# A number in a record's field, or an empty field for a figure not found.
+proc ::echtr::field {pattern value} {
+    if {$value eq ""} {
+        return ""
+    }
+    format $pattern $value
+}
+
+proc ::echtr::write_record {path lines} {
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# Entry point of a record writer, which reads a run folder and takes its
+# fixed arguments, the run folder first, and then one or more corners. The
+# command is called with the fixed arguments and the list of corners, and
+# returns 1 when a corner failed.
+proc ::echtr::record_main {script usage fixed command arguments} {
+    if {[llength $arguments] <= $fixed} {
+        puts stderr "usage: tclsh tcl/$script $usage"
+        return 2
+    }
+    set folder [lindex $arguments 0]
+    if {![file isdirectory $folder]} {
+        puts stderr "$script: $folder is not a folder"
+        return 1
+    }
+    if {[catch {{*}$command {*}[lrange $arguments 0 [expr {$fixed - 1}]] \
+                    [lrange $arguments $fixed end]} failed]} {
+        puts stderr "$script: $failed"
+        return 1
+    }
+    return $failed
+}
