@@ -227,6 +227,7 @@ proc ::echtr::datasheet::make {options} {
         ESD_COMMIT             [dict get $commits esd_sweep] \
         PROTECTION             $protection_table \
         PROTECTION_VERDICT     $protection_verdict \
+        PROTECTION_DC          [protection_dc_text $esd_sweep $corners] \
         MU_COMMIT              [dict get $commits mu_record] \
         WINDINGS               [winding_table $echtr_rows $mu_record $corners] \
         GATE_COMMIT            [dict get $commits gate_record] \

@@ -76,6 +76,15 @@ test protection-1.5 {a garbled figure fails} -body {
     ::echtr::datasheet::read_esd_sweep [esd_record garbled.csv [string map {-0.75 volts} $esd_rows]] $corners
 } -returnCodes error -match glob -result {*lower_1ma_v*}
 
+test protection-1.6 {the DC text takes each side's lowest 1 mA level and every rail current} -body {
+    set sweep [::echtr::datasheet::read_esd_sweep [esd_record dc.csv $esd_rows] $corners]
+    ::echtr::datasheet::protection_dc_text $sweep $corners
+} -match glob -result {*1 mA from +1.300 V (ff_1v98_85) and the lower diode from -0.640 V (ff_1v98_85)*12 mA at tt_1v8_27 (1.80 V) and 30 mA at ff_1v98_85 (1.98 V)*capacitor.}
+
+test protection-1.7 {currents are written in A, mA or uA} -body {
+    lmap ma {3100 12.8 0.00207} {::echtr::datasheet::current_text $ma}
+} -result {{3.1 A} {12.8 mA} {2.07 uA}}
+
 #------------------------------------------------------------------------------
 # Gate record
 #------------------------------------------------------------------------------

@@ -107,6 +107,42 @@ proc ::echtr::datasheet::protection_table {sweep corners config} {
     list $table $verdict
 }
 
+# A current given in milliamperes, written in A, mA or uA.
+proc ::echtr::datasheet::current_text {ma} {
+    if {abs($ma) >= 1000} {
+        return [format "%.3g A" [expr {$ma / 1000.0}]]
+    }
+    if {abs($ma) < 0.1} {
+        return [format "%.3g uA" [expr {$ma * 1000.0}]]
+    }
+    format "%.3g mA" $ma
+}
+
+# The pin's DC levels: where each side of the protection carries 1 mA at the
+# corner that reaches it first, and what the string carries with the pin held
+# at the supply.
+proc ::echtr::datasheet::protection_dc_text {sweep corners} {
+    set upper ""
+    set lower ""
+    set rails {}
+    foreach corner $corners {
+        set row [dict get $sweep table $corner]
+        if {$upper eq "" || [dict get $row upper_1ma_v] < [lindex $upper 0]} {
+            set upper [list [dict get $row upper_1ma_v] $corner]
+        }
+        if {$lower eq "" || [dict get $row lower_1ma_v] > [lindex $lower 0]} {
+            set lower [list [dict get $row lower_1ma_v] $corner]
+        }
+        lappend rails [format "%s at %s (%.2f V)" \
+            [current_text [dict get $row rail_ma]] $corner [dict get $row rail_v]]
+    }
+    format "%s %s %s" \
+        "RFIN sits at 0 V, and any other DC level on the pin lands on the diodes." \
+        [format "The string carries 1 mA from %+.3f V (%s) and the lower diode from %+.3f V (%s), and with the pin held at the supply the string carries %s in the same sweep." \
+            {*}$upper {*}$lower [join_places $rails]] \
+        "A source or fixture with a DC level other than 0 V is therefore coupled to RFIN through a capacitor."
+}
+
 # Least mu with skin-effect windings at each corner and mode, from the rows of
 # the sign-off run, beside the record of the circuit without the damping.
 proc ::echtr::datasheet::winding_table {rows record corners} {
