@@ -421,6 +421,13 @@ configuration that adds benches/band.sp to the sign-off cells.
    band needs the same form, because the detuned tank peaks 8 dB over the
    in-band gain near 1.6 GHz and again near 7 GHz.
 
+4. **The plots failed in an empty environment.** ``make datasheet`` run
+   with ``env -i`` in the clean clone of the run of ``.ci/run`` at 562ea79
+   stopped on its first plot: under the C locale, gnuplot 6.0 warns on
+   ``set encoding utf8`` that iconv cannot convert the degree sign, and
+   the datasheet fails a plot on any warning. gnuplot now runs under
+   C.UTF-8, and a test draws a plot with no locale in the environment.
+
 8 Protection, windings and gate
 -------------------------------
 

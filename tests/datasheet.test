@@ -446,5 +446,23 @@ test main-1.2 {unknown option fails} -body {
     set output
 } -match glob -result {datasheet: unknown option --colour*}
 
+test plot-1.1 {a plot is drawn with no locale in the environment, where gnuplot warns on utf8} -setup {
+    set saved [array get ::env]
+    foreach name [array names ::env] {
+        if {$name eq "LANG" || $name eq "LANGUAGE" || [string match LC_* $name]} {
+            unset ::env($name)
+        }
+    }
+} -body {
+    set output [file join $scratch plot_locale.png]
+    set script [::echtr::datasheet::plot_header $output "No locale" {{run: none}}]
+    append script "plot x title 'x'\n"
+    ::echtr::datasheet::gnuplot [file join $scratch plot_locale.gp] $script $output
+} -cleanup {
+    foreach {name value} $saved {
+        set ::env($name) $value
+    }
+} -match regexp -result {^[0-9]+ [0-9]+$}
+
 file delete -force $scratch
 cleanupTests

@@ -27,11 +27,14 @@ proc ::echtr::datasheet::check_png {path} {
 }
 
 # gnuplot prints its warnings (an empty data file, a bad range) on stderr and
-# still exits with 0, so any text there fails the plot.
+# still exits with 0, so any text there fails the plot. Under the C locale
+# of an empty environment, "set encoding utf8" warns that iconv cannot
+# convert the degree sign, so gnuplot runs under C.UTF-8, which glibc holds
+# on every machine.
 proc ::echtr::datasheet::gnuplot {script_path script output} {
     write_text $script_path $script
     file delete -force $output
-    if {[catch {exec gnuplot $script_path 2>@1} message]} {
+    if {[catch {exec env LC_ALL=C.UTF-8 gnuplot $script_path 2>@1} message]} {
         error "gnuplot failed on $script_path: $message"
     }
     if {[string trim $message] ne ""} {
