@@ -158,6 +158,8 @@ ratings of the low-gain mode and EN low in section 3, which M1's stress
 sets, so in the bypass state the protection does not conduct within the
 absolute maximum ratings.
 
+RFIN sits at 0 V, and any other DC level on the pin lands on the diodes. The string carries 1 mA from +1.303 V (ff_1v98_85) and the lower diode from -0.795 V (ff_1v98_85), and with the pin held at the supply the string carries 12.8 mA at tt_1v8_27 (1.80 V), 2.07 uA at ss_1v62_m40 (1.62 V) and 3.1 A at ff_1v98_85 (1.98 V) in the same sweep. A source or fixture with a DC level other than 0 V is therefore coupled to RFIN through a capacitor.
+
 ## 4 Operating conditions
 
 ECHTR is specified over the ranges below.
@@ -203,12 +205,12 @@ was made. A record is named by the commit that holds it.
 
 | Run | Command | Files | Verdict |
 |---|---|---|---|
-| R1 | `signoff run signoff/echtr.toml` | commit d233b83 | SIGNOFF PASS |
-| R2 | `signoff run signoff/lna_core.toml` | commit d233b83 | SIGNOFF PASS |
+| R1 | `signoff run signoff/echtr.toml` | commit 33f4cb1 | SIGNOFF PASS |
+| R2 | `signoff run signoff/lna_core.toml` | commit 33f4cb1 | SIGNOFF PASS |
 | R3 | high-gain two-tone transistor record, records/im3.csv | committed at d11582a | recorded |
 | R4 | low-gain two-tone transistor record, records/im3_lowgain.csv | committed at d11582a | recorded |
 | R5 | `make strong`, records/strong.csv and records/strong_summary.csv | committed at 191ffd9 | recorded |
-| R6 | `signoff run signoff/esd_rfin.toml` | commit d233b83 | SIGNOFF OPEN |
+| R6 | `signoff run signoff/esd_rfin.toml` | commit 33f4cb1 | SIGNOFF OPEN |
 
 In R1 the drawn core is simulated from its Magic extraction, while the
 windings, the mixer and the enable buffer stay SPICE. The values.csv of
