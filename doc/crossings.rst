@@ -348,17 +348,20 @@ under 0.1 dB of gain, but it carries M1's current and would move M1's drain
 by 70 to 140 mV against the replica's 50 mV row.
 
 The table below is ``records/mu_record.csv``, written by ``make
-mu-record`` at commits 01aa82d (before RDAMP) and 8088ccc (with it), which
-sweeps both sp benches to 40 GHz. Each run took 5 s on two jobs. The band
-columns are the least mu from 0.3 to 1.5 GHz.
+mu-record`` at commits 01aa82d (before RDAMP) and d12cb90 (with RDAMP, the
+gate bars and the protection), which sweeps both sp benches to 40 GHz. The
+band column is the least mu from 0.3 to 1.5 GHz. The run at commit 8088ccc,
+with RDAMP alone, read the same to the third decimal but for two band
+figures of the high-gain mode, 1.075 at tt_1v8_27 and 1.040 at
+ss_1v62_m40. The runs at 01aa82d and 8088ccc took 5 s each on two jobs.
 
 ===========  =========  ================  ================  ================
 Corner       Mode       Before RDAMP      With RDAMP        With RDAMP, 0.3
                                                             to 1.5 GHz
 ===========  =========  ================  ================  ================
-tt_1v8_27    high-gain  1.018, 0.67 GHz   1.048, 0.10 GHz   1.075, 0.32 GHz
+tt_1v8_27    high-gain  1.018, 0.67 GHz   1.048, 0.10 GHz   1.074, 0.32 GHz
 tt_1v8_27    low-gain   1.048, 0.10 GHz   1.048, 0.10 GHz   1.083, 0.32 GHz
-ss_1v62_m40  high-gain  0.965, 0.71 GHz   1.035, 0.10 GHz   1.040, 0.63 GHz
+ss_1v62_m40  high-gain  0.965, 0.71 GHz   1.035, 0.10 GHz   1.039, 0.63 GHz
 ss_1v62_m40  low-gain   1.035, 0.10 GHz   1.035, 0.10 GHz   1.061, 0.32 GHz
 ff_1v98_85   high-gain  1.058, 0.10 GHz   1.059, 0.10 GHz   1.097, 0.32 GHz
 ff_1v98_85   low-gain   1.059, 0.10 GHz   1.059, 0.10 GHz   1.102, 0.32 GHz
