@@ -67,9 +67,11 @@ test:
 	tclsh tests/all.tcl
 
 # signoff's rebuilt check runs beside the benches, not after them, so the
-# model's parameters are fitted into build/model before signoff run.
-check: test layout
-	$(MAKE) model-fit
+# model's parameters are fitted into build/model before signoff run. The
+# tests read nothing under build/, so they run beside the fit, whose last
+# minutes leave cores idle; -O prints each one's output whole when it ends.
+check: layout
+	$(MAKE) -j2 -O test model-fit
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config; done
 	@echo "== signoff/pending"; cat signoff/pending

@@ -165,7 +165,7 @@ The commands below cover normal use. Each bench target takes CORNER
 | `make layout` | builds the drawn core and the protection from `layout/lna_core.tcl` and `layout/esd_rfin.tcl` into `build/layout/lna_core.gds` and `build/layout/esd_rfin.gds` |
 | `make drc`, `make lvs` | build the layout, then run that check of `signoff/lna_core.toml` |
 | `make pex` | builds and extracts the core, then runs ac, sp and noise on the extraction |
-| `make check` | runs the Tcl tests, builds the layout, fits the model at the three corners (`make model-fit`), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make check` | builds the layout, runs the Tcl tests beside the model's fit at the three corners (`make model-fit`), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 | `make model` | fits the model at the three corners, renews `model/corners/`, then lints and compiles the model |
 | `make crossings`, `make loopgain` | the records outside CI (ECHTR crossings, and the holding loop's gain) |
 | `make mu-record` | mu of both modes to 40 GHz with skin-effect windings at the three corners, written to `records/mu_record.csv` |
