@@ -240,10 +240,17 @@ as well and gave R10 to R15. The table below holds one row for each.
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
 | R13 | Every finger is its own       | serious  | Each transient was timed on    | The function bench took about  |
 |     | device after extraction, so   |          | the extraction. Each tran      | 10 min a corner on the         |
-|     | the transients grow about 7   |          | level runs 60 ns from its      | extraction, and the whole CI   |
-|     | times.                        |          | operating point.               | run stays under 30 minutes on  |
-|     |                               |          |                                | 8 cores (ECHTR datasheet,      |
-|     |                               |          |                                | section 12).                   |
+|     | the transients grow about 7   |          | level runs 60 ns from its      | extraction when first timed.   |
+|     | times.                        |          | operating point.               | The run of .ci/run at commit   |
+|     |                               |          |                                | 191ffd9 took 23 min 44 s on 8  |
+|     |                               |          |                                | cores (ECHTR datasheet,        |
+|     |                               |          |                                | section 12). On a slower       |
+|     |                               |          |                                | machine the runs at commits    |
+|     |                               |          |                                | f29a9c7 and 0174423 took 32    |
+|     |                               |          |                                | min 2 s and 33 min 1 s, and    |
+|     |                               |          |                                | the function bench at          |
+|     |                               |          |                                | ff_1v98_85 (996 and 1115 s)    |
+|     |                               |          |                                | was the longest path of each.  |
 +-----+-------------------------------+----------+--------------------------------+--------------------------------+
 | R14 | The model's cubic folds over  | serious  | A limiter vsat tanh(a1 x /     | tests/model.test drives rfin   |
 |     | above half the IIP3           |          | vsat) with vsat = sqrt(a1^3 /  | to 2 V (about +16 dBm) at      |
