@@ -90,7 +90,11 @@ steps.
 | Input power, EN low | low | either | -4.4 dBm | ff_1v98_85 |
 
 The low-gain mode and EN low share a rating, because they are one state of
-the circuit. The protection at RFIN and its design target are given in
+the circuit. The ratings hold at the three corners of section 4, which are
+the only conditions that R5 runs. At 1.98 V and -40 C M1 passes 2.2 V
+below the high-gain rating with typical and fast transistors and below the
+low-gain and EN-low rating with typical and slow ones, so neither rating
+holds there. The protection at RFIN and its design target are given in
 section 3.2.
 
 ### 3.1 Gain control
@@ -109,7 +113,9 @@ gain step between the modes at the control's leave level.
 | ss_1v62_m40 | -1.3 dBm | +3.6 dBm | +3.6 dBm | -2.2 dBm | -5.2 dBm | 27.52 dB |
 | ff_1v98_85 | -10.8 dBm | -4.4 dBm | -4.4 dBm | -2.6 dBm | -13.8 dBm | 26.35 dB |
 
-The control's levels, one for every corner, are given below.
+The control's levels below serve all three corners and keep the 3 dB
+margin at each of them. At 1.98 V and -40 C, where the high-gain rating
+does not hold (section 3), the leave level keeps less than 3 dB.
 
 | Level | Input power | Set at |
 |---|---|---|
@@ -187,7 +193,7 @@ Every bench shares the environment below.
 |---|---|
 | RF source | 50 ohm, with 40 fF of pad at RFIN, and the protection esd_rfin from its extraction |
 | Supply | the corner's VDD through 0.5 ohm and 1 nH of package and bond wire |
-| Ground | ideal |
+| Ground | ideal, with VSS and the RF source's ground one node |
 | Mixer | mixer_gm on its own supply at the corner's VDD, so its current is not counted in ECHTR's power |
 | Enable and mode | sky130_fd_sc_hd__buf_2 on the digital rail, edges of 200 ps |
 | Inductors and windings | inductance with a noisy series resistor for Q of 8 at 2.44 GHz, and 15 fF per nH to VSS, half at each end |
@@ -205,12 +211,12 @@ was made. A record is named by the commit that holds it.
 
 | Run | Command | Files | Verdict |
 |---|---|---|---|
-| R1 | `signoff run signoff/echtr.toml` | commit 33f4cb1 | SIGNOFF PASS |
-| R2 | `signoff run signoff/lna_core.toml` | commit 33f4cb1 | SIGNOFF PASS |
+| R1 | `signoff run signoff/echtr.toml` | commit 2524ce6 | SIGNOFF PASS |
+| R2 | `signoff run signoff/lna_core.toml` | commit 2524ce6 | SIGNOFF PASS |
 | R3 | high-gain two-tone transistor record, records/im3.csv | committed at d11582a | recorded |
 | R4 | low-gain two-tone transistor record, records/im3_lowgain.csv | committed at d11582a | recorded |
 | R5 | `make strong`, records/strong.csv and records/strong_summary.csv | committed at 191ffd9 | recorded |
-| R6 | `signoff run signoff/esd_rfin.toml` | commit 33f4cb1 | SIGNOFF OPEN |
+| R6 | `signoff run signoff/esd_rfin.toml` | commit 2524ce6 | SIGNOFF OPEN |
 
 In R1 the drawn core is simulated from its Magic extraction, while the
 windings, the mixer and the enable buffer stay SPICE. The values.csv of
@@ -538,7 +544,7 @@ The limits below are not seen by any row of section 5.
 | M1's gate resistance | Neither the kit's model nor the capacitance-only extraction holds it. With both ends of the fingers contacted it is estimated at 2.92 ohm, and the NF of section 5 reads low by the amount given in section 5.9. |
 | Windings' Q | Every winding has Q of 8 at 2.44 GHz in every row. mu has a second minimum near 0.75 GHz that falls as Q rises, and stability is shown for windings of Q up to 10.8, where the least mu from 0.1 to 10 GHz is 1.042 (1.068 at its minimum below the band, ss_1v62_m40, `make crossings` at commit 9303646). With Q of 16 mu falls to 0.990 near 0.75 GHz, so windings of higher Q need more loss or more source feedback below the band (ECHTR crossings, section 3). That sweep ran before RDAMP was added. With windings whose loss follows frequency and temperature, mu holds at every corner (section 5.8). |
 | Lumped passives | LG, T1 and T2 are lumped inductances with series resistors, end capacitance and a coupling of 0.7, not drawn or field-solved windings. Drawn windings must meet these values, and their substrate loss and coupling to the core are not modelled. |
-| Ground | Every bench has an ideal ground. A ground bond carries the supply filter's ripple current, which the source sees as a signal, so the supply rejection of section 5 holds only with a ground plan that keeps that return off the input's reference. |
+| Ground | The supply rejection of section 5 assumes that VSS and the RF source's ground are one node. VSS is both the supply filter's return and the input's reference, so any inductance shared between VSS and the source's ground carries the filter's ripple current into the input and lowers the rejection. A bond wire shared between them fails the specification's 25 dB. |
 | Input protection | The discharge rating of section 3.2 is a design target and is not verified. The substrate current of the forward-biased lower diode is not modelled. |
 | Noise in transient | ngspice's devices are silent in transient, so the noise figure comes from .noise alone. |
 | Mixer | The load is the mixer's transconductor pair, whose drains return to its own supply in place of the switching quad. |
